@@ -1,0 +1,38 @@
+* End-of-window output offset under device mismatch (Monte Carlo), zero RF input.
+* Same timing as window.cir: dump 0-100 ns, integrate 100-1050 ns (chopper PH: @chop@),
+* output read at 1049 ns. @nmc@ samples, seed @seed@, kit mismatch sections, bank code @code@.
+@libs@
+.temp @temp@
+@dut@
+.param vdd=@vdd@ vicm=@vicm@
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VIP vip 0 {vicm}
+VIN vin 0 {vicm}
+IB vdd ibias @ibias@
+VID id 0 PWL(0 0 100n 0 100.1n {vdd} 1050n {vdd} 1050.1n 0)
+VPH ph 0 PWL(@phpwl@)
+@bitsrc@
+XDUT vdd vss vip vin op on id ph ibias @bitnodes@ @dutname@
+.nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
+.option rshunt=1e12
+.option seed=@seed@
+.control
+set rndseed=@seed@
+let run = 0
+let vend = vector(@nmc@)
+let vmid = vector(@nmc@)
+dowhile run < @nmc@
+  tran 0.5n 1050n 0 2n
+  let vo = v(op) - v(on)
+  meas tran v1 find vo at=1049n
+  meas tran v2 find vo at=@tmid@
+  let vend[run] = v1
+  let vmid[run] = v2
+  echo "RESULT vend$&run $&v1"
+  echo "RESULT vmid$&run $&v2"
+  let run = run + 1
+  reset
+end
+.endc
+.end

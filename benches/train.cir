@@ -1,0 +1,34 @@
+* IR-UWB pulse train (tests/cases/@case@): 5 bits at 1 Mbps, differential input
+* v_i = v(vid) around the input common mode; ID and PH from the stimulus files.
+* End-of-window outputs read at t_bit + @tread@; bank code @code@.
+@libs@
+.temp @temp@
+@dut@
+.param vdd=@vdd@ vicm=@vicm@ vlogic=@vdd@
+VDD vdd 0 {vdd}
+VSS vss 0 0
+.include @casedir@/@case@_vid.inc
+.include @casedir@/id.inc
+.include @casedir@/ph.inc
+* ideal differential drive from the stimulus (LNA stand-in): bench only
+BIP vip 0 V={vicm} + v(vid)/2
+BIN vin 0 V={vicm} - v(vid)/2
+IB vdd ibias @ibias@
+@bitsrc@
+XDUT vdd vss vip vin op on id ph ibias @bitnodes@ @dutname@
+.nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
+.option rshunt=1e12
+.control
+tran 5p @tstop@ 0 1n
+let vo = v(op) - v(on)
+@reads@
+let vce = max(v(xdut.vc) - v(xdut.sp), v(xdut.vc) - v(xdut.sn))
+meas tran vcemax max vce
+echo "RESULT vcemax $&vcemax"
+let idd = -i(VDD)
+meas tran iavg avg idd
+echo "RESULT iavg $&iavg"
+linearize vo
+wrdata train.txt vo
+.endc
+.end

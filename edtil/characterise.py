@@ -1,0 +1,183 @@
+"""Run the benches of the specification table on a detector and turn their output into figures.
+
+Every figure comes from an ngspice run of a bench in benches/ with the kit's models; nothing
+here is typed in. Short form (CI) and long form (sign-off) differ only in sweep density and
+Monte Carlo count.
+"""
+from __future__ import annotations
+
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, stimuli
+from .circuit import Detector, area_estimate, operating_code
+from .pdk import Corner
+from .sim import SimulationError, run_many
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+
+SWEEPS = {
+    "short": {"fit_f": [3e9, 6.5e9, 10e9], "amps": [0.0, 0.05, 0.1, 0.15],
+              "bw_f": [0.5e9, 15e9, 20e9, 30e9], "mc": 20},
+    "long": {"fit_f": [3e9, 4e9, 5e9, 6.5e9, 8e9, 10e9], "amps": [0.0, 0.025, 0.05, 0.1, 0.15],
+             "bw_f": [0.5e9, 1e9, 2e9, 12e9, 15e9, 20e9, 25e9, 30e9], "mc": 200},
+}
+BW_AMP = 0.1
+WINDOW_T0, WINDOW_TW = 100e-9, 950e-9     # window.cir / offset_mc.cir timing
+
+
+def log(msg: str) -> None:
+    print(f"[edtil {time.strftime('%H:%M:%S')}] {msg}", file=sys.stderr, flush=True)
+
+
+def ph_window(t0: float = WINDOW_T0, t_w: float = WINDOW_TW) -> str:
+    """PWL text of the chopper phase PH for one window starting at t0 (centred chopping)."""
+    pts, level = ["0 0"], "0"
+    for t in stimuli.chop_edges(t0, t_w):
+        new = "{vdd}" if level == "0" else "0"
+        pts += [f"{t:.9g} {level}", f"{t + stimuli.T_EDGE:.9g} {new}"]
+        level = new
+    return " ".join(pts)
+
+
+def bitsrc(det: Detector, code: int) -> str:
+    return "\n".join(f"VB{k} vb{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(det.bits))
+
+
+@dataclass
+class Figures:
+    corner: str
+    values: dict = field(default_factory=dict)
+    extra: dict = field(default_factory=dict)
+
+
+def _check(results, what):
+    errs = [r for r in results if isinstance(r, Exception)]
+    if errs:
+        raise SimulationError(f"{len(errs)} of {len(results)} {what} runs failed; first: {errs[0]}")
+    return results
+
+
+# ---- conversion gain, eq. (4) fit, -3 dB frequency ---------------------------------------------
+def rf_gain(det: Detector, corner: Corner, form: str, jobs: int, netlist: str | None = None) -> dict:
+    sw = SWEEPS[form]
+    points = [(f, a) for f in sw["fit_f"] for a in sw["amps"]]
+    points += [(f, BW_AMP) for f in sw["bw_f"]]
+    decks = []
+    for f, a in points:
+        period = 1.0 / f
+        n1 = math.ceil(1e-9 / period)
+        n2 = n1 + max(2, math.ceil(0.6e-9 / period))
+        decks.append((f"rf_{corner.name}_{f / 1e9:g}G_{a * 1e3:g}m", bench.deck(
+            "rf_gain", det, corner, netlist=netlist, amp=a, freq=f, vout=0.9, ph=0,
+            bitsrc=bitsrc(det, 0), tstep="1p", tstop=f"{n2 * period:.6g}",
+            t1=f"{n1 * period:.6g}", t2=f"{n2 * period:.6g}")))
+    res = _check(run_many(decks, jobs=jobs), "conversion-gain")
+    io = {p: r.values["io"] for p, r in zip(points, res)}
+    amps = np.array([a for a in sw["amps"] if a > 0])
+    fits, errs = {}, {}
+    for f in sw["fit_f"]:
+        i = np.array([io[(f, a)] for a in sw["amps"]])
+        x = np.array(sw["amps"]) ** 2 / 2
+        beta = float(np.dot(x, i) / np.dot(x, x))                  # i = beta * A^2/2, no intercept
+        fits[f] = beta
+        errs[f] = float(np.max(np.abs(i - beta * x)) / (beta * x.max()) * 100) if beta > 0 else float("inf")
+    # -3 dB: average i_o at BW_AMP against 0.5 GHz
+    bw = sorted({f for f, a in points if a == BW_AMP})
+    ratio = np.array([io[(f, BW_AMP)] / io[(0.5e9, BW_AMP)] for f in bw])
+    f3 = bw[-1]
+    target = 1 / math.sqrt(2)
+    for k in range(1, len(bw)):
+        if ratio[k] < target <= ratio[k - 1]:
+            lf = np.interp(target, [ratio[k], ratio[k - 1]], [math.log(bw[k]), math.log(bw[k - 1])])
+            f3 = math.exp(lf)
+            break
+    return {"conversion_gain": fits[3e9] * 1e6, "eq4_fit_error": max(errs.values()),
+            "f3db": f3 / 1e9,
+            "_rf": {"io": {f"{f:g},{a:g}": v for (f, a), v in io.items()},
+                    "beta_f": {f"{f:g}": b * 1e6 for f, b in fits.items()},
+                    "fit_err_f": {f"{f:g}": e for f, e in errs.items()},
+                    "bw_f": bw, "bw_ratio": ratio.tolist()}}
+
+
+# ---- integrator: droop, dump, currents, HBT Vce -------------------------------------------------
+def window(det: Detector, corner: Corner, netlist: str | None = None, code: int | None = None,
+           itest: float | None = None) -> dict:
+    code = operating_code(det) if code is None else code
+    c = det.c_int(code)
+    # test current for ~150 mV at the end of the window
+    itest = itest if itest is not None else 2 * 0.15 * c / WINDOW_TW
+    r = bench.run("window", det, corner, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
+                  itest=f"{itest:.4g}", ton="150n", toff="1050n",
+                  phpwl=ph_window(),
+                  chop=f"{stimuli.N_CHOP} centred phases")
+    v = r.values
+    s0 = (v["v300"] - v["v200"]) / 100e-9
+    droop = (1 - (v["vend"] - v["v200"]) / (s0 * (1049e-9 - 200e-9))) * 100 if s0 > 0 else float("inf")
+    tdump = (v["tdump"] - 1050e-9) * 1e9 if not math.isnan(v.get("tdump", float("nan"))) else float("inf")
+    return {"droop": droop, "dump_time": tdump, "i_int": v["iint"] * 1e6, "i_idle": v["iidle"] * 1e6,
+            "hbt_vce_max": v["vcemax"], "hbt_vce_min": v["vcemin"],
+            "_window": {"vend": v["vend"], "vpost": v["vpost"], "itest": itest, "code": code}}
+
+
+# ---- offset under mismatch Monte Carlo ----------------------------------------------------------
+def offset_mc(det: Detector, corner: Corner, nmc: int, jobs: int, seed: int = 1,
+              netlist: str | None = None) -> dict:
+    code = operating_code(det)
+    jobs = max(1, min(jobs, nmc))
+    per = [nmc // jobs + (1 if k < nmc % jobs else 0) for k in range(jobs)]
+    decks = [(f"mc_{corner.name}_{k}", bench.deck(
+        "offset_mc", det, corner, mismatch=True, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
+        nmc=n, seed=seed * 1000 + k, tmid="574n",
+        phpwl=ph_window(),
+        chop=f"{stimuli.N_CHOP} centred phases")) for k, n in enumerate(per) if n]
+    res = _check(run_many(decks, jobs=jobs, timeout=3600), "Monte Carlo")
+    vend = np.array([v for r in res for k, v in sorted(r.values.items()) if k.startswith("vend")]) * 1e3
+    if len(vend) < nmc or np.any(np.isnan(vend)):
+        raise SimulationError(f"Monte Carlo at {corner.name}: {len(vend)} of {nmc} samples measured")
+    return {"offset_mean": float(abs(vend.mean())), "offset_sigma": float(vend.std(ddof=1)),
+            "_mc": {"vend_mV": vend.tolist(), "seed": seed}}
+
+
+# ---- the 11001 pulse train ------------------------------------------------------------------------
+def beta_hand(det: Detector) -> float:
+    """Eq. (4) beta from the hand analysis (A/V^2): N * beta_d * k_g * k_s * eta."""
+    from .spec import load_spec
+    h = load_spec()["hand_model"]
+    return det.units * h["beta_d"] * h["k_g"] * h["k_s"] * h["eta"]
+
+
+def train(det: Detector, corner: Corner, case: str, netlist: str | None = None,
+          casedir: Path = CASES, workdir: Path | None = None) -> dict:
+    code = operating_code(det)
+    cs = stimuli.get_case(case)
+    nb = len(cs.bits)
+    reads = "\n".join(f"meas tran vb{k} find vo at={k * stimuli.T_BIT + stimuli.T_READ:.6g}\n"
+                      f'echo "RESULT vbit{k} $&vb{k}"' for k in range(nb))
+    r = bench.run("train", det, corner, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
+                  case=case, casedir=str(casedir), tread=f"{stimuli.T_READ * 1e9:g} ns",
+                  tstop=f"{nb * stimuli.T_BIT:.6g}", reads=reads, timeout=1800, workdir=workdir)
+    vb = np.array([r.values[f"vbit{k}"] for k in range(nb)])
+    e = stimuli.bit_energy(cs.amp, cs.npulses, cs.fc)
+    v1 = beta_hand(det) * e / (2 * det.c_int(code))
+    vth = v1 / 2
+    ones = np.array([b == "1" for b in cs.bits])
+    decoded = "".join("1" if v > vth else "0" for v in vb)
+    margin = float(np.min(np.where(ones, vb - vth, vth - vb)) / vth * 100)
+    wave = None
+    if workdir is not None:
+        wave = np.loadtxt(r.workdir / "train.txt", ndmin=2)[:, :2]
+    return {"train_margin": margin if decoded == cs.bits else min(margin, -abs(margin)),
+            "hbt_vce_max_train": r.values["vcemax"],
+            "_train": {"case": case, "v_bits_mV": (vb * 1e3).tolist(), "decoded": decoded,
+                       "v_th_mV": vth * 1e3, "v1_hand_mV": v1 * 1e3}, "_wave": wave}
+
+
+def area(det: Detector) -> dict:
+    return {"area": area_estimate(det)}

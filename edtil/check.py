@@ -1,0 +1,97 @@
+"""Spec checker: run the benches at the corners, hold every figure against spec/detector.yaml,
+print the table, write build/<cell>/results.json and the designer's plots."""
+from __future__ import annotations
+
+import json
+import math
+import os
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import characterise as ch
+from .circuit import Detector
+from .pdk import corner as get_corner
+from .spec import judge, limits, load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+def measure_corner(det: Detector, cname: str, form: str, jobs: int, spec: dict,
+                   netlist: str | None, workdir: Path) -> dict:
+    c = get_corner(cname)
+    nmc = ch.SWEEPS[form]["mc"]
+    case = spec["reference_input"]["case"]
+    t0 = time.time()
+    ch.log(f"{det.name} {cname}: conversion gain, window, pulse train and {nmc}-sample Monte Carlo")
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        f_rf = pool.submit(ch.rf_gain, det, c, form, max(1, jobs - 1), netlist)
+        f_win = pool.submit(ch.window, det, c, netlist)
+        f_tr = pool.submit(ch.train, det, c, case, netlist, ch.CASES, workdir / f"train_{cname}")
+        f_mc = pool.submit(ch.offset_mc, det, c, nmc, max(1, jobs - 1), 1, netlist)
+        out = {}
+        for f in (f_rf, f_win, f_tr, f_mc):
+            out.update(f.result())
+    out["hbt_vce_max"] = max(out["hbt_vce_max"], out.pop("hbt_vce_max_train"))
+    out.update(ch.area(det))
+    ch.log(f"{det.name} {cname}: done in {time.time() - t0:.0f} s")
+    return out
+
+
+def run_check(det: Detector, corners: list[str] | None = None, form: str = "short",
+              jobs: int | None = None, view: str = "schematic", netlist: str | None = None,
+              out_dir: Path | None = None, plots: bool = True) -> dict:
+    spec = load_spec()
+    corners = corners or spec["corners"][form]
+    jobs = jobs or os.cpu_count() or 2
+    out_dir = out_dir or BUILD / det.name
+    out_dir.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix="work_", dir=out_dir))
+    figs = {c: measure_corner(det, c, form, jobs, spec, netlist, work) for c in corners}
+    rows = []
+    for row in spec["rows"]:
+        lo, hi = limits(row, det.units)
+        for c in corners:
+            if row["id"] == "area" and c != corners[0]:
+                continue
+            v = figs[c].get(row["id"])
+            rows.append({"row": row["id"], "corner": c if row["id"] != "area" else "-",
+                         "value": None if v is None else float(v), "unit": row["unit"],
+                         "min": lo, "max": hi, "pass": v is not None and judge(row, float(v), det.units),
+                         "paper": row.get("paper")})
+    result = {"cell": det.name, "view": view, "form": form, "corners": corners, "rows": rows,
+              "details": {c: {k: v for k, v in f.items() if k.startswith("_") and k != "_wave"}
+                          for c, f in figs.items()}}
+    tmp = out_dir / "results.json.tmp"
+    tmp.write_text(json.dumps(result, indent=1, default=float))
+    os.replace(tmp, out_dir / "results.json")
+    if plots:
+        from .plots import write_plots
+        write_plots(det, figs, out_dir)
+    import shutil
+    shutil.rmtree(work, ignore_errors=True)
+    return result
+
+
+def fmt(v, unit=""):
+    if v is None:
+        return "-"
+    if isinstance(v, float) and (math.isinf(v) or math.isnan(v)):
+        return str(v)
+    return f"{v:.4g}"
+
+
+def table(result: dict) -> str:
+    spec = {r["id"]: r for r in load_spec()["rows"]}
+    lines = [f"{result['cell']} ({result['view']}, {result['form']} form)",
+             "| row | corner | measured | limit | unit | paper | pass |", "|---|---|---|---|---|---|---|"]
+    for r in result["rows"]:
+        lim = " ".join(s for s in (f">= {fmt(r['min'])}" if r["min"] is not None else "",
+                                     f"<= {fmt(r['max'])}" if r["max"] is not None else "") if s)
+        lines.append(f"| {r['row']} | {r['corner']} | {fmt(r['value'])} | {lim} | {r['unit']} | "
+                     f"{r.get('paper') or ''} | {'PASS' if r['pass'] else 'FAIL'} |")
+    n_fail = sum(not r["pass"] for r in result["rows"])
+    lines.append(f"{len(result['rows']) - n_fail} passed, {n_fail} failed")
+    return "\n".join(lines)

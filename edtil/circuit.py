@@ -1,0 +1,289 @@
+"""One description of the detector per size: devices, sizes, nets.
+
+The netlists (simulation SPICE and LVS CDL) and, later, the layout are written from
+this single description. Device kinds are the kit's: sg13_lv_nmos, sg13_lv_pmos,
+npn13G2, cap_cmim. Nothing ideal lives inside the cell.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from .pdk import EdtilError
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "cells" / "sizes.yaml"
+
+UNITS_RANGE = range(1, 5)
+BITS_RANGE = range(2, 7)
+
+
+@dataclass
+class Device:
+    name: str            # instance name without prefix, e.g. "SQ1A"
+    kind: str            # nmos | pmos | npn | cap | res | rhigh
+    nodes: tuple         # nmos/pmos: d g s b ; npn: c b e sub ; cap: p m ; res: 1 2 bulk
+    params: dict = field(default_factory=dict)
+    group: str = ""      # device group for offset budgets and layout
+
+    @property
+    def model(self) -> str:
+        return {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos",
+                "npn": "npn13G2", "cap": "cap_cmim", "res": "rppd", "rhigh": "rhigh"}[self.kind]
+
+
+@dataclass
+class Detector:
+    units: int
+    bits: int
+    sizes: dict
+    devices: list[Device]
+
+    @property
+    def name(self) -> str:
+        return f"ed_u{self.units}_b{self.bits}"
+
+    @property
+    def ports(self) -> list[str]:
+        return (["VDD", "VSS", "VIP", "VIN", "OP", "ON", "ID", "PH", "IBIAS"]
+                + [f"B{k}" for k in range(self.bits)])
+
+    def cap_unit_f(self) -> float:
+        """Nominal unit capacitance from the kit's 1.5 fF/um^2 + 40 aF/um (hand value)."""
+        c = self.sizes["cap_unit"]
+        return 1.5e-15 * c["w"] * c["l"] + 40e-18 * 2 * (c["w"] + c["l"])
+
+    def c_int(self, code: int) -> float:
+        """Nominal differential integration capacitance for a bank code."""
+        if not 0 <= code < 2 ** self.bits:
+            raise EdtilError(f"bank code {code} out of range 0..{2 ** self.bits - 1} for {self.bits} bits")
+        return self.cap_unit_f() * (1 + code)
+
+
+def check_size(units, bits) -> tuple[int, int]:
+    def as_int(v, what, rng):
+        if isinstance(v, bool) or not (isinstance(v, int) or (isinstance(v, str) and v.strip().isdigit())):
+            raise EdtilError(f"{what} must be an integer in {rng.start}..{rng.stop - 1}, got {v!r}")
+        v = int(v)
+        if v not in rng:
+            raise EdtilError(f"{what} must be in {rng.start}..{rng.stop - 1}, got {v}")
+        return v
+    return as_int(units, "units (squarer units)", UNITS_RANGE), as_int(bits, "bits (capacitor-bank bits)", BITS_RANGE)
+
+
+def load_sizes(path: Path | None = None) -> dict:
+    path = path or SIZES
+    if not path.is_file():
+        raise EdtilError(f"sizes file not found: {path}")
+    return yaml.safe_load(path.read_text())
+
+
+def _mos(name, kind, d, g, s, b, w, l, group, ng=None):
+    ng = ng or max(1, math.ceil(w / 5.0 - 1e-9))
+    return Device(name, kind, (d, g, s, b), {"w": round(w, 4), "l": l, "ng": ng}, group)
+
+
+def _tg(name, a, b, gn, gp, sz, group, size=None):
+    """Transmission gate a<->b, NMOS gate gn, PMOS gate gp."""
+    n, p = (sz["switch_n"], sz["switch_p"]) if size is None else (size["n"], size["p"])
+    return [_mos(name + "N", "nmos", a, gn, b, "VSS", n["w"], n["l"], group),
+            _mos(name + "P", "pmos", a, gp, b, "VDD", p["w"], p["l"], group)]
+
+
+def _inv(name, inp, out, sz):
+    n, p = sz["inv_n"], sz["inv_p"]
+    return [_mos(name + "N", "nmos", out, inp, "VSS", "VSS", n["w"], n["l"], "logic"),
+            _mos(name + "P", "pmos", out, inp, "VDD", "VDD", p["w"], p["l"], "logic")]
+
+
+def build(units, bits, sizes: dict | None = None, faults: dict | None = None) -> Detector:
+    """The detector of `units` squarer units and a `bits`-bit capacitor bank.
+
+    `faults` plants a fault on a generated copy (tests only): e.g.
+    {"halfwidth": "SQ1A"} or {"open_dump": True}.
+    """
+    units, bits = check_size(units, bits)
+    sz = dict(sizes or load_sizes())
+    faults = faults or {}
+    N = units
+    ib = sz["ibias"]
+    bu = sz["bias_unit"]
+    dev: list[Device] = []
+
+    def mirror_n(name, d, g, current, group):
+        return _mos(name, "nmos", d, g, "VSS", "VSS", bu["w"] * current / ib, bu["l"], group)
+
+    # --- logic: complements of the control inputs
+    dev += _inv("IID", "ID", "IDB", sz)
+    dev += _inv("IPH", "PH", "PHB", sz)
+    for k in range(bits):
+        dev += _inv(f"IB{k}", f"B{k}", f"BB{k}", sz)
+
+    # --- bias reference: IBIAS into an NMOS diode; PMOS bias line pb
+    dev.append(mirror_n("MB0", "IBIAS", "IBIAS", ib, "bias"))
+    i_br = sz["i_branch"]
+    dev.append(mirror_n("MB1", "pb", "IBIAS", i_br, "bias"))
+    pbd = sz["pbias_diode"]
+    dev.append(_mos("MPB", "pmos", "pb", "pb", "VDD", "VDD", pbd["w"], pbd["l"], "bias"))
+
+    # --- emitter followers, collector diode, gated sinks
+    i_dev, i_hbt, i_rep = sz["i_dev"], sz["i_hbt"], sz["i_rep"]
+    i_g = sz["i_gate"]
+    i_keep = sz["i_keep"]
+    i_sink = N * (i_hbt + 2 * i_dev) + (i_rep + i_g) / 2
+    dev += [_mos("MSGON", "nmos", "IBIAS", "ID", "ngs", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors"),
+            _mos("MSGOFF", "nmos", "ngs", "IDB", "VSS", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors")]
+    dev.append(mirror_n("MSP", "sp", "ngs", i_sink - i_keep, "mirrors"))
+    dev.append(mirror_n("MSN", "sn", "ngs", i_sink - i_keep, "mirrors"))
+    # keepers: always-on part of the sinks, so the emitters and the bias nodes riding on
+    # them stay alive in idle and the window starts without a slow wake-up
+    dev.append(mirror_n("MKP", "sp", "IBIAS", i_keep, "mirrors"))
+    dev.append(mirror_n("MKN", "sn", "IBIAS", i_keep, "mirrors"))
+    cd = sz["coll_diode"]
+    dev.append(_mos("MPC", "pmos", "vc", "vc", "VDD", "VDD", cd["w"] * N, cd["l"], "followers"))
+    dev.append(Device("QP", "npn", ("vc", "VIP", "sp", "VSS"), {"Nx": sz["npn_nx"]}, "followers"))
+    dev.append(Device("QN", "npn", ("vc", "VIN", "sn", "VSS"), {"Nx": sz["npn_nx"]}, "followers"))
+
+    # --- squarer units: sources fixed on the emitters, gates chopped.
+    # Phase 1 (PH low): A,B (drain X) cross-coupled -> X carries +beta*v^2;
+    # phase 2 (PH high): C,D (drain Y) cross-coupled -> Y carries it. Each emitter feeds one
+    # device of each branch in both phases, so follower Vbe mismatch cancels; the drains
+    # are fixed, so every DC error of the X and Y paths is swapped by the output chopper.
+    sq, gs = sz["squarer"], sz["gate_switch"]
+    #        source  gate in phase 1  gate in phase 2  drain
+    conn = {"A": ("sn", "gp", "gn", "X"), "B": ("sp", "gn", "gp", "X"),
+            "C": ("sp", "gp", "gn", "Y"), "D": ("sn", "gn", "gp", "Y")}
+    for u in range(1, N + 1):
+        for t, (src, g1, g2, drain) in conn.items():
+            nm = f"SQ{u}{t}"
+            w = sq["w"] * (0.5 if faults.get("halfwidth") == nm else 1.0)
+            gate = f"g{u}{t.lower()}"
+            dev.append(_mos(nm, "nmos", drain, gate, src, "VSS", w, sq["l"], "squarer"))
+            # PMOS pass switches: the gate bias (~0.85-1.05 V) keeps Vsg large at every corner
+            dev.append(_mos(f"SG{u}{t}1", "pmos", g1, "PH", gate, "VDD", gs["w"], gs["l"], "switches"))
+            dev.append(_mos(f"SG{u}{t}2", "pmos", g2, "PHB", gate, "VDD", gs["w"], gs["l"], "switches"))
+
+    # --- bias of the squarer and of the CG buffers, riding on the emitters:
+    #  q  = emitter common mode + Vds0, Vds0 = (i_rep + i_gate)/2 * R_level
+    #       (R_level: two rppd resistors, one to each emitter node);
+    #  vgb = q + Vgs(MG), MG a copy of a squarer device at i_gate, so the squarer's
+    #       Vov = Vds0 + Vov(MG) > Vds0: triode by construction at every corner;
+    #  vbr = q + Vgs(RCG), RCG a copy of the CG at its nominal current density, so the
+    #       squarer drains sit Vds0 above its sources.
+    # The squarer gates take vgb through rhigh resistors and the RF input through MIM
+    # coupling caps (the followers' bases stay DC-coupled to the input).
+    cg, cc = sz["cg"], sz["cg_cascode"]
+    lv, rg, ccp = sz["level"], sz["gate_res"], sz["gate_cap"]
+    dev.append(Device("RL1", "res", ("q", "sp", "VSS"), {"w": lv["w"], "l": lv["l"], "b": lv["b"]}, "replica"))
+    dev.append(Device("RL2", "res", ("q", "sn", "VSS"), {"w": lv["w"], "l": lv["l"], "b": lv["b"]}, "replica"))
+    dev.append(_mos("MG", "nmos", "vgb", "vgb", "q", "VSS", sq["w"], sq["l"], "replica"))
+    dev.append(_mos("MPG", "pmos", "vgb", "pb", "VDD", "VDD", pbd["w"] * i_g / i_br, pbd["l"], "replica"))
+    dev.append(Device("RGP", "rhigh", ("vgb", "gp", "VSS"), {"w": rg["w"], "l": rg["l"], "b": rg["b"]}, "squarer"))
+    dev.append(Device("RGN", "rhigh", ("vgb", "gn", "VSS"), {"w": rg["w"], "l": rg["l"], "b": rg["b"]}, "squarer"))
+    dev.append(Device("CGP", "cap", ("VIP", "gp"), {"w": ccp["w"], "l": ccp["l"], "m": 1}, "squarer"))
+    dev.append(Device("CGN", "cap", ("VIN", "gn"), {"w": ccp["w"], "l": ccp["l"], "m": 1}, "squarer"))
+    # vcn = vbr + i_rep*R_cas: the CG drains sit ~i_rep*R_cas above the squarer drains
+    rc = sz["cas_res"]
+    dev.append(_mos("RCG", "nmos", "vbr", "vbr", "q", "VSS", cg["w"] * i_rep / (2 * i_dev), cg["l"], "replica"))
+    dev.append(Device("RCN", "res", ("vcn", "vbr", "VSS"), {"w": rc["w"], "l": rc["l"], "b": rc["b"]}, "replica"))
+    dev.append(_mos("RPS", "pmos", "vcn", "pb", "VDD", "VDD", pbd["w"] * i_rep / i_br, pbd["l"], "replica"))
+    hc = sz["hold_cap"]
+    dev.append(Device("CVB", "cap", ("vbr", "VSS"), {"w": hc["w"], "l": hc["l"], "m": 1}, "replica"))
+    # CG gates: connected to vbr while integrating, grounded in idle
+    dev += _tg("TVB", "vbr", "vbg", "ID", "IDB", sz, "replica")
+    dev.append(_mos("MVBOFF", "nmos", "vbg", "IDB", "VSS", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "replica"))
+
+    # --- common-gate current buffers and NMOS cascodes
+    dev.append(_mos("MCGP", "nmos", "cp", "vbg", "X", "VSS", cg["w"] * N, cg["l"], "buffers"))
+    dev.append(_mos("MCGN", "nmos", "cn", "vbg", "Y", "VSS", cg["w"] * N, cg["l"], "buffers"))
+    dev.append(_mos("MCCP", "nmos", "P", "vcn", "cp", "VSS", cc["w"] * N, cc["l"], "buffers"))
+    dev.append(_mos("MCCN", "nmos", "N", "vcn", "cn", "VSS", cc["w"] * N, cc["l"], "buffers"))
+
+    # --- PMOS cascode loads; cascode gate switched off (pulled to VDD) in idle
+    # pcas = VDD - Vsg(load replica at the loads' density) - i_br*R_pcas: loads sit
+    # ~i_br*R_pcas from VDD
+    ld, lc, rp = sz["load"], sz["load_cascode"], sz["pcas_res"]
+    dev.append(_mos("MLR", "pmos", "plr", "plr", "VDD", "VDD", ld["w"] * i_br / (2 * i_dev), ld["l"], "bias"))
+    dev.append(Device("RPC", "res", ("plr", "pcas", "VSS"), {"w": rp["w"], "l": rp["l"], "b": rp["b"]}, "bias"))
+    dev.append(mirror_n("MBPC", "pcas", "IBIAS", i_br, "bias"))
+    dev.append(_mos("MPCG", "nmos", "pcas", "ID", "pcg", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "loads"))
+    dev.append(_mos("MPCU", "pmos", "pcg", "ID", "VDD", "VDD", sz["switch_p"]["w"], sz["switch_p"]["l"], "loads"))
+    dev.append(_mos("MLP", "pmos", "lp", "pg", "VDD", "VDD", ld["w"] * N, ld["l"], "loads"))
+    dev.append(_mos("MLN", "pmos", "ln", "pg", "VDD", "VDD", ld["w"] * N, ld["l"], "loads"))
+    dev.append(_mos("MLCP", "pmos", "P", "pcg", "lp", "VDD", lc["w"] * N, lc["l"], "loads"))
+    dev.append(_mos("MLCN", "pmos", "N", "pcg", "ln", "VDD", lc["w"] * N, lc["l"], "loads"))
+
+    # --- CMFB: capacitive common-mode sense (two MIM caps from OP/ON to cmx, cmx reset
+    # to vcm in the dump), one NMOS pair cmx vs vcm; the reference branch's PMOS diode
+    # pg is the loads' mirror master: the loads carry i_load when the reference branch
+    # takes cmfb_balance of the tail, so the CMFB covers 0 .. i_load/cmfb_balance.
+    i_tail = sz["cmfb_tail_ratio"] * ib
+    i_load = N * 2 * i_dev
+    se, pdd, cs = sz["cmfb_sense"], sz["cmfb_pdiode"], sz["cmfb_cap"]
+    dev.append(Device("CCM1", "cap", ("OP", "cmx"), {"w": cs["w"], "l": cs["l"], "m": 1}, "cmfb"))
+    dev.append(Device("CCM2", "cap", ("ON", "cmx"), {"w": cs["w"], "l": cs["l"], "m": 1}, "cmfb"))
+    dev += _tg("TCM", "cmx", "vcm", "IDB", "ID", sz, "cmfb")
+    dev.append(mirror_n("MCT", "tl", "IBIAS", i_tail, "cmfb"))
+    dev.append(_mos("MCS", "nmos", "ca", "cmx", "tl", "VSS", se["w"], se["l"], "cmfb"))
+    dev.append(_mos("MCR", "nmos", "pg", "vcm", "tl", "VSS", se["w"], se["l"], "cmfb"))
+    dev.append(_mos("MCA", "pmos", "ca", "ca", "VDD", "VDD", pdd["w"], pdd["l"], "cmfb"))
+    dev.append(_mos("MCG", "pmos", "pg", "pg", "VDD", "VDD", ld["w"] * N * (i_tail * sz["cmfb_balance"]) / i_load, ld["l"], "cmfb"))
+    # output common-mode target: midway between the NMOS and PMOS cascode gates, i.e.
+    # the middle of the output range at every corner
+    rv = sz["vcm_res"]
+    dev.append(Device("RVM1", "rhigh", ("vcn", "vcm", "VSS"), {"w": rv["w"], "l": rv["l"], "b": rv["b"]}, "cmfb"))
+    dev.append(Device("RVM2", "rhigh", ("vcm", "pcas", "VSS"), {"w": rv["w"], "l": rv["l"], "b": rv["b"]}, "cmfb"))
+
+    # --- output chopper (transmission gates), dump and common-mode reset
+    # the squared current is pulled from P in phase 1 (N in phase 2): P drives ON in phase 1
+    # and OP in phase 2, so v_o = OP - ON rises with the input energy in both phases
+    dev += _tg("TC1P", "P", "ON", "PHB", "PH", sz, "chopper")
+    dev += _tg("TC1N", "N", "OP", "PHB", "PH", sz, "chopper")
+    dev += _tg("TC2P", "P", "OP", "PH", "PHB", sz, "chopper")
+    dev += _tg("TC2N", "N", "ON", "PH", "PHB", sz, "chopper")
+    dump_gate = ("VSS", "VDD") if faults.get("open_dump") else ("IDB", "ID")
+    dev += _tg("TDUMP", "OP", "ON", dump_gate[0], dump_gate[1], sz, "dump", size=sz["dump_switch"])
+    dev += _tg("TRSP", "OP", "vcm", "IDB", "ID", sz, "dump")
+    dev += _tg("TRSN", "ON", "vcm", "IDB", "ID", sz, "dump")
+
+    # --- integration capacitor bank: one always-on unit + binary-weighted switched units
+    cu = sz["cap_unit"]
+    dev.append(Device("CU0", "cap", ("OP", "ON"), {"w": cu["w"], "l": cu["l"], "m": 1}, "bank"))
+    for k in range(bits):
+        dev.append(Device(f"CB{k}", "cap", (f"c{k}p", f"c{k}n"), {"w": cu["w"], "l": cu["l"], "m": 2 ** k}, "bank"))
+        # switch width follows the bit's capacitance (same RC for every bit, up to 8x)
+        m = min(2 ** k, 8)
+        tgs = {"n": {"w": sz["switch_n"]["w"] * m, "l": sz["switch_n"]["l"]},
+               "p": {"w": sz["switch_p"]["w"] * m, "l": sz["switch_p"]["l"]}}
+        dev += _tg(f"TB{k}P", "OP", f"c{k}p", f"B{k}", f"BB{k}", sz, "bank", size=tgs)
+        dev += _tg(f"TB{k}N", "ON", f"c{k}n", f"B{k}", f"BB{k}", sz, "bank", size=tgs)
+
+    for fault in faults:
+        if fault not in ("halfwidth", "open_dump"):
+            raise EdtilError(f"unknown fault '{fault}'")
+    return Detector(units, bits, sz, dev)
+
+
+def area_estimate(det: Detector, routing: float = 2.0) -> float:
+    """Schematic-level area estimate (um^2): drawn device areas with their pitch overhead,
+    times a routing/guard-ring factor. Replaced by the layout's bounding box once it exists."""
+    total = 0.0
+    for d in det.devices:
+        p = d.params
+        if d.kind == "cap":
+            total += (p["w"] + 1.2) * (p["l"] + 1.2) * p.get("m", 1)
+        elif d.kind in ("nmos", "pmos"):
+            total += (p["w"] / p["ng"] + 1.0) * (p["l"] + 0.8) * p["ng"]
+        elif d.kind == "npn":
+            total += 6.0 * 6.0
+        elif d.kind in ("res", "rhigh"):
+            total += (p["w"] + 0.6) * (p["l"] + 1.0) * (p.get("b", 0) + 1)
+    return total * routing
+
+
+def operating_code(det: Detector) -> int:
+    """The bank code the specification is held at: all bits on (largest C)."""
+    return 2 ** det.bits - 1

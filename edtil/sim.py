@@ -1,0 +1,105 @@
+"""Batch ngspice runner: one deck per call, run in its own folder, parallel-safe.
+
+A bench reports scalars with control-script lines of the form
+    echo "RESULT <name> $&<vector>"
+and tables with `wrdata <file> ...`. run_deck returns the RESULT values.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .pdk import EdtilError, pdk_root, spiceinit, tool
+
+_RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
+
+
+class SimulationError(EdtilError):
+    pass
+
+
+@dataclass
+class SimResult:
+    values: dict[str, float]
+    workdir: Path
+    log: str
+    files: dict[str, Path] = field(default_factory=dict)
+
+    def table(self, name: str):
+        """Read a wrdata file written by the bench (columns x0 y0 x1 y1 ...)."""
+        import numpy as np
+        return np.loadtxt(self.workdir / name, ndmin=2)
+
+
+def _env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk_root())
+    env["PDK"] = "ihp-sg13g2"
+    env.setdefault("OMP_NUM_THREADS", "1")
+    return env
+
+
+def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
+             timeout: float = 600.0, keep: bool = False) -> SimResult:
+    """Run one ngspice deck in batch mode and parse its RESULT lines.
+
+    Raises SimulationError with a one-line message on a failed or non-converging run.
+    """
+    ngspice = tool("ngspice")
+    own = workdir is None
+    wd = Path(tempfile.mkdtemp(prefix=f"edtil_{name}_")) if own else Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(), wd / ".spiceinit")
+    (wd / f"{name}.cir").write_text(deck)
+    try:
+        proc = subprocess.run([ngspice, "-b", f"{name}.cir"], cwd=wd, env=_env(),
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice timed out after {timeout:.0f} s on bench '{name}' ({wd})") from None
+    log = proc.stdout + proc.stderr
+    (wd / f"{name}.log").write_text(log)
+    values: dict[str, float] = {}
+    for key, val in _RESULT.findall(log):
+        try:
+            values[key] = float(val)
+        except ValueError:
+            values[key] = float("nan")
+    bad = [l for l in log.splitlines()
+           if re.search(r"timestep too small|singular matrix|no convergence|simulation\(s\) aborted|"
+                        r"could not find|unknown subckt|Error on line|fatal", l, re.I)]
+    if proc.returncode != 0 or bad:
+        if own and not keep:
+            keep = True  # leave the failed run's folder for inspection
+        first = bad[0].strip() if bad else f"exit status {proc.returncode}"
+        raise SimulationError(f"ngspice failed on bench '{name}': {first} (log: {wd / (name + '.log')})")
+    res = SimResult(values, wd, log)
+    if own and not keep:
+        shutil.rmtree(wd, ignore_errors=True)
+    return res
+
+
+def run_many(decks: list[tuple[str, str]], jobs: int | None = None, timeout: float = 600.0,
+             workroot: Path | None = None) -> list[SimResult | SimulationError]:
+    """Run several (name, deck) pairs in parallel; a failed run is returned as its error."""
+    jobs = jobs or os.cpu_count() or 2
+
+    def one(item):
+        name, deck = item
+        wd = None if workroot is None else Path(workroot) / name
+        try:
+            return run_deck(deck, name=name, workdir=wd, timeout=timeout)
+        except SimulationError as exc:
+            return exc
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, decks))
+
+
+def lib_lines(libs: list[tuple[str, str]]) -> str:
+    return "\n".join(f".lib {f} {s}" for f, s in libs)

@@ -1,0 +1,436 @@
+"""Stimulus generator: IR-UWB pulse trains and detector control signals as ngspice PWL includes.
+
+Pulse shape
+-----------
+Each pulse is the fifth derivative of a Gaussian g(t) = exp(-t^2 / (2 sigma^2)).  With x = t/sigma,
+
+    d^5 g / dt^5 = -He5(x) exp(-x^2/2) / sigma^5,   He5(x) = x^5 - 10 x^3 + 15 x,
+
+so the pulse used here is
+
+    p(t) = -A * He5(x) exp(-x^2/2) / P5,    P5 = max_x |He5(x) exp(-x^2/2)| ~= 5.78306
+
+(P5 is reached at the smallest positive root of He6(x) = x^6 - 15 x^4 + 45 x^2 - 15), so that
+max |p| = A, the given peak amplitude.  Its spectrum is |P(f)| ~ f^5 exp(-(2 pi f sigma)^2 / 2),
+which peaks at f = sqrt(5) / (2 pi sigma).  For a centre frequency fc therefore
+
+    sigma = sqrt(5) / (2 pi fc)          (fc = 6.5 GHz -> sigma ~= 54.74 ps).
+
+Energy of one pulse (analytic, Gaussian moments):
+
+    int p(t)^2 dt = A^2 sigma / P5^2 * int He5(x)^2 exp(-x^2) dx = A^2 sigma sqrt(pi) (945/32) / P5^2
+
+`bit_energy` returns the energy of the waveform actually written (5 ps PWL samples), which is
+~0.8 % below npulses times that continuous value at fc = 6.5 GHz.
+
+The waveform is the differential input v_i = v_ip - v_in, written as node ``vid`` (to ground).
+
+Timing (per bit, t_bit = k * T_BIT, 1 Mbps -> T_BIT = 1000 ns)
+---------------------------------------------------------------
+Every bit starts with its dump, so the detector is reset before the first integration window.
+
+* ID (integrate/dump): low (dump) in [t_bit, t_bit + T_INT_START), high (integrate) in
+  [t_bit + T_INT_START, t_bit + T_INT_END); T_INT_START = T_DUMP = 50 ns, T_INT_END = T_BIT, so
+  ID falls at the end of the bit, i.e. at the start of the next bit's dump.  At t = 0 ID is low.
+* PH (chopper phase, centred chopping): N_CHOP = 8 phases per integration window
+  [T_INT_START, T_INT_END) of length T_W = T_INT_END - T_INT_START = 950 ns.  PH starts each bit
+  low and toggles at t_bit + T_INT_START + T_W (2k+1) / (2 N_CHOP), k = 0 .. N_CHOP-1
+  (`chop_edges`), so the window is split into T_W/16 low, 7 x T_W/8 alternating, T_W/16 low
+  (N_CHOP even): both phases get equal total time and the offset integrated in each phase is
+  centred in the window.  PH is low during the dump.  `ph_pwl` gives the PWL text of one window
+  (for the benches' ``VPH ph 0 PWL(...)``).
+* T_READ = 999 ns: the end-of-window read instant inside each bit (just before the next dump).
+* Control edges start at the nominal instant and take T_EDGE = 100 ps (linear ramp); levels are
+  0 V and the SPICE parameter ``{vlogic}`` that the including deck must define.  The last bit's
+  falling edges at nbits * T_BIT are not written; the sources hold their level up to
+  nbits * T_BIT + 1 ns.
+* A '1' bit carries `npulses` pulses; the pulse repetition period is
+  T_PR = (T_WIN_END - T_WIN_START) / npulses = (980 - 70) ns / npulses and pulse k
+  (k = 0 .. npulses-1) is centred at t_bit + T_WIN_START + (k + 1/2) T_PR, so all pulses lie
+  inside [70 ns, 980 ns) of the bit.  A '0' bit carries none.
+* Each pulse is sampled every T_SAMPLE = 5 ps over +-5 sigma (end samples forced to 0 V); between
+  pulses only 0 V breakpoints are written, so ngspice's adaptive step handles the gaps.  The
+  reference waveform is the piecewise-linear interpolation of exactly these breakpoints
+  (`pwl_points` / `evaluate`), which is what ngspice simulates.
+
+Files: ``<case>_vid.inc`` (``Vid vid 0 PWL(...)``), ``id.inc`` (``Vctl_id id 0 PWL(...)``),
+``ph.inc`` (``Vctl_ph ph 0 PWL(...)``), and ``README.md``.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# ---- timing constants (seconds) -------------------------------------------------------------
+BIT_RATE = 1e6                 # bit/s
+T_BIT = 1000e-9                # bit period
+T_DUMP = 50e-9                 # dump (ID low) at the start of every bit
+T_INT_START = 50e-9            # ID rises (integration starts), relative to bit start (= T_DUMP)
+T_INT_END = 1000e-9            # ID falls (= T_BIT: the next bit's dump starts)
+T_W = T_INT_END - T_INT_START  # integration window length (950 ns)
+N_CHOP = 8                     # chopper phases per integration window (PH toggles N_CHOP times)
+T_WIN_START = 70e-9            # pulse window start inside a bit
+T_WIN_END = 980e-9             # pulse window end (exclusive)
+T_READ = 999e-9                # end-of-window read instant inside a bit (just before the next dump)
+T_HOLD = 1e-9                  # control sources stay defined up to nbits * T_BIT + T_HOLD
+T_EDGE = 100e-12               # control rise/fall time
+T_SAMPLE = 5e-12               # pulse sampling step
+PULSE_HALF_SPAN_SIGMAS = 5.0   # pulses sampled over +-5 sigma
+
+FC_DEFAULT = 6.5e9
+NPULSES_DEFAULT = 20
+PATTERN_DEFAULT = "11001"
+VLOGIC_PARAM = "vlogic"
+
+# Node / source names in the include files
+VID_NODE, VID_SOURCE = "vid", "Vid"
+ID_NODE, ID_SOURCE = "id", "Vctl_id"
+PH_NODE, PH_SOURCE = "ph", "Vctl_ph"
+
+_HE5 = np.polynomial.hermite_e.HermiteE.basis(5)
+_HE6 = np.polynomial.hermite_e.HermiteE.basis(6)
+
+
+def _peak_norm() -> float:
+    roots = np.sort(np.real(_HE6.roots()))
+    x0 = float(roots[roots > 0][0])
+    return abs(float(_HE5(x0))) * math.exp(-x0 * x0 / 2)
+
+
+P5 = _peak_norm()                                  # ~5.783057
+_E5 = math.sqrt(math.pi) * 945.0 / 32.0            # int He5(x)^2 exp(-x^2) dx
+
+
+def sigma_of(fc: float = FC_DEFAULT) -> float:
+    """Gaussian sigma for a fifth-derivative pulse with spectral peak at fc: sqrt(5)/(2 pi fc)."""
+    return math.sqrt(5.0) / (2.0 * math.pi * fc)
+
+
+def pulse(t, amp: float, fc: float = FC_DEFAULT):
+    """Fifth-derivative Gaussian centred at t=0, peak |value| = amp (continuous, not sampled)."""
+    x = np.asarray(t, dtype=float) / sigma_of(fc)
+    return -amp * _HE5(x) * np.exp(-x * x / 2.0) / P5
+
+
+def pulse_energy(amp: float, fc: float = FC_DEFAULT) -> float:
+    """Analytic integral of pulse(t)^2 over all t (V^2*s)."""
+    return amp * amp * sigma_of(fc) * _E5 / (P5 * P5)
+
+
+def sampled_pulse(amp: float, fc: float = FC_DEFAULT) -> tuple[np.ndarray, np.ndarray]:
+    """One pulse as written to the files: times relative to its centre (5 ps grid over +-5 sigma,
+    end samples forced to 0 V) and values."""
+    n = int(math.ceil(PULSE_HALF_SPAN_SIGMAS * sigma_of(fc) / T_SAMPLE))
+    rel = np.arange(-n, n + 1) * T_SAMPLE
+    v = pulse(rel, amp, fc)
+    v[0] = v[-1] = 0.0
+    return rel, v
+
+
+def _pwl_energy(t: np.ndarray, v: np.ndarray) -> float:
+    a, b = v[:-1], v[1:]
+    return float(np.sum(np.diff(t) * (a * a + a * b + b * b) / 3.0))   # exact for linear segments
+
+
+def bit_energy(amp: float, npulses: int = NPULSES_DEFAULT, fc: float = FC_DEFAULT) -> float:
+    """Integral of v_i^2 over one '1' bit (V^2*s) of the waveform actually written (numeric,
+    exact for the piecewise-linear 5 ps samples).
+
+    It is ~0.8 % below the continuous-pulse value npulses * pulse_energy(amp, fc) at 6.5 GHz
+    (linear interpolation between 5 ps samples and the +-5 sigma truncation).
+    """
+    return npulses * _pwl_energy(*sampled_pulse(amp, fc))
+
+
+def pulse_centres(npulses: int) -> np.ndarray:
+    """Pulse centre times inside one bit (seconds from the bit start)."""
+    tpr = (T_WIN_END - T_WIN_START) / npulses
+    return T_WIN_START + (np.arange(npulses) + 0.5) * tpr
+
+
+# ---- cases ------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Case:
+    name: str
+    bits: str
+    amp: float            # peak amplitude of v_i (V)
+    npulses: int
+    fc: float = FC_DEFAULT
+
+    @property
+    def duration(self) -> float:
+        return len(self.bits) * T_BIT
+
+
+CASES: dict[str, Case] = {c.name: c for c in (
+    Case("train_11001_a100m_n20", "11001", 0.100, 20),
+    Case("train_11001_a200m_n20", "11001", 0.200, 20),
+    Case("train_11001_a300m_n40", "11001", 0.300, 40),
+    Case("quiet_5bit", "00000", 0.0, 20),
+)}
+
+
+def case_names() -> list[str]:
+    return list(CASES)
+
+
+def get_case(name: str) -> Case:
+    try:
+        return CASES[name]
+    except KeyError:
+        raise ValueError(f"unknown stimulus case '{name}': choose one of {', '.join(CASES)}") from None
+
+
+# ---- waveforms --------------------------------------------------------------------------------
+def pwl_points(case: Case) -> tuple[np.ndarray, np.ndarray]:
+    """Breakpoints (t, v) of the differential input exactly as written to the PWL file."""
+    rel, shape = sampled_pulse(case.amp, case.fc)
+    ts, vs = [np.array([0.0])], [np.array([0.0])]
+    if case.amp != 0.0:
+        for b, bit in enumerate(case.bits):
+            if bit != "1":
+                continue
+            for c in pulse_centres(case.npulses):
+                # round centres to the sample grid so the times print exactly
+                tc = round((b * T_BIT + c) / T_SAMPLE) * T_SAMPLE
+                ts.append(tc + rel)
+                vs.append(shape)
+    ts.append(np.array([case.duration]))
+    vs.append(np.array([0.0]))
+    return np.concatenate(ts), np.concatenate(vs)
+
+
+def evaluate(case: Case, t) -> np.ndarray:
+    """Reference v_i(t): linear interpolation of the PWL breakpoints (what ngspice simulates)."""
+    tp, vp = pwl_points(case)
+    return np.interp(np.asarray(t, dtype=float), tp, vp)
+
+
+def bit_energies_pwl(case: Case) -> np.ndarray:
+    """Exact integral of v_i^2 of the piecewise-linear waveform over each bit window (V^2*s)."""
+    tp, vp = pwl_points(case)
+    out = np.zeros(len(case.bits))
+    a, b = vp[:-1], vp[1:]
+    seg = np.diff(tp) * (a * a + a * b + b * b) / 3.0       # exact for linear segments
+    mid = 0.5 * (tp[:-1] + tp[1:])
+    idx = np.clip((mid // T_BIT).astype(int), 0, len(case.bits) - 1)
+    np.add.at(out, idx, seg)
+    return out
+
+
+def chop_edges(t0: float, t_w: float, n: int = N_CHOP) -> list[float]:
+    """Toggle instants of the centred chopper for a window [t0, t0 + t_w) with n phases:
+    t0 + t_w (2k+1) / (2n), k = 0 .. n-1 (PH starts low)."""
+    if n < 1:
+        raise ValueError("n must be >= 1")
+    return [t0 + t_w * (2 * k + 1) / (2 * n) for k in range(n)]
+
+
+def ph_pwl(t0: float, t_w: float, vhigh: str, n: int = N_CHOP, edge: float = T_EDGE) -> str:
+    """PWL point list 't v t v ...' (seconds, 'g' format) of PH for ONE window of length t_w:
+    low at time 0, toggling at chop_edges(0, t_w, n) with `edge` ramps, low at the end (n even).
+
+    t0 is the window start used by the caller's timing convention; the returned text is relative
+    to the start of the window (time 0) so it can be used directly in ``VPH ph 0 PWL(<text>)``.
+    """
+    del t0  # text is relative to the window start
+    hi, lo = str(vhigh), "0"
+    pts = [(0.0, lo)]
+    level = lo
+    for e in chop_edges(0.0, t_w, n):
+        new = hi if level == lo else lo
+        pts.append((e, level))
+        pts.append((e + edge, new))
+        level = new
+    if pts[-1][0] < t_w:
+        pts.append((t_w, level))
+    return " ".join(f"{t:.12g} {v}" for t, v in pts)
+
+
+def control_points(nbits: int, which: str) -> list[tuple[float, str]]:
+    """Breakpoints (t, level) for ID or PH over nbits bits; level is '0' or '{vlogic}'."""
+    hi, lo = "{%s}" % VLOGIC_PARAM, "0"
+    if which == "id":
+        edges = [(T_INT_START, hi), (T_INT_END, lo)]    # (time in bit, new level)
+        start = lo
+    elif which == "ph":
+        edges = []
+        level = lo
+        for e in chop_edges(T_INT_START, T_W, N_CHOP):
+            level = hi if level == lo else lo
+            edges.append((e, level))
+        if level != lo:                     # odd N_CHOP: back low for the next dump
+            edges.append((T_BIT, lo))
+        start = lo
+    else:
+        raise ValueError("which must be 'id' or 'ph'")
+    pts = [(0.0, start)]
+    level = start
+    for b in range(nbits):
+        for t_rel, new in edges:
+            t0 = b * T_BIT + t_rel
+            if b == nbits - 1 and t_rel >= T_BIT:
+                continue
+            pts.append((t0, level))
+            pts.append((t0 + T_EDGE, new))
+            level = new
+    pts.append((max(nbits * T_BIT + T_HOLD, pts[-1][0] + T_EDGE), level))
+    return pts
+
+
+# ---- file writing -----------------------------------------------------------------------------
+def _fmt_t(t: float) -> str:
+    return f"{t:.12g}"
+
+
+def _pwl_text(source: str, node: str, pairs: list[tuple[str, str]], header: str) -> str:
+    lines = [f"* {l}" for l in header.splitlines()]
+    lines.append(f"{source} {node} 0 PWL(")
+    per_line = 6
+    for i in range(0, len(pairs), per_line):
+        chunk = "  ".join(f"{t} {v}" for t, v in pairs[i:i + per_line])
+        lines.append(f"+ {chunk}")
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def write_vid(case: Case, path: Path) -> Path:
+    tp, vp = pwl_points(case)
+    pairs = [(_fmt_t(t), f"{v:.9g}") for t, v in zip(tp, vp)]
+    hdr = (f"edtil stimulus {case.name}: differential input v_i = v(vid) (= v_ip - v_in)\n"
+           f"bits {case.bits} at {BIT_RATE / 1e6:g} Mbps, {case.npulses} pulses per '1' bit, "
+           f"peak {case.amp * 1e3:g} mV, fc {case.fc / 1e9:g} GHz, sigma {sigma_of(case.fc) * 1e12:.4f} ps\n"
+           f"generated by edtil.stimuli; do not edit")
+    path.write_text(_pwl_text(VID_SOURCE, VID_NODE, pairs, hdr))
+    return path
+
+
+def write_control(nbits: int, which: str, path: Path) -> Path:
+    pts = control_points(nbits, which)
+    pairs = [(_fmt_t(t), v) for t, v in pts]
+    src, node = (ID_SOURCE, ID_NODE) if which == "id" else (PH_SOURCE, PH_NODE)
+    ns = lambda t: f"{t * 1e9:g}"  # noqa: E731
+    desc = (f"ID: low = dump [0, {ns(T_INT_START)} ns), high = integrate [{ns(T_INT_START)}, "
+            f"{ns(T_INT_END)} ns) of each bit; low at t = 0" if which == "id"
+            else f"PH: centred chopping, {N_CHOP} phases per window [{ns(T_INT_START)}, {ns(T_INT_END)} ns) "
+                 f"of each bit; low at the bit start,\ntoggles at {ns(T_INT_START)} ns + "
+                 f"{ns(T_W)} ns x (2k+1)/{2 * N_CHOP}, k = 0..{N_CHOP - 1}; low in the dump")
+    hdr = (f"edtil control signal {which.upper()} for {nbits} bits at {BIT_RATE / 1e6:g} Mbps\n{desc}\n"
+           f"levels 0 / {{{VLOGIC_PARAM}}} (define .param {VLOGIC_PARAM}=... in the deck), "
+           f"edges {T_EDGE * 1e12:g} ps\ngenerated by edtil.stimuli; do not edit")
+    path.write_text(_pwl_text(src, node, pairs, hdr))
+    return path
+
+
+def _readme(cases: list[Case], nbits: int) -> str:
+    fc0 = cases[0].fc if cases else FC_DEFAULT
+    rows = "\n".join(
+        f"| `{c.name}_vid.inc` | `{c.bits}` | {BIT_RATE / 1e6:g} Mbps | {c.npulses if '1' in c.bits else 0} "
+        f"| {c.amp * 1e3:g} mV | {c.fc / 1e9:g} GHz | {bit_energy(c.amp, c.npulses, c.fc):.4e} |"
+        for c in cases)
+    return f"""# Stimulus files (generated by `edtil stimuli` / `edtil.stimuli.generate`; do not edit)
+
+## Files
+
+| file | bit pattern | bit rate | pulses per '1' bit | peak amplitude of v_i | fc | energy per '1' bit (V^2 s) |
+|---|---|---|---|---|---|---|
+{rows}
+| `id.inc` | integrate/dump control ID, {nbits} bits | {BIT_RATE / 1e6:g} Mbps | | 0 / `{{{VLOGIC_PARAM}}}` | | |
+| `ph.inc` | chopper phase PH, {nbits} bits | {BIT_RATE / 1e6:g} Mbps | | 0 / `{{{VLOGIC_PARAM}}}` | | |
+
+Each `<case>_vid.inc` holds one source `{VID_SOURCE} {VID_NODE} 0 PWL(...)`: node `{VID_NODE}` is the
+differential input v_i = v_ip - v_in.  `id.inc` holds `{ID_SOURCE} {ID_NODE} 0 PWL(...)` and `ph.inc`
+holds `{PH_SOURCE} {PH_NODE} 0 PWL(...)`; their high level is the parameter `{{{VLOGIC_PARAM}}}`, which the
+including deck must define (`.param {VLOGIC_PARAM}=1.2`).
+
+## Pulse
+
+Fifth derivative of a Gaussian exp(-t^2/(2 sigma^2)), normalised to the peak amplitude A:
+
+    p(t) = -A * He5(t/sigma) * exp(-t^2/(2 sigma^2)) / P5,   He5(x) = x^5 - 10x^3 + 15x,   P5 = {P5:.6f}
+
+Its spectrum ~ f^5 exp(-(2 pi f sigma)^2/2) peaks at fc, hence
+
+    sigma = sqrt(5) / (2 pi fc)     (fc = {fc0 / 1e9:g} GHz -> sigma = {sigma_of(fc0) * 1e12:.3f} ps)
+
+Energy of one continuous pulse: A^2 sigma sqrt(pi) (945/32) / P5^2.  The table lists the energy per
+'1' bit of the written PWL waveform (`edtil.stimuli.bit_energy`), ~0.8 % below N times that value.
+
+## Timing (per bit, t_bit = k x {T_BIT * 1e9:g} ns)
+
+Every bit starts with its dump, so the detector is reset before the first integration window.
+
+* ID low (dump) [t_bit, t_bit + {T_INT_START * 1e9:g} ns), high (integrate) [t_bit + {T_INT_START * 1e9:g} ns, t_bit + {T_INT_END * 1e9:g} ns)
+  ({(T_INT_END - T_INT_START) * 1e9:g} ns window); ID falls at the end of the bit, i.e. the next bit's dump.
+* PH (centred chopping, N_CHOP = {N_CHOP} phases per window): low at t_bit, toggles at
+  t_bit + {T_INT_START * 1e9:g} ns + {T_W * 1e9:g} ns x (2k+1)/{2 * N_CHOP}, k = 0..{N_CHOP - 1}
+  ({', '.join(f'{(e % T_BIT) * 1e9:g}' for e in chop_edges(T_INT_START, T_W))} ns), i.e. {T_W / (2 * N_CHOP) * 1e9:g} ns low,
+  {N_CHOP - 1} x {T_W / N_CHOP * 1e9:g} ns alternating, {T_W / (2 * N_CHOP) * 1e9:g} ns {'low' if N_CHOP % 2 == 0 else 'high'}: equal time in both phases, offset of
+  each phase centred in the window.  PH is low during the dump.
+* Read instant (end of the window): t_bit + {T_READ * 1e9:g} ns.
+* Control edges start at the nominal instant and ramp linearly in {T_EDGE * 1e12:g} ps. At t = 0 ID and PH are low.
+  The last bit's final edges at {nbits} x {T_BIT * 1e9:g} ns are not written; the sources hold their level up to
+  {(nbits * T_BIT + T_HOLD) * 1e9:g} ns.
+* A '1' bit carries N pulses centred at t_bit + {T_WIN_START * 1e9:g} ns + (k + 1/2) T_PR, T_PR = ({T_WIN_END * 1e9:g} - {T_WIN_START * 1e9:g}) ns / N,
+  k = 0..N-1 (centres rounded to the 5 ps grid); a '0' bit carries none.
+* Each pulse is sampled every {T_SAMPLE * 1e12:g} ps over +-{PULSE_HALF_SPAN_SIGMAS:g} sigma (end samples set to 0 V); between
+  pulses only 0 V breakpoints are written.  ngspice interpolates linearly between breakpoints.
+
+Check: ngspice 45 reads these files; `tests/test_stimuli.py` compares v(vid) at sample points and the
+per-bit integral of v_i^2 with the Python values (within 1 %).
+"""
+
+
+def generate(out_dir: Path, cases=None) -> list[Path]:
+    """Write the stimulus include files and README.md into out_dir; return the paths written."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    if cases is None:
+        cases = case_names()
+    elif isinstance(cases, (str, Case)):
+        cases = [cases]
+    sel = [c if isinstance(c, Case) else get_case(c) for c in cases]
+    nbits = max((len(c.bits) for c in sel), default=len(PATTERN_DEFAULT))
+    paths = [write_vid(c, out_dir / f"{c.name}_vid.inc") for c in sel]
+    paths.append(write_control(nbits, "id", out_dir / "id.inc"))
+    paths.append(write_control(nbits, "ph", out_dir / "ph.inc"))
+    readme = out_dir / "README.md"
+    readme.write_text(_readme(sel, nbits))
+    paths.append(readme)
+    return paths
+
+
+# ---- ngspice check deck ---------------------------------------------------------------------
+def check_deck(case: Case, vid_inc: Path, id_inc: Path | None = None, ph_inc: Path | None = None,
+               probe_times=(), vlogic: float = 1.2) -> str:
+    """A deck that includes the files (absolute paths), runs `tran 5p <duration>` and prints
+    RESULT e<k> (integral of v(vid)^2 over bit k), RESULT v<i> (v(vid) at probe_times[i]),
+    and, if given, RESULT id<i>/ph<i> at the same times."""
+    lines = [f"* edtil stimulus check: {case.name}",
+             f".param {VLOGIC_PARAM}={vlogic:g}",
+             f".include {Path(vid_inc).resolve()}"]
+    if id_inc:
+        lines.append(f".include {Path(id_inc).resolve()}")
+    if ph_inc:
+        lines.append(f".include {Path(ph_inc).resolve()}")
+    lines += ["Rvid vid 0 1meg", ".options reltol=1e-4",
+              ".control", f"tran 5p {_fmt_t(case.duration)}", "let vsq = v(vid)*v(vid)"]
+    for k in range(len(case.bits)):
+        lines.append(f"meas tran e{k} integ vsq from={_fmt_t(k * T_BIT)} to={_fmt_t((k + 1) * T_BIT)}")
+        lines.append(f'echo "RESULT e{k} $&e{k}"')
+    for i, t in enumerate(probe_times):
+        for nm, node, inc in (("v", "vid", True), ("id", "id", id_inc), ("ph", "ph", ph_inc)):
+            if inc:
+                lines.append(f"meas tran {nm}{i} find v({node}) at={_fmt_t(t)}")
+                lines.append(f'echo "RESULT {nm}{i} $&{nm}{i}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":  # pragma: no cover
+    import sys
+    for p in generate(Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")):
+        print(p)

@@ -1,0 +1,107 @@
+# Specification table of the edtil energy detector: the single source of truth.
+# Limits hold for the default detector ed_u2_b4 (2 squarer units, 4-bit bank) at the
+# operating code (all bank bits on); rows marked `scale: units` scale their limits by
+# units/2 for other sizes. Every limit comes from docs/hand_analysis.md (section named in
+# `hand`); `paper` is the figure of ../shared/references/000_b5d964171e618a25.txt, printed
+# beside for comparison only. Milestone 1 (2026-12-16) set these limits; a limit changes
+# only for a written engineering reason, recorded under `revised`.
+corners:
+  short: [tt, ss_hot, ff_cold]
+  long: [tt, ss_hot, ff_cold, sf, fs]
+reference_input:
+  case: train_11001_a300m_n40      # tests/cases: 300 mV peak, 40 pulses per '1' bit
+  energy_per_bit: 3.0614e-10       # V^2 s, edtil.stimuli.bit_energy(0.3, 40)
+rows:
+  - id: conversion_gain
+    name: conversion gain beta of eq. (4), i_o = beta*v_i^2, at 3 GHz
+    unit: uA/V^2
+    min: 220
+    max: 620
+    scale: units
+    bench: benches/rf_gain.cir
+    hand: "§5 conversion gain: beta = N*beta_d*k_g*k_s*eta = 379 uA/V^2 (tt); limits 0.58x..1.64x: mu*Cox spans 0.62x..1.26x over the corners (docs/devices.md) and eta, k_g, k_s +-10 %"
+  - id: eq4_fit_error
+    name: square-law fit error against eq. (4), 3-10 GHz, 50-150 mV peak (no intercept)
+    unit: "%"
+    max: 10
+    bench: benches/rf_gain.cir
+    hand: "§6 square law: triode holds while |v_i|/2 < Vov - Vds = 0.16 V; residual from Vds modulation and current division < 10 %"
+  - id: f3db
+    name: -3 dB frequency of the average output current (vs 0.5 GHz)
+    unit: GHz
+    min: 10.0
+    bench: benches/rf_gain.cir
+    hand: "§7 bandwidth: follower pole gm/(2 pi C_E) ~ 25 GHz and gate-switch pole ~ 25 GHz give ~17 GHz; limit = top of the 3-10 GHz band"
+  - id: droop
+    name: integrator droop over the 950 ns window (test current, operating code)
+    unit: "%"
+    max: 10
+    bench: benches/window.cir
+    hand: "§8 droop ~ T/(4 R_o C) = 3.3 % with R_o = 2.5 MOhm, C = 2.9 pF; limit allows R_o down to 0.8 MOhm"
+  - id: dump_time
+    name: dump time, output below 1 % of its end-of-window value
+    unit: ns
+    max: 40
+    bench: benches/window.cir
+    hand: "§9 dump: 4.6 tau to 1 %, tau = 2 R_TG,bank C_bit = 2 x 0.6 kOhm x 1.5 pF = 1.8 ns -> 8 ns; must fit the 50 ns dump slot with margin"
+  - id: offset_mean
+    name: end-of-window output offset under mismatch MC, |mean|
+    unit: mV
+    max: 3.0
+    bench: benches/offset_mc.cir
+    mc: {short: 20, long: 200}
+    hand: "§10 offset: the reference input gives v_1 = 19.8 mV; threshold v_1/2; |mean| + 2.6 sigma < v_1/2 (99 % of dies)"
+  - id: offset_sigma
+    name: end-of-window output offset under mismatch MC, sigma
+    unit: mV
+    max: 3.8
+    bench: benches/offset_mc.cir
+    mc: {short: 20, long: 200}
+    hand: "§10 offset: (v_1/2 - |mean|)/2.6 with the limits above; raw (unchopped) Pelgrom estimate 190 mV"
+  - id: i_int
+    name: supply current while integrating
+    unit: uA
+    max: 200
+    scale: units
+    bench: benches/window.cir
+    hand: "§11 currents: 2 N (i_hbt + 2 i_dev) + bias branches = 163 uA; +20 %"
+    paper: "287 uW at 1.8 V (= 159 uA), comparison only"
+  - id: i_idle
+    name: supply current in idle (ID low)
+    unit: uA
+    max: 50
+    bench: benches/window.cir
+    hand: "§11 currents: IBIAS + keepers + bias branches + CMFB = 40 uA; +25 %"
+  - id: area
+    name: area (schematic estimate until layout exists)
+    unit: um^2
+    max: 12000
+    bench: edtil.circuit.area_estimate
+    hand: "§12 area: MIM 4.3e3 um^2 + devices, x2 for routing/guard rings = 9.9e3 um^2; +20 %"
+  - id: hbt_vce_max
+    name: largest npn13G2 Vce, DC and transients
+    unit: V
+    max: 1.2
+    bench: benches/window.cir
+    hand: "§3 breakdown: BVCEO min 1.4 V (kit process spec); 0.2 V margin"
+  - id: hbt_vce_min
+    name: smallest npn13G2 Vce while integrating (model range, no saturation)
+    unit: V
+    min: 0.4
+    bench: benches/window.cir
+    hand: "§3 headroom: npn13G2 model valid from Vce = 0.4 V"
+  - id: train_margin
+    name: 11001 decision margin at the reference input, fixed threshold v_1,hand/2
+    unit: "%"
+    min: 20
+    bench: benches/train.cir
+    hand: "§10 decision: threshold = beta_hand E/(4 C); margin = min over bits |v_bit - v_th|/v_th"
+# Constants of the hand model (docs/hand_analysis.md §5), used for the eq. (4) prediction
+# and the fixed decision threshold. beta_d: one squarer device, mu*Cox*W/L from
+# docs/devices.md at the squarer's bias; k_g, k_s: gate (MIM divider) and source (follower)
+# transfer; eta: current division Vds/(Vds + n U_T).
+hand_model:
+  beta_d: 400.0e-6
+  k_g: 0.80
+  k_s: 0.80
+  eta: 0.74

@@ -1,0 +1,77 @@
+"""The short benches at three corners and the Monte Carlo, held against spec/detector.yaml,
+and the planted faults that the specification check must catch (ngspice, kit models)."""
+import json
+
+import pytest
+
+from edtil import characterise as ch
+from edtil import circuit, pdk
+from edtil.check import BUILD, run_check, table
+from edtil.spec import judge, load_spec
+
+from conftest import needs_sim
+
+pytestmark = needs_sim
+SPEC = {r["id"]: r for r in load_spec()["rows"]}
+
+
+@pytest.fixture(scope="module")
+def default_check():
+    det = circuit.build(2, 4)
+    res = run_check(det, form="short")
+    print("\n" + table(res))
+    return res
+
+
+def test_results_json_written(default_check):
+    data = json.loads((BUILD / "ed_u2_b4" / "results.json").read_text())
+    assert data["cell"] == "ed_u2_b4" and data["view"] == "schematic"
+    corners = {r["corner"] for r in data["rows"]} - {"-"}
+    assert corners >= {"tt", "ss_hot", "ff_cold"}
+    for r in data["rows"]:
+        assert set(r) >= {"row", "corner", "value", "unit", "min", "max", "pass"}
+    for png in ("eq4_fit.png", "train.png", "offset_mc.png"):
+        assert (BUILD / "ed_u2_b4" / png).stat().st_size > 1000
+
+
+def _rows(res, rid):
+    return [r for r in res["rows"] if r["row"] == rid]
+
+
+# Rows the cell does not yet meet, with the measured figure in the milestone note. Strict: the
+# test turns red the day the row passes, so the mark must then be removed. The limit stays.
+KNOWN_SHORTFALL = {
+    "offset_sigma": "centred chopping leaves 4-6 mV sigma against the 3.8 mV limit (issue 9)",
+    "train_margin": "at ss_hot the reference train decodes with ~1 % margin against the 20 % limit: "
+                    "gain falls to ~0.6x of the tt hand value there (issue 9, sensitivity)",
+}
+
+
+@pytest.mark.parametrize("rid", [
+    pytest.param(r["id"], marks=pytest.mark.xfail(strict=True, reason=KNOWN_SHORTFALL[r["id"]]))
+    if r["id"] in KNOWN_SHORTFALL else r["id"] for r in load_spec()["rows"]])
+def test_row_passes_at_every_corner(default_check, rid):
+    failing = [(r["corner"], r["value"]) for r in _rows(default_check, rid) if not r["pass"]]
+    assert not failing, f"{rid} fails at {failing} (limit min={SPEC[rid].get('min')} max={SPEC[rid].get('max')})"
+
+
+def test_decodes_11001(default_check):
+    for c, d in default_check["details"].items():
+        assert d["_train"]["decoded"] == "11001", (c, d["_train"])
+
+
+def test_planted_halfwidth_squarer_breaks_eq4_fit(default_check):
+    """One squarer device at half width: the eq. (4) fit row must fail."""
+    det = circuit.build(2, 4, faults={"halfwidth": "SQ1A"})
+    fig = ch.rf_gain(det, pdk.corner("tt"), "short", jobs=4)
+    assert not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), fig["eq4_fit_error"]
+    ok = _rows(default_check, "eq4_fit_error")
+    assert all(r["pass"] for r in ok)
+
+
+def test_planted_open_dump_breaks_reset(default_check):
+    """The dump switch held open: the dump-time row must fail."""
+    det = circuit.build(2, 4, faults={"open_dump": True})
+    fig = ch.window(det, pdk.corner("tt"))
+    assert not judge(SPEC["dump_time"], fig["dump_time"], 2), fig["dump_time"]
+    assert all(r["pass"] for r in _rows(default_check, "dump_time"))
