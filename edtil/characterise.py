@@ -181,3 +181,46 @@ def train(det: Detector, corner: Corner, case: str, netlist: str | None = None,
 
 def area(det: Detector) -> dict:
     return {"area": area_estimate(det)}
+
+
+CALIB_CASES = ("calib_1_a100m_n20", "calib_1_a300m_n20")
+
+
+def _compressed_energy(amp: float, vk: float, npulses: int, fc: float) -> float:
+    """npulses * integral of p^2 / (1 + p^2/vk^2) over one sampled pulse (V^2 s)."""
+    t, v = stimuli.sampled_pulse(amp, fc)
+    tt = np.linspace(t[0], t[-1], 20 * len(t))
+    vv = np.interp(tt, t, v)
+    y = vv ** 2 / (1 + (vv / vk) ** 2) if vk > 0 else vv ** 2
+    return npulses * float(np.trapezoid(y, tt))
+
+
+def integrator_gain(det: Detector, corner: Corner, netlist: str | None = None) -> dict:
+    """Integrator of the Verilog-A model, characterised from two single-window pulse trains
+    (tests/cases/calib_1_a100m_n20, calib_1_a300m_n20) at the operating code:
+
+        v_o = K * integral( v_i^2 / (1 + v_i^2/Vk^2) dt ),   K = beta/(2C)
+
+    K and the compression voltage Vk are solved from the two end-of-window outputs."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outs = list(pool.map(lambda k: train(det, corner, k, netlist), CALIB_CASES))
+    v = [o["_train"]["v_bits_mV"][0] * 1e-3 for o in outs]
+    cs = [stimuli.get_case(k) for k in CALIB_CASES]
+
+    def ratio(vk):
+        e = [_compressed_energy(c.amp, vk, c.npulses, c.fc) for c in cs]
+        return e[1] / e[0]
+
+    target = v[1] / v[0]
+    if target >= ratio(0):           # no measurable compression
+        vk = 0.0
+    else:
+        lo, hi = 1e-3, 100.0           # ratio(vk) rises with vk
+        for _ in range(80):
+            mid = (lo * hi) ** 0.5
+            lo, hi = (mid, hi) if ratio(mid) < target else (lo, mid)
+        vk = (lo * hi) ** 0.5
+    k = v[0] / _compressed_energy(cs[0].amp, vk, cs[0].npulses, cs[0].fc)
+    return {"K": k, "vk": vk, "code": operating_code(det), "corner": corner.name,
+            "cases": list(CALIB_CASES), "v_calib_mV": [x * 1e3 for x in v]}

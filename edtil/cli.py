@@ -63,6 +63,24 @@ def cmd_check(a, form=None) -> int:
     return 0 if all(r["pass"] for r in res["rows"]) else 1
 
 
+def cmd_model(a) -> int:
+    from .circuit import build
+    from .model_check import validate
+    det = build(a.units, a.bits)
+    res = validate(det, ROOT / "build" / det.name)
+    print(f"{det.name}: Verilog-A {res['va']}, beta/C = {res['beta_model'] / res['c_nominal']:.4g} A/(V^2 F)")
+    print("| case | circuit (mV) | model (mV) | error (% of full scale) | decoded circuit / model |")
+    print("|---|---|---|---|---|")
+    bad = 0
+    for r in res["rows"]:
+        ok = r["error_pct"] <= 10 and r["decoded_circuit"] == r["decoded_model"] == r["pattern"]
+        bad += not ok
+        print(f"| {r['case']} | {' '.join(f'{v:.2f}' for v in r['v_circuit_mV'])} | "
+              f"{' '.join(f'{v:.2f}' for v in r['v_model_mV'])} | {r['error_pct']:.1f} | "
+              f"{r['decoded_circuit']} / {r['decoded_model']} |")
+    return 1 if bad else 0
+
+
 def cmd_signoff(a) -> int:
     cmd_netlist(argparse.Namespace(units=a.units, bits=a.bits, out="build"))
     return cmd_check(a, form="long" if not a.short else "short")
@@ -77,6 +95,8 @@ def main(argv=None) -> int:
     p.add_argument("--out", default=str(ROOT / "tests" / "cases")); p.set_defaults(fn=cmd_stimuli)
     p = sub.add_parser("devices", help="measure the device facts into docs/devices.md")
     p.add_argument("--out", default=str(ROOT / "docs" / "devices.md")); p.set_defaults(fn=cmd_devices)
+    p = sub.add_parser("model", help="characterise, write and validate the Verilog-A model"); _size_args(p)
+    p.set_defaults(fn=cmd_model)
     for name, helptext in (("check", "run the benches and hold them against spec/detector.yaml"),
                            ("signoff", "netlist + long-form check of a detector (schematic view)")):
         p = sub.add_parser(name, help=helptext); _size_args(p)

@@ -38,3 +38,54 @@ def model_bits(det: Detector, osdi: Path, case: str, params: str = "", casedir: 
     deck = bench.fill((bench.BENCHES / "va_train.cir").read_text(), vals)
     r = run_deck(deck, name=f"va_{det.name}_{case}")
     return np.array([r.values[f"vbit{k}"] for k in range(nb)])
+
+
+VALIDATION_CASES = ["train_11001_a100m_n20", "train_11001_a200m_n20", "train_11001_a300m_n40", "quiet_5bit"]
+
+
+def validate(det: Detector, out_dir: Path, cases=VALIDATION_CASES, corner: str = "tt", jobs: int = 4) -> dict:
+    """Characterise the integrator gain, write and compile <cell>.va, run model and circuit on
+    every stimulus case and compare the end-of-window outputs."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from . import characterise as ch
+    from .views import verilog_a
+    c = get_corner(corner)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        fg = pool.submit(ch.integrator_gain, det, c)
+        fc = {k: pool.submit(ch.train, det, c, k) for k in cases}
+        gain = fg.result()
+        circ = {k: np.array(f.result()["_train"]["v_bits_mV"]) * 1e-3 for k, f in fc.items()}
+    va = verilog_a.write(det, out_dir, gain)
+    osdi = compile_va(va)
+    beta = verilog_a.characterised_beta(det, gain)
+    cap = det.c_int(gain["code"])
+    ref_one = None
+    rows = []
+    for k in cases:
+        cs = stimuli.get_case(k)
+        vm = model_bits(det, osdi, k)
+        vc = circ[k]
+        ones = np.array([b == "1" for b in cs.bits])
+        e = stimuli.bit_energy(cs.amp, cs.npulses, cs.fc) if cs.amp else 0.0
+        v1 = beta * e / (2 * cap)
+        rows.append({"case": k, "v_circuit_mV": (vc * 1e3).tolist(), "v_model_mV": (vm * 1e3).tolist(),
+                     "ones": ones.tolist(), "v1_model": v1})
+        if ones.any() and (ref_one is None or v1 > ref_one):
+            ref_one = v1
+    for r in rows:
+        fs = r["v1_model"] if r["v1_model"] > 0 else ref_one
+        vc, vm = np.array(r["v_circuit_mV"]) * 1e-3, np.array(r["v_model_mV"]) * 1e-3
+        r["full_scale_mV"] = fs * 1e3
+        r["error_pct"] = float(np.max(np.abs(vm - vc)) / fs * 100)
+        vth = fs / 2
+        bits = stimuli.get_case(r["case"]).bits
+        r["decoded_circuit"] = "".join("1" if v > vth else "0" for v in vc)
+        r["decoded_model"] = "".join("1" if v > vth else "0" for v in vm)
+        r["pattern"] = bits
+    result = {"cell": det.name, "corner": corner, "K": gain["K"], "beta_model": beta,
+              "c_nominal": cap, "va": str(va), "rows": rows}
+    import json
+    (out_dir / "model.json").write_text(json.dumps(result, indent=1))
+    return result

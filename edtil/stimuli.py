@@ -170,6 +170,10 @@ CASES: dict[str, Case] = {c.name: c for c in (
     Case("train_11001_a200m_n20", "11001", 0.200, 20),
     Case("train_11001_a300m_n40", "11001", 0.300, 40),
     Case("quiet_5bit", "00000", 0.0, 20),
+    # single '1' windows used only to characterise the integrator (gain and compression) for
+    # the Verilog-A model; the model is then validated on the 11001 trains above
+    Case("calib_1_a100m_n20", "1", 0.100, 20),
+    Case("calib_1_a300m_n20", "1", 0.300, 20),
 )}
 
 

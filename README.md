@@ -8,8 +8,9 @@ every size against one specification table at process/voltage/temperature corner
 mismatch Monte Carlo.
 
 Milestone 1 (this state): specification from hand analysis, the core cell at transistor level
-(kit devices only), stimuli, benches, spec checker and planted faults. Layout, extraction,
-Optuna sizing and the Verilog-A view follow in their own issues.
+(kit devices only), stimuli, benches, spec checker and planted faults, and a first Verilog-A
+view validated against the circuit at tt. Layout, extraction and Optuna sizing follow in their
+own issues.
 
 ## Two commands on a fresh machine
 
@@ -32,7 +33,9 @@ that are already on the machine: ngspice (45) and the IHP kit under `$PDK_ROOT/i
 * `make test` runs the short benches at tt, ss_hot and ff_cold with a 20-sample Monte Carlo,
   prints the same table, checks the planted faults (a half-width squarer device must fail the
   eq. (4) fit row; an opened dump switch must fail the dump-time row), the netlists of all 20
-  sizes, bad-input handling, the stimuli and the device facts. ~15 min on 8 cores.
+  sizes, bad-input handling, the stimuli, the device facts, and the Verilog-A model of ed_u2_b4
+  (openvaf without warnings; end-of-window outputs within 10 % of the circuit on every stimulus
+  at tt, same decoding). ~15 min on 8 cores.
 
 `make help` lists the other targets (`check`, `netlist`, `stimuli`, `devices`, `clean`).
 
@@ -42,6 +45,7 @@ that are already on the machine: ngspice (45) and the IHP kit under `$PDK_ROOT/i
 edtil netlist  --units N --bits B     # build/ed_uN_bB/ed_uN_bB.spice
 edtil check    --units N --bits B [--form short|long] [--corners tt,ss_hot] [--jobs J]
 edtil signoff  --units N --bits B [--short]
+edtil model    --units N --bits B     # Verilog-A view: characterise, write, compile (openvaf), validate
 edtil stimuli                          # regenerate tests/cases
 edtil devices                          # re-measure docs/devices.md
 ```
@@ -73,6 +77,8 @@ edtil/            the compiler (Python)
   check.py        holds figures against spec/, results.json, table
   stimuli.py      pulse-train and control stimuli for tests/cases
   devices.py      device facts for docs/devices.md
+  views/verilog_a.py  the Verilog-A model of each size, v_o = beta/(2C) * integral(v_i^2)
+  model_check.py  compiles it with openvaf and compares it with the circuit on tests/cases
 benches/          ngspice control scripts, one per measurement, readable by hand (@name@ fields)
 cells/sizes.yaml  the leaf-cell sizes (reviewed data)
 spec/detector.yaml the specification table

@@ -8,6 +8,8 @@
 | `train_11001_a200m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 200 mV | 6.5 GHz | 6.8031e-11 |
 | `train_11001_a300m_n40_vid.inc` | `11001` | 1 Mbps | 40 | 300 mV | 6.5 GHz | 3.0614e-10 |
 | `quiet_5bit_vid.inc` | `00000` | 1 Mbps | 0 | 0 mV | 6.5 GHz | 0.0000e+00 |
+| `calib_1_a100m_n20_vid.inc` | `1` | 1 Mbps | 20 | 100 mV | 6.5 GHz | 1.7008e-11 |
+| `calib_1_a300m_n20_vid.inc` | `1` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5307e-10 |
 | `id.inc` | integrate/dump control ID, 5 bits | 1 Mbps | | 0 / `{vlogic}` | | |
 | `ph.inc` | chopper phase PH, 5 bits | 1 Mbps | | 0 / `{vlogic}` | | |
 
