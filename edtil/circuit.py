@@ -254,12 +254,11 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     dev.append(Device("CU0", "cap", ("OP", "ON"), {"w": cu["w"], "l": cu["l"], "m": 1}, "bank"))
     for k in range(bits):
         dev.append(Device(f"CB{k}", "cap", (f"c{k}p", f"c{k}n"), {"w": cu["w"], "l": cu["l"], "m": 2 ** k}, "bank"))
-        # switch width follows the bit's capacitance (same RC for every bit, up to 8x)
-        m = min(2 ** k, 8)
-        tgs = {"n": {"w": sz["switch_n"]["w"] * m, "l": sz["switch_n"]["l"]},
-               "p": {"w": sz["switch_p"]["w"] * m, "l": sz["switch_p"]["l"]}}
-        dev += _tg(f"TB{k}P", "OP", f"c{k}p", f"B{k}", f"BB{k}", sz, "bank", size=tgs)
-        dev += _tg(f"TB{k}N", "ON", f"c{k}n", f"B{k}", f"BB{k}", sz, "bank", size=tgs)
+        # minimum switches: wider ones (width following 2^k) halve the dump time and the
+        # ss droop but their charge injection at every chopper swap raised the end-of-window
+        # offset sigma from 4.0 to 6.7 mV (tt, 20-sample MC); offset is the critical row
+        dev += _tg(f"TB{k}P", "OP", f"c{k}p", f"B{k}", f"BB{k}", sz, "bank")
+        dev += _tg(f"TB{k}N", "ON", f"c{k}n", f"B{k}", f"BB{k}", sz, "bank")
 
     for fault in faults:
         if fault not in ("halfwidth", "open_dump"):

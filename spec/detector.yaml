@@ -43,7 +43,7 @@ rows:
     unit: ns
     max: 40
     bench: benches/window.cir
-    hand: "§9 dump: 4.6 tau to 1 %, tau = 2 R_TG,bank C_bit = 2 x 0.6 kOhm x 1.5 pF = 1.8 ns -> 8 ns; must fit the 50 ns dump slot with margin"
+    hand: "§9 dump: 4.6 tau to 1 %, tau = 2 R_TG,bank C_bit = 2 x 2.5 kOhm x 1.5 pF = 7 ns -> 34 ns; must fit the 50 ns dump slot"
   - id: offset_mean
     name: end-of-window output offset under mismatch MC, |mean|
     unit: mV

@@ -145,8 +145,10 @@ datasheet quotes the operating code.
 ## 9. Dump time
 
 The dump transmission gate (8/16 um) shorts OP-ON directly (R ~ 75 Ohm); the slowest charge is
-the largest bank bit behind its own transmission gates: tau = 2 R_TG C_bit ~ 2 x 0.6 kOhm x
-1.47 pF = 1.8 ns; 1 % after 4.6 tau = 8 ns (tt). Limit 40 ns (the dump slot is 50 ns).
+the largest bank bit behind its own minimum transmission gates (0.5/1 um, R_TG ~ 2.5 kOhm):
+tau = 2 R_TG C_bit ~ 2 x 2.5 kOhm x 1.47 pF = 7 ns; 1 % after 4.6 tau = 34 ns (tt), less with the
+parallel paths through the smaller bits. Limit 40 ns (the dump slot is 50 ns). Wider bank
+switches halve it but raise the offset (§10), so they stay minimum.
 
 ## 10. Offset: budget, cancellation, decision
 
