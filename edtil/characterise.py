@@ -7,10 +7,8 @@ Monte Carlo count.
 from __future__ import annotations
 
 import math
-import os
 import sys
 import time
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -46,15 +44,14 @@ def ph_window(t0: float = WINDOW_T0, t_w: float = WINDOW_TW) -> str:
     return " ".join(pts)
 
 
+def bit_reads(nbits: int) -> str:
+    """Control-script lines reading v_o at the end of every bit's window (RESULT vbit<k>)."""
+    return "\n".join(f"meas tran vb{k} find vo at={k * stimuli.T_BIT + stimuli.T_READ:.6g}\n"
+                     f'echo "RESULT vbit{k} $&vb{k}"' for k in range(nbits))
+
+
 def bitsrc(det: Detector, code: int) -> str:
     return "\n".join(f"VB{k} vb{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(det.bits))
-
-
-@dataclass
-class Figures:
-    corner: str
-    values: dict = field(default_factory=dict)
-    extra: dict = field(default_factory=dict)
 
 
 def _check(results, what):
@@ -158,11 +155,9 @@ def train(det: Detector, corner: Corner, case: str, netlist: str | None = None,
     code = operating_code(det)
     cs = stimuli.get_case(case)
     nb = len(cs.bits)
-    reads = "\n".join(f"meas tran vb{k} find vo at={k * stimuli.T_BIT + stimuli.T_READ:.6g}\n"
-                      f'echo "RESULT vbit{k} $&vb{k}"' for k in range(nb))
     r = bench.run("train", det, corner, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
                   case=case, casedir=str(casedir), tread=f"{stimuli.T_READ * 1e9:g} ns",
-                  tstop=f"{nb * stimuli.T_BIT:.6g}", reads=reads, timeout=1800, workdir=workdir)
+                  tstop=f"{nb * stimuli.T_BIT:.6g}", reads=bit_reads(nb), timeout=1800, workdir=workdir)
     vb = np.array([r.values[f"vbit{k}"] for k in range(nb)])
     e = stimuli.bit_energy(cs.amp, cs.npulses, cs.fc)
     v1 = beta_hand(det) * e / (2 * det.c_int(code))

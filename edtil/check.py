@@ -5,6 +5,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import shutil
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -70,7 +71,6 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
     if plots:
         from .plots import write_plots
         write_plots(det, figs, out_dir)
-    import shutil
     shutil.rmtree(work, ignore_errors=True)
     return result
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, stimuli
-from .characterise import CASES, bitsrc
+from .characterise import CASES, bit_reads, bitsrc
 from .circuit import Detector, operating_code
 from .pdk import EdtilError, corner as get_corner, tool
 from .sim import run_deck
@@ -28,11 +28,9 @@ def model_bits(det: Detector, osdi: Path, case: str, params: str = "", casedir: 
     cs = stimuli.get_case(case)
     nb = len(cs.bits)
     code = operating_code(det)
-    reads = "\n".join(f"meas tran vb{k} find vo at={k * stimuli.T_BIT + stimuli.T_READ:.6g}\n"
-                      f'echo "RESULT vbit{k} $&vb{k}"' for k in range(nb))
     c = get_corner("tt")
     vals = bench.common(det, c)
-    vals.update(case=case, casedir=str(casedir), osdi=str(osdi), params=params, reads=reads,
+    vals.update(case=case, casedir=str(casedir), osdi=str(osdi), params=params, reads=bit_reads(nb),
                 bitsrc=bitsrc(det, code), tstop=f"{nb * stimuli.T_BIT:.6g}",
                 tread=f"{stimuli.T_READ * 1e9:g} ns")
     deck = bench.fill((bench.BENCHES / "va_train.cir").read_text(), vals)
