@@ -13,7 +13,7 @@ CELL := ed_u$(UNITS)_b$(BITS)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: help venv signoff check netlist stimuli devices test clean
+.PHONY: help venv pex-venv signoff check netlist stimuli devices build drc lvs family faults test clean
 
 help:            ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -27,7 +27,18 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 
 venv: $(VENV)/.installed  ## create .venv from the pinned requirements
 
-signoff: venv    ## netlist + long-form characterisation of $(CELL) at all corners (schematic view)
+# klayout-pex needs Python >= 3.12: a venv of its own
+PYTHON312 ?= $(shell for p in python3.12 /root/.pyenv/versions/3.12.1/bin/python python3.13 /usr/bin/python3; do \
+	$$p -c 'import sys; assert sys.version_info >= (3, 12)' 2>/dev/null && { command -v $$p; break; }; done)
+.venv-pex/.installed: requirements-pex.txt
+	@test -n "$(PYTHON312)" || { echo "edtil: Python >= 3.12 not found for klayout-pex: set PYTHON312=" >&2; exit 2; }
+	$(PYTHON312) -m venv .venv-pex
+	.venv-pex/bin/pip install -q -r requirements-pex.txt
+	@touch $@
+
+pex-venv: .venv-pex/.installed  ## klayout-pex (kpex) in .venv-pex
+
+signoff: venv pex-venv  ## netlist + long-form characterisation of $(CELL) at all corners (schematic view)
 	$(EDTIL) signoff --units $(UNITS) --bits $(BITS)
 
 check: venv      ## short-form spec check of $(CELL)
@@ -42,8 +53,31 @@ stimuli: venv    ## regenerate tests/cases
 devices: venv    ## re-measure docs/devices.md
 	$(EDTIL) devices
 
-test: venv       ## the test suite
-	$(PY) -m pytest -v -rs tests
+build: venv      ## every view of $(CELL) into build/$(CELL)/ (spice cdl gds lef sym va)
+	$(EDTIL) build --units $(UNITS) --bits $(BITS)
+
+drc: venv        ## kit DRC deck on build/$(CELL)/$(CELL).gds
+	$(EDTIL) drc --units $(UNITS) --bits $(BITS)
+
+lvs: venv        ## kit LVS deck (deep) + finger check on build/$(CELL)/
+	$(EDTIL) lvs --units $(UNITS) --bits $(BITS)
+
+family: venv     ## build, DRC and LVS all 20 sizes in parallel; one table
+	$(EDTIL) family
+
+faults: venv pex-venv  ## the fault-planting stage alone
+	$(PY) -m pytest -v -s tests/test_faults.py tests/test_detector.py -k "fault or planted"
+
+SIM_TESTS := tests/test_detector.py
+test: venv pex-venv  ## the test suite: the long simulation stage and the layout/extraction stage run side by side
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(PY) -m pytest -v -rs $(SIM_TESTS) > build/test_sim.log 2>&1 & sim=$$!; \
+	$(PY) -m pytest -v -rs tests $(addprefix --ignore=,$(SIM_TESTS)) > build/test_rest.log 2>&1 & rest=$$!; \
+	wait $$sim; rs=$$?; t1=$$(( $$(date +%s) - start )); wait $$rest; rr=$$?; t2=$$(( $$(date +%s) - start )); \
+	cat build/test_sim.log build/test_rest.log; \
+	echo "stage detector: exit $$rs after $$t1 s; stage model/layout/extraction/faults/views/sizing/rest: exit $$rr after $$t2 s"; \
+	test $$rs -eq 0 -a $$rr -eq 0
 
 clean:           ## remove build products
 	rm -rf build

@@ -16,9 +16,11 @@ VPH ph 0 PWL(@phpwl@)
 XDUT vdd vss vip vin op on id ph ibias @bitnodes@ @dutname@
 .nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
 .option rshunt=1e12
-.option seed=@seed@
 .control
-set rndseed=@seed@
+* fixed seed, then a fresh mismatch draw (die) at every reset. No `.option seed`: with it
+* every reset re-seeds and redraws the same die (ngspice 45)
+setseed @seed@
+reset
 let run = 0
 let vend = vector(@nmc@)
 let vmid = vector(@nmc@)

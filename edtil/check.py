@@ -25,16 +25,23 @@ def measure_corner(det: Detector, cname: str, form: str, jobs: int, spec: dict,
     c = get_corner(cname)
     nmc = ch.SWEEPS[form]["mc"]
     case = spec["reference_input"]["case"]
+    srow = next((r for r in spec["rows"] if r["id"] == "sensitivity"), None)
+    if srow and cname not in srow.get("corners", {}).get(form, [cname]):
+        srow = None          # this form measures the sensitivity at fewer corners (CI time)
     t0 = time.time()
-    ch.log(f"{det.name} {cname}: conversion gain, window, pulse train and {nmc}-sample Monte Carlo")
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    ch.log(f"{det.name} {cname}: conversion gain, window, pulse train, {nmc}-sample Monte Carlo"
+           + (f" and {srow['mc'][form]}-sample pulse-train Monte Carlo" if srow else ""))
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        f_sens = (pool.submit(ch.sensitivity, det, c, srow["input"]["case"], srow["mc"][form],
+                              max(1, jobs - 1), srow.get("seed", 1), netlist) if srow else None)
         f_rf = pool.submit(ch.rf_gain, det, c, form, max(1, jobs - 1), netlist)
         f_win = pool.submit(ch.window, det, c, netlist)
         f_tr = pool.submit(ch.train, det, c, case, netlist, ch.CASES, workdir / f"train_{cname}")
         f_mc = pool.submit(ch.offset_mc, det, c, nmc, max(1, jobs - 1), 1, netlist)
         out = {}
-        for f in (f_rf, f_win, f_tr, f_mc):
-            out.update(f.result())
+        for f in (f_rf, f_win, f_tr, f_mc, f_sens):
+            if f is not None:
+                out.update(f.result())
     out["hbt_vce_max"] = max(out["hbt_vce_max"], out.pop("hbt_vce_max_train"))
     out.update(ch.area(det))
     ch.log(f"{det.name} {cname}: done in {time.time() - t0:.0f} s")
@@ -46,11 +53,15 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
               out_dir: Path | None = None, plots: bool = True) -> dict:
     spec = load_spec()
     corners = corners or spec["corners"][form]
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or int(os.environ.get("EDTIL_JOBS", "0") or 0) or os.cpu_count() or 2
     out_dir = out_dir or BUILD / det.name
     out_dir.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="work_", dir=out_dir))
-    figs = {c: measure_corner(det, c, form, jobs, spec, netlist, work) for c in corners}
+    # corners side by side: each corner's pulse-train transient is a long single-process run
+    per = max(2, jobs // len(corners))
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        futs = {c: pool.submit(measure_corner, det, c, form, per, spec, netlist, work) for c in corners}
+        figs = {c: f.result() for c, f in futs.items()}
     rows = []
     for row in spec["rows"]:
         lo, hi = limits(row, det.units)

@@ -83,7 +83,32 @@ def load_sizes(path: Path | None = None) -> dict:
 
 def _mos(name, kind, d, g, s, b, w, l, group, ng=None):
     ng = ng or max(1, math.ceil(w / 5.0 - 1e-9))
+    # the drawn finger width lies on the kit's 5 nm grid: the netlists carry the drawn width
+    w = round(w / ng / 0.005) * 0.005 * ng
     return Device(name, kind, (d, g, s, b), {"w": round(w, 4), "l": l, "ng": ng}, group)
+
+
+RES_SEG_MAX = 30.0     # um: longest straight poly-resistor segment drawn
+RES_HEAD = 0.86        # um: the kit model's contact-head length (lhead in rppd/rhigh)
+
+
+def _res(name, kind, a, b, p, group) -> list:
+    """A poly resistor of the sizes' (w, l, b) drawn as straight segments in series.
+
+    The kit's model takes leff = (b+1) l + (2 weff/kappa + ps) b for a resistor with b bends, but
+    its LVS extractor measures a bent resistor's length differently from the PCell's `l`, so the
+    layout draws straight segments (b = 0) only. The chain keeps the designed resistance: its
+    total straight length is the bent resistor's leff, less one contact head per extra segment.
+    Simulation and LVS netlists carry the chain as drawn."""
+    weff = p["w"] + 0.006
+    leff = (p["b"] + 1) * p["l"] + (2 / 1.85 * weff + 0.18) * p["b"]
+    k = max(1, math.ceil(leff / RES_SEG_MAX - 1e-9))
+    seg = round((leff - (k - 1) * RES_HEAD) / k / 0.005) * 0.005
+    if k == 1:
+        return [Device(name, kind, (a, b, "VSS"), {"w": p["w"], "l": round(seg, 3), "b": 0}, group)]
+    nodes = [a] + [f"{name.lower()}_{i}" for i in range(1, k)] + [b]
+    return [Device(f"{name}_{i}", kind, (nodes[i], nodes[i + 1], "VSS"), {"w": p["w"], "l": round(seg, 3), "b": 0}, group)
+            for i in range(k)]
 
 
 def _tg(name, a, b, gn, gp, sz, group, size=None):
@@ -177,18 +202,18 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     # coupling caps (the followers' bases stay DC-coupled to the input).
     cg, cc = sz["cg"], sz["cg_cascode"]
     lv, rg, ccp = sz["level"], sz["gate_res"], sz["gate_cap"]
-    dev.append(Device("RL1", "res", ("q", "sp", "VSS"), {"w": lv["w"], "l": lv["l"], "b": lv["b"]}, "replica"))
-    dev.append(Device("RL2", "res", ("q", "sn", "VSS"), {"w": lv["w"], "l": lv["l"], "b": lv["b"]}, "replica"))
+    dev += _res("RL1", "res", "q", "sp", lv, "replica")
+    dev += _res("RL2", "res", "q", "sn", lv, "replica")
     dev.append(_mos("MG", "nmos", "vgb", "vgb", "q", "VSS", sq["w"], sq["l"], "replica"))
     dev.append(_mos("MPG", "pmos", "vgb", "pb", "VDD", "VDD", pbd["w"] * i_g / i_br, pbd["l"], "replica"))
-    dev.append(Device("RGP", "rhigh", ("vgb", "gp", "VSS"), {"w": rg["w"], "l": rg["l"], "b": rg["b"]}, "squarer"))
-    dev.append(Device("RGN", "rhigh", ("vgb", "gn", "VSS"), {"w": rg["w"], "l": rg["l"], "b": rg["b"]}, "squarer"))
+    dev += _res("RGP", "rhigh", "vgb", "gp", rg, "squarer")
+    dev += _res("RGN", "rhigh", "vgb", "gn", rg, "squarer")
     dev.append(Device("CGP", "cap", ("VIP", "gp"), {"w": ccp["w"], "l": ccp["l"], "m": 1}, "squarer"))
     dev.append(Device("CGN", "cap", ("VIN", "gn"), {"w": ccp["w"], "l": ccp["l"], "m": 1}, "squarer"))
     # vcn = vbr + i_rep*R_cas: the CG drains sit ~i_rep*R_cas above the squarer drains
     rc = sz["cas_res"]
     dev.append(_mos("RCG", "nmos", "vbr", "vbr", "q", "VSS", cg["w"] * i_rep / (2 * i_dev), cg["l"], "replica"))
-    dev.append(Device("RCN", "res", ("vcn", "vbr", "VSS"), {"w": rc["w"], "l": rc["l"], "b": rc["b"]}, "replica"))
+    dev += _res("RCN", "res", "vcn", "vbr", rc, "replica")
     dev.append(_mos("RPS", "pmos", "vcn", "pb", "VDD", "VDD", pbd["w"] * i_rep / i_br, pbd["l"], "replica"))
     hc = sz["hold_cap"]
     dev.append(Device("CVB", "cap", ("vbr", "VSS"), {"w": hc["w"], "l": hc["l"], "m": 1}, "replica"))
@@ -207,7 +232,7 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     # ~i_br*R_pcas from VDD
     ld, lc, rp = sz["load"], sz["load_cascode"], sz["pcas_res"]
     dev.append(_mos("MLR", "pmos", "plr", "plr", "VDD", "VDD", ld["w"] * i_br / (2 * i_dev), ld["l"], "bias"))
-    dev.append(Device("RPC", "res", ("plr", "pcas", "VSS"), {"w": rp["w"], "l": rp["l"], "b": rp["b"]}, "bias"))
+    dev += _res("RPC", "res", "plr", "pcas", rp, "bias")
     dev.append(mirror_n("MBPC", "pcas", "IBIAS", i_br, "bias"))
     dev.append(_mos("MPCG", "nmos", "pcas", "ID", "pcg", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "loads"))
     dev.append(_mos("MPCU", "pmos", "pcg", "ID", "VDD", "VDD", sz["switch_p"]["w"], sz["switch_p"]["l"], "loads"))
@@ -234,8 +259,8 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     # output common-mode target: midway between the NMOS and PMOS cascode gates, i.e.
     # the middle of the output range at every corner
     rv = sz["vcm_res"]
-    dev.append(Device("RVM1", "rhigh", ("vcn", "vcm", "VSS"), {"w": rv["w"], "l": rv["l"], "b": rv["b"]}, "cmfb"))
-    dev.append(Device("RVM2", "rhigh", ("vcm", "pcas", "VSS"), {"w": rv["w"], "l": rv["l"], "b": rv["b"]}, "cmfb"))
+    dev += _res("RVM1", "rhigh", "vcn", "vcm", rv, "cmfb")
+    dev += _res("RVM2", "rhigh", "vcm", "pcas", rv, "cmfb")
 
     # --- output chopper (transmission gates), dump and common-mode reset
     # the squared current is pulled from P in phase 1 (N in phase 2): P drives ON in phase 1

@@ -81,14 +81,101 @@ def cmd_model(a) -> int:
     return 1 if bad else 0
 
 
+def cmd_offset_budget(a) -> int:
+    from . import characterise as ch
+    from .circuit import build
+    det = build(a.units, a.bits)
+    corners = a.corners.split(",")
+    from .pdk import corner as get_corner
+    for c in corners:
+        get_corner(c)
+    budget = ch.offset_budget(det, corners, nmc=a.mc, jobs=min(a.jobs, 4), seed=a.seed)
+    text = ch.budget_markdown(det, budget, a.mc, a.seed)
+    _write_atomic(Path(a.out), text)
+    print(text)
+    return 0
+
+
 def cmd_signoff(a) -> int:
+    from .signoff import signoff
     cmd_netlist(argparse.Namespace(units=a.units, bits=a.bits, out="build"))
-    return cmd_check(a, form="long" if not a.short else "short")
+    corners = a.corners.split(",") if a.corners else None
+    res = signoff(a.units, a.bits, form="short" if a.short else "long", corners=corners, jobs=a.jobs)
+    print(f"edtil signoff: {'PASS' if res['ok'] else 'FAIL'}; datasheet {res['datasheet']}")
+    return 0 if res["ok"] else 1
+
+
+def cmd_size(a) -> int:
+    from . import sizing
+    from .circuit import SIZES
+    inject = tuple(int(x) for x in a.inject_fail.split(",") if x.strip()) if a.inject_fail else ()
+    study = sizing.run_study(a.study, a.trials, a.jobs or os.cpu_count() or 1, a.seed, a.storage,
+                             a.units, a.bits, a.form, a.sampler, a.sim_jobs, a.timeout,
+                             inject_fail=inject)
+    front = sizing.pareto(sizing.feasible_trials(study))
+    chosen = sizing.choose(front)
+    if a.plot:
+        sizing.pareto_plot(study, Path(a.plot))
+        print(a.plot)
+    if chosen is None:
+        print("no feasible trial yet: cells/sizes.yaml left as it is")
+        return 1
+    print(f"feasible Pareto front: {len(front)} trial(s); chosen trial {chosen.number}: "
+          f"fit {chosen.values[0]:.2f} %, f3db {chosen.values[1]:.2f} GHz, i_int {chosen.values[2]:.1f} uA")
+    for k, v in chosen.params.items():
+        print(f"  {k} = {v:g}")
+    if a.write:
+        sizing.write_sizes(SIZES, chosen.params, sizing.provenance(study, chosen))
+        print(f"wrote {SIZES}")
+    return 0
+
+
+def cmd_build(a) -> int:
+    from .build import build_views, check_layout
+    from .circuit import build
+    det = build(a.units, a.bits)
+    build_views(det, va=not a.no_va)
+    if a.check:
+        res = check_layout(det, jobs=a.jobs or 2)
+        return 0 if res["drc"]["errors"] == 0 and res["lvs"]["pass"] else 1
+    return 0
+
+
+def cmd_drc(a) -> int:
+    from .build import check_layout
+    from .circuit import build
+    res = check_layout(build(a.units, a.bits), jobs=a.jobs or 2, do_lvs=False, density=a.density)
+    return 0 if res["drc"]["errors"] == 0 else 1
+
+
+def cmd_lvs(a) -> int:
+    from .build import check_layout
+    from .circuit import build
+    res = check_layout(build(a.units, a.bits), do_drc=False)
+    return 0 if res["lvs"]["pass"] else 1
+
+
+def cmd_family(a) -> int:
+    from .family import run_family
+    return run_family(jobs=a.jobs, va=not a.no_va)
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="edtil", description="IR-UWB energy-detector compiler (IHP SG13G2)")
     sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("build", help="write every view (spice, cdl, gds, lef, sym, va) into build/<cell>/")
+    _size_args(p)
+    p.add_argument("--no-va", action="store_true", help="skip the characterised Verilog-A model")
+    p.add_argument("--check", action="store_true", help="then run the kit DRC and LVS")
+    p.add_argument("--jobs", type=int, default=None); p.set_defaults(fn=cmd_build)
+    p = sub.add_parser("drc", help="kit DRC deck on build/<cell>/<cell>.gds"); _size_args(p)
+    p.add_argument("--density", action="store_true", help="include density/fill rules (finished tile)")
+    p.add_argument("--jobs", type=int, default=None); p.set_defaults(fn=cmd_drc)
+    p = sub.add_parser("lvs", help="kit LVS deck (deep) and finger check on build/<cell>/"); _size_args(p)
+    p.set_defaults(fn=cmd_lvs)
+    p = sub.add_parser("family", help="build and check all 20 sizes in parallel, print one table")
+    p.add_argument("--no-va", action="store_true"); p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_family)
     p = sub.add_parser("netlist", help="write build/<cell>/<cell>.spice"); _size_args(p)
     p.add_argument("--out", default=str(ROOT / "build")); p.set_defaults(fn=cmd_netlist)
     p = sub.add_parser("stimuli", help="write the pulse-train stimuli into tests/cases")
@@ -97,8 +184,15 @@ def main(argv=None) -> int:
     p.add_argument("--out", default=str(ROOT / "docs" / "devices.md")); p.set_defaults(fn=cmd_devices)
     p = sub.add_parser("model", help="characterise, write and validate the Verilog-A model"); _size_args(p)
     p.set_defaults(fn=cmd_model)
+    p = sub.add_parser("offset-budget", help="end-of-window offset sigma per device group (mismatch MC) "
+                                             "into docs/offset_budget.md"); _size_args(p)
+    p.add_argument("--corners", default="tt,ss_hot,ff_cold", help="comma-separated corner names")
+    p.add_argument("--mc", type=int, default=40, help="mismatch samples per group and corner (default 40)")
+    p.add_argument("--seed", type=int, default=1)
+    p.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs (at most 4)")
+    p.add_argument("--out", default=str(ROOT / "docs" / "offset_budget.md")); p.set_defaults(fn=cmd_offset_budget)
     for name, helptext in (("check", "run the benches and hold them against spec/detector.yaml"),
-                           ("signoff", "netlist + long-form check of a detector (schematic view)")):
+                           ("signoff", "schematic check, views, DRC, LVS, extraction, post-layout check, datasheet")):
         p = sub.add_parser(name, help=helptext); _size_args(p)
         p.add_argument("--corners", default=None, help="comma-separated corner names")
         p.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
@@ -108,6 +202,21 @@ def main(argv=None) -> int:
         else:
             p.add_argument("--short", action="store_true", help="short form (CI)")
             p.set_defaults(fn=cmd_signoff)
+    p = sub.add_parser("size", help="Optuna study over the leaf-cell sizes (cells/sizes.yaml)"); _size_args(p)
+    p.add_argument("--trials", type=int, default=40, help="finished trials the study should hold (default 40)")
+    p.add_argument("--jobs", type=int, default=None, help="worker processes (default: cores)")
+    p.add_argument("--seed", type=int, default=None, help="sampler seed (worker k uses seed+k)")
+    p.add_argument("--study", default="ed_size", help="study name (default ed_size)")
+    p.add_argument("--storage", default=None, help="Optuna RDB URL (default sqlite under build/sizing/)")
+    p.add_argument("--sampler", choices=["tpe", "nsga2"], default="tpe")
+    p.add_argument("--form", choices=["short", "smoke"], default="short",
+                   help="trial benches: short (rf at tt, window at tt/ss_hot/ff_cold) or smoke (tests)")
+    p.add_argument("--sim-jobs", type=int, default=1, help="ngspice runs per trial (default 1)")
+    p.add_argument("--timeout", type=float, default=900.0, help="seconds per trial before it is failed")
+    p.add_argument("--plot", default=None, help="write the Pareto-front PNG here")
+    p.add_argument("--write", action="store_true", help="write the chosen point into cells/sizes.yaml")
+    p.add_argument("--inject-fail", default="", help=argparse.SUPPRESS)   # tests: trial numbers made to fail
+    p.set_defaults(fn=cmd_size)
     a = ap.parse_args(argv)
     try:
         return a.fn(a)

@@ -32,10 +32,10 @@ Every bit starts with its dump, so the detector is reset before the first integr
 * ID (integrate/dump): low (dump) in [t_bit, t_bit + T_INT_START), high (integrate) in
   [t_bit + T_INT_START, t_bit + T_INT_END); T_INT_START = T_DUMP = 50 ns, T_INT_END = T_BIT, so
   ID falls at the end of the bit, i.e. at the start of the next bit's dump.  At t = 0 ID is low.
-* PH (chopper phase, centred chopping): N_CHOP = 8 phases per integration window
+* PH (chopper phase, centred chopping): N_CHOP = 32 phases per integration window
   [T_INT_START, T_INT_END) of length T_W = T_INT_END - T_INT_START = 950 ns.  PH starts each bit
   low and toggles at t_bit + T_INT_START + T_W (2k+1) / (2 N_CHOP), k = 0 .. N_CHOP-1
-  (`chop_edges`), so the window is split into T_W/16 low, 7 x T_W/8 alternating, T_W/16 low
+  (`chop_edges`), so the window is split into T_W/64 low, 31 x T_W/32 alternating, T_W/64 low
   (N_CHOP even): both phases get equal total time and the offset integrated in each phase is
   centred in the window.  PH is low during the dump.  `ph_pwl` gives the PWL text of one window
   (for the benches' ``VPH ph 0 PWL(...)``).
@@ -71,7 +71,9 @@ T_DUMP = 50e-9                 # dump (ID low) at the start of every bit
 T_INT_START = 50e-9            # ID rises (integration starts), relative to bit start (= T_DUMP)
 T_INT_END = 1000e-9            # ID falls (= T_BIT: the next bit's dump starts)
 T_W = T_INT_END - T_INT_START  # integration window length (950 ns)
-N_CHOP = 8                     # chopper phases per integration window (PH toggles N_CHOP times)
+N_CHOP = 32                    # chopper phases per integration window (PH toggles N_CHOP times);
+                               # 32 rather than 8: the chopped residual offset falls about as 1/N_CHOP
+                               # (mismatch MC, docs/hand_analysis.md §13)
 T_WIN_START = 70e-9            # pulse window start inside a bit
 T_WIN_END = 980e-9             # pulse window end (exclusive)
 T_READ = 999e-9                # end-of-window read instant inside a bit (just before the next dump)
@@ -169,6 +171,11 @@ CASES: dict[str, Case] = {c.name: c for c in (
     Case("train_11001_a100m_n20", "11001", 0.100, 20),
     Case("train_11001_a200m_n20", "11001", 0.200, 20),
     Case("train_11001_a300m_n40", "11001", 0.300, 40),
+    # the sensitivity row's stated input (spec/detector.yaml, docs/hand_analysis.md §13): the
+    # 11001 train, and the '1','0' pair that the mismatch MC runs per die (a '1' window, then a
+    # '0' window after a '1', the worst case for the dump); 11001 is decoded from the pair
+    Case("train_11001_a300m_n20", "11001", 0.300, 20),
+    Case("pair_10_a300m_n20", "10", 0.300, 20),
     Case("quiet_5bit", "00000", 0.0, 20),
     # single '1' windows used only to characterise the integrator (gain and compression) for
     # the Verilog-A model; the model is then validated on the 11001 trains above

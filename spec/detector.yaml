@@ -96,6 +96,16 @@ rows:
     min: 20
     bench: benches/train.cir
     hand: "§10 decision: threshold = beta_hand E/(4 C); margin = min over bits |v_bit - v_th|/v_th"
+  - id: sensitivity
+    name: "sensitivity: share of mismatch MC samples that decode 11001 at the stated input, 20 pulses per '1' bit x 300 mV peak (fifth-order Gaussian, 6.5 GHz), fixed threshold = half the nominal '1' level at the corner"
+    unit: "%"
+    min: 99
+    input: {case: train_11001_a300m_n20, npulses: 20, amp_mV: 300, energy_per_bit: 1.5307e-10}
+    mc: {short: 30, long: 200}
+    corners: {short: []}   # CI time: 30 dies took ~110 CPU-minutes at tt alone (32-phase chopping); measured by the long form (make signoff) at every corner
+    seed: 1
+    bench: benches/train_mc.cir
+    hand: "§13 sensitivity: the stated input gives v_1 = beta E/(2C) = 9.9 mV (hand, tt); one threshold for every die, half the nominal '1' level at the corner; all dies decode while |mean| + 2.6 sigma of the residual offset < v_1,nom/2; per die a '1' window and a '0'-after-'1' window (benches/train_mc.cir, tests/cases/pair_10_a300m_n20), 30 dies (short) / 200 (long), seed 1"
 # Constants of the hand model (docs/hand_analysis.md §5), used for the eq. (4) prediction
 # and the fixed decision threshold. beta_d: one squarer device, mu*Cox*W/L from
 # docs/devices.md at the squarer's bias; k_g, k_s: gate (MIM divider) and source (follower)

@@ -48,7 +48,7 @@ def test_timing_constants():
     assert st.T_INT_START == pytest.approx(st.T_DUMP)
     assert st.T_INT_END == pytest.approx(st.T_BIT)
     assert st.T_W == pytest.approx(950e-9)
-    assert st.N_CHOP == 8
+    assert st.N_CHOP == 32
     assert not hasattr(st, "T_PH_RISE") and not hasattr(st, "T_PH_FALL")
     assert st.T_INT_START < st.T_WIN_START < st.T_WIN_END < st.T_READ < st.T_INT_END
     assert st.T_READ == pytest.approx(999e-9)
@@ -95,13 +95,13 @@ def test_chop_edges():
     e = st.chop_edges(st.T_INT_START, st.T_W)
     assert len(e) == st.N_CHOP
     seg = np.diff([st.T_INT_START, *e, st.T_INT_END])
-    assert seg[0] == pytest.approx(st.T_W / 16) and seg[-1] == pytest.approx(st.T_W / 16)
-    assert np.allclose(seg[1:-1], st.T_W / 8)
-    assert len(seg) == 9
-    # PH low in segments 0, 2, ..., 8 and high in 1, 3, ..., 7: equal time, centred
+    assert seg[0] == pytest.approx(st.T_W / 64) and seg[-1] == pytest.approx(st.T_W / 64)
+    assert np.allclose(seg[1:-1], st.T_W / 32)
+    assert len(seg) == 33
+    # PH low in segments 0, 2, ..., 32 and high in 1, 3, ..., 31: equal time, centred
     low, high = seg[0::2].sum(), seg[1::2].sum()
     assert abs(low - high) < 1e-9 and low + high == pytest.approx(st.T_W)
-    assert e[0] == pytest.approx(st.T_INT_START + 950e-9 / 16)
+    assert e[0] == pytest.approx(st.T_INT_START + 950e-9 / 64)
     assert st.chop_edges(0.0, 1.0, 2) == pytest.approx([0.25, 0.75])
 
 
@@ -151,10 +151,10 @@ def test_generated_text_has_no_stale_numbers(gen):
             assert stale not in text, (name, stale)
     readme = (out / "README.md").read_text()
     assert "999 ns" in readme and "[t_bit, t_bit + 50 ns)" in readme
-    assert "525 ns" not in readme and "N_CHOP = 8" in readme and "109.375" in readme
-    assert "59.375 ns low" in readme and "7 x 118.75 ns alternating" in readme
-    ph = (out / "ph.inc").read_text()
-    assert "8 phases per window [50, 1000 ns)" in ph and "525" not in ph
+    assert "525 ns" not in readme and "N_CHOP = 32" in readme and "64.8438" in readme
+    assert "14.8438 ns low" in readme and "31 x 29.6875 ns alternating" in readme
+    ph = "\n".join(l for l in (out / "ph.inc").read_text().splitlines() if l.startswith("*"))
+    assert "32 phases per window [50, 1000 ns)" in ph and "525" not in ph
 
 
 def test_peak_amplitude_and_energy():

@@ -1,0 +1,88 @@
+"""Parasitic extraction with klayout-pex (kpex, its own Python >= 3.12 venv at .venv-pex):
+2.5D coupling-capacitance mode (CC). RC mode aborts on layouts holding npn13G2 (KIT_NOTES), so
+the extracted view holds every device as drawn plus the wiring capacitance to ground and between
+nets; wire resistance is not in it."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from .circuit import Detector
+from .pdk import EdtilError, kit
+
+ROOT = Path(__file__).resolve().parent.parent
+KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
+
+CONTENT = ("devices as drawn (kit LVS extraction: MOS W/L/AS/AD/PS/PD, npn13G2, cap_cmim, rppd, "
+           "rhigh) + wiring capacitance to ground and net-to-net coupling (kpex 2.5D, CC mode); "
+           "no wire resistance (kpex RC mode aborts on npn13G2)")
+
+
+def kpex_exe() -> Path:
+    exe = Path(os.environ.get("KPEX", KPEX))
+    if not exe.is_file():
+        raise EdtilError(f"kpex not found at {exe}: run `make pex-venv` (klayout-pex in a Python 3.12 venv)")
+    return exe
+
+
+def extract(det: Detector, cell_dir: Path, threads: int = 2) -> Path:
+    """Run kpex on build/<cell>/<cell>.gds; return the path of the wrapped extracted netlist
+    build/<cell>/<cell>_pex.spice, a .subckt with the block's ports that benches instance as
+    they do the schematic netlist."""
+    gds, cdl = cell_dir / f"{det.name}.gds", cell_dir / f"{det.name}.cdl"
+    if not gds.is_file():
+        raise EdtilError(f"{gds} not found: run `edtil build` first")
+    out = cell_dir / "pex"
+    if out.exists():
+        shutil.rmtree(out)
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(kit().parent)
+    env["PDK"] = "ihp-sg13g2"
+    env["KLAYOUT_PATH"] = str(kit() / "libs.tech" / "klayout")
+    cmd = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
+           "--cell", det.name, "--2.5D", "--mode", "CC", "--blackbox", "true",
+           "--threads", str(threads), "--out-dir", str(out)]
+    t0 = time.time()
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=3600)
+    (cell_dir / "pex.log").write_text(r.stdout + r.stderr)
+    found = sorted(out.glob("**/*_k25d_pex_netlist.spice"))
+    if r.returncode != 0 or not found:
+        raise EdtilError(f"kpex failed on {det.name} (see {cell_dir / 'pex.log'})")
+    text = wrap(found[0].read_text(), det)
+    dst = cell_dir / f"{det.name}_pex.spice"
+    tmp = dst.with_suffix(".spice.tmp")
+    tmp.write_text(text)
+    tmp.replace(dst)
+    print(f"[edtil] {det.name}: extracted in {time.time() - t0:.0f} s -> {dst}", flush=True)
+    return dst
+
+
+def wrap(kpex_text: str, det: Detector) -> str:
+    """Rename kpex's subcircuit (which lists every net as a pin) and wrap it in a .subckt with the
+    block's ports in the schematic's order."""
+    inner = f"{det.name}_kpex"
+    lines = kpex_text.replace("\n+", " ").splitlines()
+    pins = None
+    out = []
+    for ln in lines:
+        m = re.match(rf"^\.SUBCKT\s+{det.name}\s+(.*)$", ln, re.I)
+        if m:
+            pins = m.group(1).split()
+            ln = f".SUBCKT {inner} {m.group(1)}"
+        elif re.match(rf"^\.ENDS\b", ln, re.I):
+            ln = f".ENDS {inner}"
+        out.append(ln)
+    if pins is None:
+        raise EdtilError(f"kpex netlist has no .SUBCKT {det.name}")
+    missing = [p for p in det.ports if p not in pins]
+    if missing:
+        raise EdtilError(f"extracted netlist lacks the ports {missing}")
+    body = [f"* {det.name} extracted view: {CONTENT}", *out,
+            f".subckt {det.name} {' '.join(det.ports)}",
+            f"xpex {' '.join(pins)} {inner}",
+            f".ends {det.name}"]
+    return "\n".join(body) + "\n"

@@ -1,0 +1,99 @@
+"""`edtil size`: a short Optuna study (smoke-form trials) that resumes after an interruption
+and goes on past a failing trial. ~1.5 min with 2 workers (2 ngspice runs at a time)."""
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+from conftest import needs_sim
+
+optuna = pytest.importorskip("optuna")
+
+from edtil import sizing  # noqa: E402
+from edtil.circuit import load_sizes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _study(url, name):
+    return optuna.load_study(study_name=name, storage=sizing.make_storage(url))
+
+
+def test_params_round_trip_and_write(tmp_path):
+    base = load_sizes()
+    p = sizing.params_of(base)
+    assert sizing.apply_params(base, p) == base       # the reviewed point lies on the grid
+    src = ROOT / "cells" / "sizes.yaml"
+    dst = tmp_path / "sizes.yaml"
+    dst.write_text(src.read_text())
+    p2 = dict(p, squarer_w=0.2, npn_nx=2, i_hbt=25.0, cap_unit=10.5)
+    sizing.write_sizes(dst, p2, "Optuna study 'x', seed 3, trial 17")
+    new = load_sizes(dst)
+    assert new["squarer"] == {"w": 0.2, "l": base["squarer"]["l"]}
+    assert new["npn_nx"] == 2 and new["i_hbt"] == pytest.approx(25e-6)
+    assert new["cap_unit"] == {"w": 10.5, "l": 10.5}
+    assert "seed 3, trial 17" in new["provenance"]
+    # every other key and every comment line is kept
+    assert {k: v for k, v in new.items() if k not in ("squarer", "npn_nx", "i_hbt", "cap_unit", "provenance")} == \
+        {k: v for k, v in base.items() if k not in ("squarer", "npn_nx", "i_hbt", "cap_unit", "provenance")}
+    old_comments = [l for l in src.read_text().splitlines() if l.lstrip().startswith("#")]
+    assert old_comments == [l for l in dst.read_text().splitlines() if l.lstrip().startswith("#")]
+
+
+@needs_sim
+def test_study_resumes_and_survives_a_failing_trial(tmp_path):
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    kw = dict(storage=url, form="smoke", sim_jobs=1, timeout=300, progress_every=1e9)
+    t0 = time.time()
+    sizing.run_study("t_resume", trials=2, jobs=2, seed=3, **kw)
+    assert sizing.counts(_study(url, "t_resume"))["done"] == 2
+    # rerun to 4 on the same storage: continues, and trial 2 gets an impossible squarer
+    # length (ngspice crashes) that is recorded and does not stop the study
+    sizing.run_study("t_resume", trials=4, jobs=2, seed=3, inject_fail=(2,), **kw)
+    st = _study(url, "t_resume")
+    c = sizing.counts(st)
+    assert c["done"] == 4 and c["failed"] == 1 and c["complete"] == 3, c
+    bad = st.trials[2]
+    assert bad.state == optuna.trial.TrialState.FAIL
+    assert "ngspice" in bad.user_attrs["fail_reason"]
+    assert all(t.state == optuna.trial.TrialState.COMPLETE for t in st.trials if t.number != 2)
+    # a complete trial carries the figures, its objectives and the named constraints
+    t = st.trials[3]
+    assert len(t.values) == 3 and "droop@tt:max" in t.constraints and "area" in t.user_attrs["figures"]
+    print(f"resume + failing trial: {time.time() - t0:.0f} s")
+
+
+@needs_sim
+def test_interrupted_study_loses_no_trial(tmp_path):
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    cmd = [sys.executable, "-m", "edtil.cli", "size", "--study", "t_kill", "--storage", url,
+           "--trials", "3", "--jobs", "2", "--seed", "5", "--form", "smoke"]
+    proc = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        deadline = time.time() + 120
+        while time.time() < deadline:           # interrupt while trials are running
+            time.sleep(1)
+            try:
+                c = sizing.counts(_study(url, "t_kill"))
+            except Exception:                   # study not created yet
+                continue
+            if c["running"] >= 1:
+                time.sleep(3)
+                break
+        proc.send_signal(signal.SIGTERM)
+        out, _ = proc.communicate(timeout=60)
+    finally:
+        if proc.poll() is None:
+            proc.kill()
+    st = _study(url, "t_kill")
+    c = sizing.counts(st)
+    assert c["running"] == 0, out
+    assert c["waiting"] >= 1, out                # the interrupted trials are queued again
+    r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    # exit 1 only says that no trial is feasible (smoke trials measure f3db at 0.5 GHz only)
+    assert r.returncode in (0, 1) and "error" not in r.stderr, r.stdout + r.stderr
+    c = sizing.counts(_study(url, "t_kill"))
+    assert c["done"] == 3 and c["complete"] == 3 and c["waiting"] == 0 and c["running"] == 0, c

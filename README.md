@@ -7,10 +7,11 @@ IHP SG13G2 kit, for 1 to 4 squarer units and a 2- to 6-bit integration-capacitor
 every size against one specification table at process/voltage/temperature corners and under
 mismatch Monte Carlo.
 
-Milestone 1 (this state): specification from hand analysis, the core cell at transistor level
-(kit devices only), stimuli, benches, spec checker and planted faults, and a first Verilog-A
-view validated against the circuit at tt. Layout, extraction and Optuna sizing follow in their
-own issues.
+State: specification from hand analysis; the core cell at transistor level (kit devices
+only); stimuli, benches, spec checker and planted faults; the layout compiler (kit PCells,
+DRC- and LVS-clean for all 20 sizes) with the LEF, xschem symbol and Verilog-A views; parasitic
+extraction with kpex and the post-layout specification table and datasheet; an Optuna sizer.
+See the issues for what is left (post-layout RF performance, area, offset).
 
 ## Two commands on a fresh machine
 
@@ -20,32 +21,44 @@ make test        # the test suite (what CI runs: .ci/run)
 ```
 
 Both create `.venv` from the pinned `requirements.txt` (Python 3.11; `PYTHON=` to choose the
-interpreter) and install edtil into it; the CLI is then `.venv/bin/edtil`. They need the tools
-that are already on the machine: ngspice (45) and the IHP kit under `$PDK_ROOT/ihp-sg13g2`
+interpreter) and `.venv-pex` from `requirements-pex.txt` (klayout-pex needs Python >= 3.12;
+`PYTHON312=` to choose it), and install edtil into `.venv`; the CLI is then `.venv/bin/edtil`.
+They need the tools that are already on the machine: ngspice (45), KLayout (0.30) with the EDA
+Python that runs the kit's DRC/LVS scripts (`PYTHON_EXE`, default `/opt/eda/bin/python`),
+openvaf, xschem, openroad (LEF read-back test) and the IHP kit under `$PDK_ROOT/ihp-sg13g2`
 (default `PDK_ROOT=/opt/pdk`). A missing kit or tool stops with a one-line error naming it.
 
-* `make signoff` writes `build/ed_u2_b4/ed_u2_b4.spice`, runs the long-form benches at the
-  corners tt, ss_hot, ff_cold, sf, fs and a 200-sample mismatch Monte Carlo per corner, prints
-  the table `| row | corner | measured | limit | unit | paper | pass |`, writes
-  `build/ed_u2_b4/results.json` and the plots `eq4_fit.png`, `train.png`, `offset_mc.png`, and
-  exits non-zero if any row fails. At milestone 1 the view is "schematic". Other sizes:
-  `make signoff UNITS=3 BITS=5`. Takes ~30 min on 8 cores.
-* `make test` runs the short benches at tt, ss_hot and ff_cold with a 20-sample Monte Carlo,
-  prints the same table, checks the planted faults (a half-width squarer device must fail the
-  eq. (4) fit row; an opened dump switch must fail the dump-time row), the netlists of all 20
-  sizes, bad-input handling, the stimuli, the device facts, and the Verilog-A model of ed_u2_b4
-  (openvaf without warnings; end-of-window outputs within 10 % of the circuit on every stimulus
-  at tt, same decoding). ~15 min on 8 cores.
+* `make signoff` signs off `ed_u2_b4`: the long-form schematic benches at the corners tt,
+  ss_hot, ff_cold, sf, fs with the mismatch Monte Carlo; every view (`build/ed_u2_b4/`:
+  `.spice`, `.cdl`, `.gds`, `.lef`, `.sym`, `.va`); the kit's DRC (density rules off for the
+  unfinished block) and LVS (deep) with the finger check; extraction with kpex (2.5D, CC); the
+  same benches on the extracted netlist; and `build/ed_u2_b4/datasheet.md` with the table
+  `| row | corner | schematic | post-layout | change | limit | unit | paper | pass |`, the
+  DRC/LVS status, the area, the layout picture and the plots. Exits non-zero if any row fails.
+  Other sizes: `make signoff UNITS=3 BITS=5`.
+* `make test` runs the short schematic benches at tt, ss_hot and ff_cold with the Monte Carlo,
+  builds the smallest, the default and the largest size and runs the kit DRC and LVS on them,
+  a short post-layout check of the default size, the fault-planting stage (`make faults`:
+  squarer at 1/4 width -> spec check, half-width squarer device -> eq. (4) fit, opened dump switch
+  -> dump-time row, metal short and removed via -> LVS, spacing cut -> DRC rule M3.b), the
+  views (LEF read back by OpenROAD, symbol netlisted by xschem, Verilog-A compiled by openvaf and
+  compared with the circuit), a short Optuna study, stimuli and device facts.
 
-`make help` lists the other targets (`check`, `netlist`, `stimuli`, `devices`, `clean`).
+`make help` lists the other targets (`build`, `drc`, `lvs`, `family` (all 20 sizes in parallel,
+one table), `faults`, `check`, `netlist`, `stimuli`, `devices`, `clean`).
 
 ## CLI
 
 ```
+edtil build    --units N --bits B [--check] [--no-va]   # every view into build/ed_uN_bB/
+edtil drc      --units N --bits B [--density]          # kit DRC deck
+edtil lvs      --units N --bits B                      # kit LVS deck (deep) + finger check
+edtil family                                           # all 20 sizes: build, DRC, LVS, one table
 edtil netlist  --units N --bits B     # build/ed_uN_bB/ed_uN_bB.spice
 edtil check    --units N --bits B [--form short|long] [--corners tt,ss_hot] [--jobs J]
 edtil signoff  --units N --bits B [--short]
 edtil model    --units N --bits B     # Verilog-A view: characterise, write, compile (openvaf), validate
+edtil size     --trials N --seed S [--jobs J] [--storage URL]   # Optuna study (docs/sizing.md)
 edtil stimuli                          # regenerate tests/cases
 edtil devices                          # re-measure docs/devices.md
 ```
@@ -79,19 +92,40 @@ edtil/            the compiler (Python)
   devices.py      device facts for docs/devices.md
   views/verilog_a.py  the Verilog-A model of each size, v_o = beta/(2C) * integral(v_i^2)
   model_check.py  compiles it with openvaf and compares it with the circuit on tests/cases
+  layout/         the layout compiler: plan (rows, clusters, bank order) and draw.py (KLayout, kit PCells)
+  views/lef.py    LEF abstract from the GDS; views/symbol.py the xschem symbol
+  verify.py       the kit's DRC and LVS decks, verdicts from their reports; finger check
+  build.py        `edtil build`: all views, atomically; family.py all 20 sizes
+  pex.py          kpex extraction, wrapped as a block with the schematic's ports
+  signoff.py, datasheet.py  the sign-off flow and build/<cell>/datasheet.md
+  faults.py       planted faults on generated copies (netlist and GDS)
+  sizing.py       the Optuna study over the leaf-cell sizes
 benches/          ngspice control scripts, one per measurement, readable by hand (@name@ fields)
 cells/sizes.yaml  the leaf-cell sizes (reviewed data)
 spec/detector.yaml the specification table
-docs/             hand_analysis.md, devices.md (generated)
+docs/             hand_analysis.md, devices.md (generated), layout.md, sizing.md
 tests/cases/      stimuli written by edtil (fifth-order Gaussian pulse trains, 11001 at 1 Mbps)
 tests/fixtures/   files taken from elsewhere (none yet)
 build/            generated: netlists, results, plots (ignored by git)
 ```
 
-## The detector at milestone 1 (ed_u2_b4, schematic, short form)
+## Where the detector stands (ed_u2_b4)
 
-See `docs/hand_analysis.md` for the design and the reasoning; the measured table is printed by
-`make test` / `make signoff`. Known shortfalls (the tests mark them as expected failures, the
-limits stay): the end-of-window offset sigma under mismatch (4.0 / 5.1 / 6.2 mV at tt / ss_hot /
-ff_cold) is above its 3.8 mV limit, and at ss_hot the 11001 reference train decodes with only
-~1 % margin against the 20 % limit. Both belong to issue 9 (offset cancellation and sensitivity).
+Measured figures are printed by `make test` / `make signoff` and written into
+`build/ed_u2_b4/datasheet.md`; the reasoning is in `docs/hand_analysis.md`, the layout
+compiler in `docs/layout.md`, the sizing study in `docs/sizing.md`, the offset budget in
+`docs/offset_budget.md`. Known shortfalls (tests mark them as expected failures; limits stay):
+
+* Post-layout RF: the extracted -3 dB frequency is 4.5-5.2 GHz against 10 GHz (schematic
+  13-16 GHz): the squarer's gate nodes sit behind the PMOS gate switches and the emitter nodes
+  carry ~24 fF of wiring. The conversion gain extracted was 211 uA/V^2 with the 8 um coupling
+  cap and 275 with the 14 um cap now used (limit >= 220).
+* Area: the bus-matrix layout is ~3x the 12,000 um^2 limit (38,000 um^2 for ed_u2_b4).
+* Sensitivity under mismatch MC: 32-phase chopping brought the offset sigma to 1.4 / 1.4 /
+  2.5 mV (tt / ss_hot / ff_cold, 20 dies), but the 20 x 300 mV input decodes on 5 of 6 dies at
+  ss_hot and ff_cold (first, small MC); the CI short form holds the row at tt only (time).
+* At ss_hot the reference train's decision margin is below its 20 % limit.
+
+Tools and packages: everything named in the issues was served; klayout-pex runs in its own
+venv on the first Python >= 3.12 that runs (this machine's `python3.12` pyenv shim does not;
+the Makefile then takes /root/.pyenv/versions/3.12.1, or 3.13).

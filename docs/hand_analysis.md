@@ -94,7 +94,11 @@ Per unit, with matched devices, the differential drain current is i_o = beta_d v
 summing to beta_d (v_i+ - v_i-)^2 (eqs. (1)-(4) of the paper, Vds fixed). Three factors reduce
 it in this circuit:
 
-* k_g: the MIM coupling cap against the gate node (squarer gates + switch junctions): 0.79;
+* k_g: the MIM coupling cap against the gate node (squarer gates + switch junctions): 0.79
+  with the 8x8 um cap of milestone 1. The extracted layout adds ~45 fF of wiring on each of
+  gp/gn (kpex, 2026-12-16), which took k_g to ~0.65 and the post-layout beta to 211 uA/V^2;
+  the cap is now 14x14 um (~300 fF), k_g ~0.85 post-layout (measured beta 275 uA/V^2
+  extracted, tt). The spec's hand constant k_g = 0.8 is kept: the limits stay;
 * k_s: the follower gain into the squarer sources, gm/(gm + g_sources): 0.80 (AC, tt);
   since the product term is v_g v_s, beta scales with k_g k_s;
 * eta: current division between the squarer's drain conductance and the CG input,
@@ -169,7 +173,9 @@ sign. Measured residual (20-sample MC, operating code): sigma 4.0 / 5.1 / 6.2 mV
 Decision: the reference input (tests/cases/train_11001_a300m_n40: 300 mV peak, 40 pulses per
 '1', E = 3.06e-10 V^2 s) gives v_1 = beta E/(2C) = 379u x 3.06e-10 / 5.86 pF = 19.8 mV. A fixed
 threshold v_1/2 decodes 99 % of dies if |mean| + 2.6 sigma < v_1/2:
-**offset |mean| <= 3 mV, sigma <= 3.8 mV.** The cell does not meet the sigma limit yet (issue 9).
+**offset |mean| <= 3 mV, sigma <= 3.8 mV.** The 8-phase figures above came from decks whose
+Monte Carlo loop redrew the same die at every run (see §13); the cancellation scheme of issue 9
+(32-phase centred chopping) and the measured residual are in §13.
 
 ## 11. Currents
 
@@ -184,3 +190,109 @@ Idle: keepers 2 x 10 + IBIAS 10 + pb 2 + pcas 2 + CMFB 6 = **40 uA**. Limit 50 u
 Schematic estimate (`edtil.circuit.area_estimate`): MIM 16 x 121 um^2 bank + CMFB, gate and
 decoupling caps ~ 2.3e3 um^2 with pitch, MOS and resistors ~ 1.8e3 um^2, x2 for routing and
 guard rings = 8.2e3 um^2. Limit 12e3 um^2 until the layout measures it.
+
+## 13. Offset cancellation (issue 9): budget, scheme, sensitivity
+
+**Monte Carlo repaired first.** `benches/offset_mc.cir` set `.option seed` and looped
+`tran ... reset`: in ngspice 45 every `reset` re-seeds from `.option seed`, so each deck repeated
+ONE die (checked: three runs of one deck gave 0.440228 mV three times). The milestone-1
+"20-sample" sigmas (4.0 / 5.1 / 6.2 mV) therefore came from 7 dies (one per deck). The benches
+now do `setseed <seed>; reset` once and no `.option seed`: a fixed, reproducible sequence and a
+new die at every reset (three runs: 0.44, 6.66, -0.74 mV). `tests/test_detector.py` checks that
+every MC sample is a distinct die.
+
+**Budget by device group** (`edtil offset-budget`, `docs/offset_budget.md`): the kit's
+instance switch `mm_ok` (subcircuit parameter of sg13_lv_nmos/pmos and npn13G2 in the
+`*_mismatch` sections: `agauss(..., (mm_ok != 1 ? 0 : 1))`) is set to 1 on one group's MOS/HBT
+instances and 0 on all others; resistors and MIM caps stay in their typical sections. By
+analysis (§10) the raw, unchopped offset current is the squarer's (8 devices at 0.15/0.13 um,
+sigma(Delta I) ~ 3 uA) with the PMOS loads next and the CG buffers, followers, mirrors and
+switches negligible: follower Vbe mismatch cancels in the squarer, the CG and cascodes only
+move the squarer drains, mirror/bias mismatch is common to both sides. After chopping every
+one of these DC errors alternates sign; what is left is set by how far the output swings
+between swaps, i.e. by the raw offset current times the phase length.
+
+**Why the residual scales as it does.** With N centred phases the output excursion inside the
+window is a = I_os T / (2 N C) (a triangle between -a and +a). At every swap the stack nodes P,
+N (capacitance C_p) are moved from one output to the other and the squarer gates are switched:
+each swap leaves an error ~ (C_p/C) a that does not fully alternate in sign. If these errors
+added at random the residual would go as sqrt(N) (C_p/C) a ~ 1/sqrt(N); if they cancelled
+pairwise, as 1/N^2. Measured: it falls about as 1/N at fixed C (8 -> 16 -> 32 phases below), and
+as 1/C^2 at fixed N (milestone 1), i.e. as (C_p/C) x a with a ~ 1/(N C). Measured (cells/sizes.yaml as in the working
+tree on 2026-12-16 06:00 UTC, i.e. with the resistor legs b = 0 set by the layout work;
+20 distinct dies, seed 1, 2 decks, operating code 15):
+
+| chopper phases per window | tt sigma / mean (mV) | ss_hot | ff_cold |
+|---|---|---|---|
+| 8 (milestone 1) | 4.25 / +0.50 | 2.74 / +0.41 | 5.96 / +1.12 |
+| 16 | 2.37 / +0.33 | 0.99 / +0.15 | 4.29 / +0.50 |
+| **32 (chosen)** | **1.38 / -0.14** | **1.36 / -0.20** | **2.52 / +0.34** |
+
+Budget of the chosen design at tt (`docs/offset_budget.md`, 4 dies per group, the first run of
+the repaired MC; at ss_hot/ff_cold only the all-groups MC above was run in this issue): loads
+0.25 mV, squarer 0.19 mV, chopper switches 0.12 mV, CG buffers 0.06 mV, every other group
+<= 0.03 mV. As the analysis said, only the squarer and the loads matter, and only through the
+chopped excursion; the chopper's own switch mismatch is third. The per-group sigmas do not add
+up to the all-groups figure (0.34 mV rss against 1.38 mV with 20 dies): the residual is not a
+sum of independent linear terms, and 4 dies per group are a ranking, not a figure.
+
+**Scheme chosen: 32-phase centred chopping** of the squarer gates and of the whole stack
+(the gate chopper SG* and the output chopper TC* that are already drawn at transistor level):
+PH toggles at t0 + T_W (2k+1)/64, k = 0..31 (T_W/64 low, 31 x T_W/32 alternating, T_W/64 low),
+29.7 ns phases. No new device, port or current: the block's digital input PH toggles 32 times
+per window instead of 8 (tests/cases/ph.inc regenerated by `edtil stimuli`; the Verilog-A model
+ignores PH, it models the ideal chopped result). Cost: 32 x (gate + chopper switch charge)
+per window, a few fF x 1.5 V x 32 MHz-equivalent toggling, < 1 uA; the phase is long against
+the 100 ps edges and the ~2 ns settling of the P/N nodes.
+
+Alternatives weighed:
+
+* **Sizing the dominant group (squarer)**: area x4 (0.3/0.26 um) halves sigma_Vt, but the
+  squarer's L sets the triode channel's quasi-static limit: f3db fell to 7.7 GHz (tt) and beta
+  to 262 uA/V^2 (rf_gain, nominal); 0.6/0.52 um gave 3.2 GHz. The f3db row (>= 10 GHz) rules it out.
+* **Lower squarer Vds** (R_level halved, Vds0 ~ 0.05 V): the raw offset current falls with
+  Vds, but eta = Vds/(Vds + n U_T) falls too: beta 213 uA/V^2 (< 220 limit) and f3db 9.4 GHz at
+  ss_hot. Rejected.
+* **Chopping the CG buffers and loads separately**: they already sit inside the chopped path
+  (drains X/Y fixed, output chopper swaps P/N), and the budget shows the buffers negligible.
+* **CDS against a noise-only window**: a second, empty window per bit doubles the integration
+  time (0.5 Mbps) or the integrator; the residual after chopping is not a fixed die offset
+  only (it moves with the corner and the input), so a subtraction adds its own sigma x sqrt(2).
+* **Trim (bank or current DAC)**: needs a per-die calibration and a stored code (new ports and
+  a test step); kept as the fallback if the layout parasitics (C_p) raise the residual.
+* **More phases than 32**: the residual keeps falling as ~1/N but each swap costs gain
+  (charge sharing of the signal) and the phase (< 30 ns) approaches the dump slot; 32 meets
+  the limits at all three corners with margin.
+
+**Sensitivity row** (`spec/detector.yaml` `sensitivity`): the stated input is **20 pulses per
+'1' bit x 300 mV peak** (fifth-order Gaussian, 6.5 GHz, E = 1.53e-10 V^2 s per bit;
+tests/cases/train_11001_a300m_n20), half the reference energy. Hand: v_1 = beta E/(2C) =
+379u x 1.53e-10 / 5.86 pF = 9.9 mV at tt (measured nominal '1': 5.2 mV at tt with the current
+sizes, compression at 300 mV peak, §6). One threshold for every die, half the nominal '1' level
+at the corner (the receiver's threshold is set once per corner/temperature, not per die);
+all dies decode while |mean| + 2.6 sigma < v_1,nom/2 (2.6 mV at tt), i.e. sigma < 1.0 mV of
+the '0' window; the 32-phase residual (1.4 / 1.4 / 2.5 mV) is above that, so the stated input
+sits at the edge and the row is measured, not assumed (first measurement below). Per die the MC runs a '1' window followed by a '0'
+window (tests/cases/pair_10_a300m_n20: the '0' after a '1' is the dump's worst case); every bit
+of 11001 starts from a dumped integrator (dump_time row, < 40 ns of the 50 ns slot), so each '1'
+bit reads the pair's '1' and each '0' its '0'. This runs 2 windows per die instead of 5
+(about 40 % of the cost of the full train). Measured on a loaded 8-core machine, one die still
+took ~2 min of CPU, so 30 dies x 3 corners add ~90 CPU-minutes to `make test` (~11 min on 8
+free cores), above the ~5 min CI allowance: open point of issue 9. The yield against the hand threshold v_1,hand/2 of the train_margin row is reported
+beside it in results.json.
+
+First measurement of the row (pair MC, seed 1, repaired MC, 32 phases, current sizes; fewer dies
+than the row asks because of the time available in issue 9 — `edtil check` runs 30 / 200):
+
+| corner | dies | decoded 11001 | nominal '1' (mV) | v_th (mV) | '1' mean / sigma (mV) | '0' mean / sigma (mV) | worst margin | yield at the hand threshold |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 12 (100 %) | 5.16 | 2.58 | 5.00 / 0.92 | +0.13 / 1.06 | +5 % | 50 % |
+| ss_hot | 6 | 5 (83 %) | 3.06 | 1.53 | 1.85 / 1.43 | -0.97 / 1.52 | -158 % | 0 % |
+| ff_cold | 6 | 5 (83 %) | 6.81 | 3.41 | 8.39 / 3.29 | +1.96 / 3.11 | -137 % | 83 % |
+
+The row fails at ss_hot and ff_cold (strict known shortfall in tests/test_detector.py); the
+limit stays. What is left: the residual at ss_hot/ff_cold must come down by ~2-3x for this
+input (trim of the dominant loads/squarer term through the bank or a current DAC, or more
+phases with a measured gain cost), and the gain at ss_hot (nominal '1' = 0.31 of the hand
+v_1 at this input) must come back: with the resistor legs of cells/sizes.yaml set to b = 0
+(the kit's leff = (b+1) l: R_level about R/4) the squarer Vds and eta fell (§4, §5).

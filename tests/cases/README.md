@@ -7,6 +7,8 @@
 | `train_11001_a100m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 100 mV | 6.5 GHz | 1.7008e-11 |
 | `train_11001_a200m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 200 mV | 6.5 GHz | 6.8031e-11 |
 | `train_11001_a300m_n40_vid.inc` | `11001` | 1 Mbps | 40 | 300 mV | 6.5 GHz | 3.0614e-10 |
+| `train_11001_a300m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5307e-10 |
+| `pair_10_a300m_n20_vid.inc` | `10` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5307e-10 |
 | `quiet_5bit_vid.inc` | `00000` | 1 Mbps | 0 | 0 mV | 6.5 GHz | 0.0000e+00 |
 | `calib_1_a100m_n20_vid.inc` | `1` | 1 Mbps | 20 | 100 mV | 6.5 GHz | 1.7008e-11 |
 | `calib_1_a300m_n20_vid.inc` | `1` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5307e-10 |
@@ -37,10 +39,10 @@ Every bit starts with its dump, so the detector is reset before the first integr
 
 * ID low (dump) [t_bit, t_bit + 50 ns), high (integrate) [t_bit + 50 ns, t_bit + 1000 ns)
   (950 ns window); ID falls at the end of the bit, i.e. the next bit's dump.
-* PH (centred chopping, N_CHOP = 8 phases per window): low at t_bit, toggles at
-  t_bit + 50 ns + 950 ns x (2k+1)/16, k = 0..7
-  (109.375, 228.125, 346.875, 465.625, 584.375, 703.125, 821.875, 940.625 ns), i.e. 59.375 ns low,
-  7 x 118.75 ns alternating, 59.375 ns low: equal time in both phases, offset of
+* PH (centred chopping, N_CHOP = 32 phases per window): low at t_bit, toggles at
+  t_bit + 50 ns + 950 ns x (2k+1)/64, k = 0..31
+  (64.8438, 94.5312, 124.219, 153.906, 183.594, 213.281, 242.969, 272.656, 302.344, 332.031, 361.719, 391.406, 421.094, 450.781, 480.469, 510.156, 539.844, 569.531, 599.219, 628.906, 658.594, 688.281, 717.969, 747.656, 777.344, 807.031, 836.719, 866.406, 896.094, 925.781, 955.469, 985.156 ns), i.e. 14.8438 ns low,
+  31 x 29.6875 ns alternating, 14.8438 ns low: equal time in both phases, offset of
   each phase centred in the window.  PH is low during the dump.
 * Read instant (end of the window): t_bit + 999 ns.
 * Control edges start at the nominal instant and ramp linearly in 100 ps. At t = 0 ID and PH are low.
