@@ -67,7 +67,7 @@ def lvs(gds: Path, cdl: Path, cell: str, run_dir: Path) -> dict:
     (run_dir / "lvs.log").write_text(log)
     match = bool(re.search(r"Congratulations! Netlists match", log))
     mismatch = bool(re.search(r"ERROR : Netlists don't match|Netlists don't match", log))
-    extracted = sorted(run_dir.glob("**/*_extracted.cir")) + sorted(run_dir.glob("**/*.cir"))
+    extracted = sorted(run_dir.glob("**/*_extracted.cir"))
     res = {"match": match and not mismatch, "seconds": round(time.time() - t0, 1),
            "log": str(run_dir / "lvs.log"),
            "extracted": str(extracted[0]) if extracted else None}

@@ -377,15 +377,13 @@ for n, sx in spine_x.items():
     if n in ports:
         box("M5pin", sx - RW / 2, y_top - 0.6, sx + RW / 2, y_top)
         top.shapes(L["M5lbl"]).insert(pya.DText(n, pya.DTrans(pya.DVector(sx, y_top - 0.3))))
-row_nets = rows
 
 missing = [p for p in ports if p not in spine_x]
 if missing:
     raise RuntimeError(f"ports without a net in the layout: {missing}")
 
-top.flatten(-1, True) if SPEC.get("flatten") else None
 ly.write(SPEC["out_gds"])
 bb = top.dbbox()
 json.dump({"bbox": [bb.left, bb.bottom, bb.right, bb.top], "area_um2": bb.width() * bb.height(),
-           "rows": len(row_nets), "spines": len(spine_x)}, open(SPEC["out_json"], "w"))
-print(f"drew {SPEC['cell']}: {bb.width():.1f} x {bb.height():.1f} um, {len(row_nets)} rows")
+           "rows": len(rows), "spines": len(spine_x)}, open(SPEC["out_json"], "w"))
+print(f"drew {SPEC['cell']}: {bb.width():.1f} x {bb.height():.1f} um, {len(rows)} rows")
