@@ -72,8 +72,8 @@ SIM_TESTS := tests/test_detector.py
 test: venv pex-venv  ## the test suite: the long simulation stage and the layout/extraction stage run side by side
 	@mkdir -p build
 	@start=$$(date +%s); \
-	$(PY) -m pytest -v -rs $(SIM_TESTS) > build/test_sim.log 2>&1 & sim=$$!; \
-	$(PY) -m pytest -v -rs tests $(addprefix --ignore=,$(SIM_TESTS)) > build/test_rest.log 2>&1 & rest=$$!; \
+	$(PY) -m pytest -v -rs --durations=8 $(SIM_TESTS) > build/test_sim.log 2>&1 & sim=$$!; \
+	$(PY) -m pytest -v -rs --durations=12 tests $(addprefix --ignore=,$(SIM_TESTS)) > build/test_rest.log 2>&1 & rest=$$!; \
 	wait $$sim; rs=$$?; t1=$$(( $$(date +%s) - start )); wait $$rest; rr=$$?; t2=$$(( $$(date +%s) - start )); \
 	cat build/test_sim.log build/test_rest.log; \
 	echo "stage detector: exit $$rs after $$t1 s; stage model/layout/extraction/faults/views/sizing/rest: exit $$rr after $$t2 s"; \

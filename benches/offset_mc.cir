@@ -1,5 +1,6 @@
 * End-of-window output offset under device mismatch (Monte Carlo), zero RF input.
-* Same timing as window.cir: dump 0-100 ns, integrate 100-1050 ns (chopper PH: @chop@),
+* Same timing as window.cir: EN high from 20 ns, dump 0-100 ns, integrate 100-1050 ns
+* (chopper PH: @chop@; outer chopper PHO: 4 centred phases),
 * output read at 1049 ns. @nmc@ samples, seed @seed@, kit mismatch sections, bank code @code@.
 @libs@
 .temp @temp@
@@ -11,9 +12,11 @@ VIP vip 0 {vicm}
 VIN vin 0 {vicm}
 IB vdd ibias @ibias@
 VID id 0 PWL(0 0 100n 0 100.1n {vdd} 1050n {vdd} 1050.1n 0)
+VEN en 0 PWL(0 0 20n 0 20.1n {vdd})
 VPH ph 0 PWL(@phpwl@)
+VPHO pho 0 PWL(@phopwl@)
 @bitsrc@
-XDUT vdd vss vip vin op on id ph ibias @bitnodes@ @dutname@
+XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
 .nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
 .option rshunt=1e12
 .control

@@ -11,9 +11,11 @@ VIP vip 0 {vicm}
 VIN vin 0 {vicm}
 IB vdd ibias @ibias@
 VID id 0 PWL(0 0 20n 0 20.1n {vdd})
+VEN en 0 PWL(0 0 20n 0 20.1n {vdd})
 VPH ph 0 {@ph@*vdd}
+VPHO pho 0 {@pho@*vdd}
 @bitsrc@
-XDUT vdd vss vip vin op on id ph ibias @bitnodes@ @dutname@
+XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
 * 1 TOhm from every node to ground: lets the operating point converge (floating
 * CMFB sense node while integrating); negligible against the 10 MOhm-class output resistance
 .option rshunt=1e12

@@ -11,11 +11,13 @@ VIP vip 0 SIN({vicm} {amp/2} {freq})
 VIN vin 0 SIN({vicm} {-amp/2} {freq})
 IB vdd ibias @ibias@
 VID id 0 {vdd}
+VEN en 0 {vdd}
 VPH ph 0 {@ph@*vdd}
+VPHO pho 0 {@pho@*vdd}
 @bitsrc@
 VOP op 0 @vout@
 VON on 0 @vout@
-XDUT vdd vss vip vin op on id ph ibias @bitnodes@ @dutname@
+XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
 * start value for the npn self-heating nodes (the model divides by zero without it)
 .nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
 * 1 TOhm from every node to ground: lets the operating point converge (floating

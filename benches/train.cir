@@ -9,13 +9,15 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 .include @casedir@/@case@_vid.inc
 .include @casedir@/id.inc
+.include @casedir@/en.inc
 .include @casedir@/ph.inc
+.include @casedir@/pho.inc
 * ideal differential drive from the stimulus (LNA stand-in): bench only
 BIP vip 0 V={vicm} + v(vid)/2
 BIN vin 0 V={vicm} - v(vid)/2
 IB vdd ibias @ibias@
 @bitsrc@
-XDUT vdd vss vip vin op on id ph ibias @bitnodes@ @dutname@
+XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
 .nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
 .option rshunt=1e12
 .control

@@ -5,12 +5,14 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 .include @casedir@/@case@_vid.inc
 .include @casedir@/id.inc
+.include @casedir@/en.inc
 .include @casedir@/ph.inc
+.include @casedir@/pho.inc
 BIP vip 0 V={vicm} + v(vid)/2
 BIN vin 0 V={vicm} - v(vid)/2
 IB vdd ibias @ibias@
 @bitsrc@
-NDUT vdd vss vip vin op on id ph ibias @bitnodes@ edmodel @params@
+NDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ edmodel @params@
 .model edmodel @dutname@
 .control
 pre_osdi @osdi@

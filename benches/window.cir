@@ -1,5 +1,7 @@
 * One integration window of the detector, zero RF input.
-* Timing: dump (ID low) 0-100 ns, integrate 100-1050 ns (chopper PH: @chop@), dump again 1050-1150 ns, idle (ID low) to 1300 ns.
+* Timing: stack enabled (EN high) 20-1150 ns; dump (ID low) 0-100 ns, integrate 100-1050 ns
+* (chopper PH: @chop@; outer chopper PHO: 4 centred phases), dump again 1050-1150 ns, idle (EN low)
+* from 1150 ns to 1300 ns.
 * A differential test current @itest@ A (ideal, bench only) is pushed into OP and pulled from ON
 * during [@ton@, @toff@] to measure the integrator itself: droop (R_o against C) and dump time.
 * Bank code @code@.
@@ -13,11 +15,13 @@ VIP vip 0 {vicm}
 VIN vin 0 {vicm}
 IB vdd ibias @ibias@
 VID id 0 PWL(0 0 100n 0 100.1n {vdd} 1050n {vdd} 1050.1n 0)
+VEN en 0 PWL(0 0 20n 0 20.1n {vdd} 1150n {vdd} 1150.1n 0)
 VPH ph 0 PWL(@phpwl@)
+VPHO pho 0 PWL(@phopwl@)
 @bitsrc@
 ITP 0 op PWL(0 0 @ton@ 0 {@ton@+0.1n} @itest@ @toff@ @itest@ {@toff@+0.1n} 0)
 ITN on 0 PWL(0 0 @ton@ 0 {@ton@+0.1n} @itest@ @toff@ @itest@ {@toff@+0.1n} 0)
-XDUT vdd vss vip vin op on id ph ibias @bitnodes@ @dutname@
+XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
 .nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
 * 1 TOhm from every node to ground: operating-point aid, negligible against R_o
 .option rshunt=1e12

@@ -34,10 +34,11 @@ def log(msg: str) -> None:
     print(f"[edtil {time.strftime('%H:%M:%S')}] {msg}", file=sys.stderr, flush=True)
 
 
-def ph_window(t0: float = WINDOW_T0, t_w: float = WINDOW_TW) -> str:
-    """PWL text of the chopper phase PH for one window starting at t0 (centred chopping)."""
+def ph_window(t0: float = WINDOW_T0, t_w: float = WINDOW_TW, n: int = stimuli.N_CHOP) -> str:
+    """PWL text of a chopper phase (PH: n = N_CHOP, PHO: n = N_CHOP_OUT) for one window
+    starting at t0 (centred chopping)."""
     pts, level = ["0 0"], "0"
-    for t in stimuli.chop_edges(t0, t_w):
+    for t in stimuli.chop_edges(t0, t_w, n):
         new = "{vdd}" if level == "0" else "0"
         pts += [f"{t:.9g} {level}", f"{t + stimuli.T_EDGE:.9g} {new}"]
         level = new
@@ -72,10 +73,10 @@ def rf_gain(det: Detector, corner: Corner, form: str, jobs: int, netlist: str | 
         n1 = math.ceil(1e-9 / period)
         n2 = n1 + max(2, math.ceil(0.6e-9 / period))
         decks.append((f"rf_{corner.name}_{f / 1e9:g}G_{a * 1e3:g}m", bench.deck(
-            "rf_gain", det, corner, netlist=netlist, amp=a, freq=f, vout=0.9, ph=0,
+            "rf_gain", det, corner, netlist=netlist, amp=a, freq=f, vout=0.9, ph=0, pho=0,
             bitsrc=bitsrc(det, 0), tstep="1p", tstop=f"{n2 * period:.6g}",
             t1=f"{n1 * period:.6g}", t2=f"{n2 * period:.6g}")))
-    res = _check(run_many(decks, jobs=jobs), "conversion-gain")
+    res = _check(run_many(decks), "conversion-gain")
     io = {p: r.values["io"] for p, r in zip(points, res)}
     amps = np.array([a for a in sw["amps"] if a > 0])
     fits, errs = {}, {}
@@ -112,7 +113,7 @@ def window(det: Detector, corner: Corner, netlist: str | None = None, code: int 
     itest = itest if itest is not None else 2 * 0.15 * c / WINDOW_TW
     r = bench.run("window", det, corner, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
                   itest=f"{itest:.4g}", ton="150n", toff="1050n",
-                  phpwl=ph_window(),
+                  phpwl=ph_window(), phopwl=ph_window(n=stimuli.N_CHOP_OUT),
                   chop=f"{stimuli.N_CHOP} centred phases")
     v = r.values
     s0 = (v["v300"] - v["v200"]) / 100e-9
@@ -121,6 +122,42 @@ def window(det: Detector, corner: Corner, netlist: str | None = None, code: int 
     return {"droop": droop, "dump_time": tdump, "i_int": v["iint"] * 1e6, "i_idle": v["iidle"] * 1e6,
             "hbt_vce_max": v["vcemax"], "hbt_vce_min": v["vcemin"],
             "_window": {"vend": v["vend"], "vpost": v["vpost"], "itest": itest, "code": code}}
+
+
+# ---- common-mode feedback loop ------------------------------------------------------------------
+def cm_loop_netlist(det: Detector, netlist: str | None = None) -> str:
+    """The detector's netlist with the CMFB loop broken at the gate of its sense transistor MCS
+    (gate moved from cmx to cmxin) and the bench-only break elements of benches/cm_loop.cir
+    added inside the subcircuit. Works on the schematic netlist and on the extracted one (whose
+    MCS instance keeps its name and its gate on net cmx)."""
+    import re
+    from .netlist import spice
+    text = netlist if netlist is not None else spice(det)
+    text, n = re.subn(r"^(X?MMCS\s+\S+\s+)cmx(\s)", r"\1cmxin\2", text, count=1, flags=re.M | re.I)
+    if n != 1:
+        raise SimulationError(f"{det.name}: CMFB sense transistor MCS with its gate on cmx not found")
+    brk = ("RBRKP OP cmx 1G\nRBRKN ON cmx 1G\nLBRK cmx cmxin 1e6\nCINJ cmxin cminj 10\n"
+           "VINJ cminj 0 dc 0 ac 1\n")
+    ends = re.compile(rf"^\.ends\s+{det.name}\s*$", re.M | re.I)
+    if not ends.search(text):
+        raise SimulationError(f"{det.name}: no .ends {det.name} in the netlist")
+    # the break goes into the subcircuit that holds MCS (the inner one of an extracted view)
+    m = re.search(r"^X?MMCS\s", text, re.M | re.I)
+    end = re.compile(r"^\.ends\b.*$", re.M | re.I).search(text, m.end())
+    return text[:end.start()] + brk + text[end.start():]
+
+
+def cm_loop(det: Detector, corner: Corner, netlist: str | None = None) -> dict:
+    """CMFB loop gain T(f) while integrating (benches/cm_loop.cir): unity-gain frequency and phase
+    margin, and the output common mode against its target vcm."""
+    code = operating_code(det)
+    r = bench.run("cm_loop", det, corner, netlist=cm_loop_netlist(det, netlist), code=code,
+                  bitsrc=bitsrc(det, code))
+    v = r.values
+    pm = 180.0 - abs(v["ph_ugf"] - v["ph_lf"]) if not math.isnan(v.get("ugf", float("nan"))) else float("nan")
+    return {"cmfb_pm": pm,
+            "_cm": {"ugf_MHz": v.get("ugf", float("nan")) / 1e6, "t_lf_dB": v["t_lf"],
+                    "vcm_out": v["vcm_out"], "vcm_ref": v["vcm_ref"]}}
 
 
 # ---- offset under mismatch Monte Carlo ----------------------------------------------------------
@@ -143,17 +180,25 @@ def mismatch_netlist(det: Detector, groups) -> str:
     return "\n".join(out) + "\n"
 
 
+MC_CHUNK = 2      # Monte Carlo samples per ngspice deck (deck k draws from seed*1000+k)
+
+
+def mc_chunks(nmc: int) -> list[int]:
+    """Samples per deck: fixed chunks, so that a seed gives the same dies on any machine (the
+    decks then queue on the process-wide ngspice slots, sim.set_slots)."""
+    return [min(MC_CHUNK, nmc - k) for k in range(0, nmc, MC_CHUNK)]
+
+
 def offset_mc(det: Detector, corner: Corner, nmc: int, jobs: int, seed: int = 1,
               netlist: str | None = None) -> dict:
     code = operating_code(det)
-    jobs = max(1, min(jobs, nmc))
-    per = [nmc // jobs + (1 if k < nmc % jobs else 0) for k in range(jobs)]
+    per = mc_chunks(nmc)
     decks = [(f"mc_{corner.name}_{k}", bench.deck(
         "offset_mc", det, corner, mismatch=True, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
         nmc=n, seed=seed * 1000 + k, tmid="574n",
-        phpwl=ph_window(),
+        phpwl=ph_window(), phopwl=ph_window(n=stimuli.N_CHOP_OUT),
         chop=f"{stimuli.N_CHOP} centred phases")) for k, n in enumerate(per) if n]
-    res = _check(run_many(decks, jobs=jobs, timeout=3600), "Monte Carlo")
+    res = _check(run_many(decks, timeout=3600), "Monte Carlo")
     vend = np.array([v for r in res for k, v in sorted(r.values.items()) if k.startswith("vend")]) * 1e3
     if len(vend) < nmc or np.any(np.isnan(vend)):
         raise SimulationError(f"Monte Carlo at {corner.name}: {len(vend)} of {nmc} samples measured")
@@ -167,20 +212,26 @@ def offset_budget(det: Detector, corners=("tt", "ss_hot", "ff_cold"), nmc: int =
     group at a time (mm_ok=1 on that group's MOS/HBT instances only), plus all groups together.
     Returns {corner: {group: {"sigma": mV, "mean": mV, "n": samples}}}; the same seeds for
     every group."""
+    from concurrent.futures import ThreadPoolExecutor
     from .pdk import corner as get_corner
     present = {d.group for d in det.devices if d.kind in ("nmos", "pmos", "npn")}
-    out = {}
-    for cname in corners:
-        c = get_corner(cname)
-        out[cname] = {}
-        for g in [g for g in groups if g in present] + ["all"]:
-            nl = mismatch_netlist(det, present if g == "all" else g)
-            t0 = time.time()
-            r = offset_mc(det, c, nmc, jobs, seed, netlist=nl)
-            v = np.array(r["_mc"]["vend_mV"])
-            out[cname][g] = {"sigma": float(v.std(ddof=1)), "mean": float(v.mean()), "n": len(v)}
-            log(f"offset budget {det.name} {cname} {g}: sigma {out[cname][g]['sigma']:.2f} mV, "
-                f"mean {out[cname][g]['mean']:.2f} mV ({time.time() - t0:.0f} s)")
+    todo = [(cname, g) for cname in corners for g in [g for g in groups if g in present] + ["all"]]
+
+    def one(item):
+        cname, g = item
+        nl = mismatch_netlist(det, present if g == "all" else g)
+        t0 = time.time()
+        v = np.array(offset_mc(det, get_corner(cname), nmc, jobs, seed, netlist=nl)["_mc"]["vend_mV"])
+        log(f"offset budget {det.name} {cname} {g}: sigma {v.std(ddof=1):.2f} mV, "
+            f"mean {v.mean():.2f} mV ({time.time() - t0:.0f} s)")
+        return {"sigma": float(v.std(ddof=1)), "mean": float(v.mean()), "n": len(v)}
+
+    # every (corner, group) MC at once: their decks queue on the process-wide ngspice slots
+    with ThreadPoolExecutor(max_workers=len(todo)) as pool:
+        res = list(pool.map(one, todo))
+    out = {c: {} for c in corners}
+    for (cname, g), r in zip(todo, res):
+        out[cname][g] = r
     return out
 
 
@@ -254,8 +305,7 @@ def train_mc(det: Detector, corner: Corner, case: str, nmc: int, jobs: int, seed
     code = operating_code(det)
     cs = stimuli.get_case(case)
     nb = len(cs.bits)
-    jobs = max(1, min(jobs, nmc))
-    per = [nmc // jobs + (1 if k < nmc % jobs else 0) for k in range(jobs)]
+    per = mc_chunks(nmc)
     reads = "\n".join(f"  meas tran vb{k} find vo at={k * stimuli.T_BIT + stimuli.T_READ:.6g}\n"
                       f'  echo "RESULT vbit{k}_$&run $&vb{k}"' for k in range(nb))
     decks = [(f"trmc_{corner.name}_{k}", bench.deck(
@@ -263,7 +313,7 @@ def train_mc(det: Detector, corner: Corner, case: str, nmc: int, jobs: int, seed
         case=case, casedir=str(casedir), tread=f"{stimuli.T_READ * 1e9:g} ns", nmc=n,
         seed=seed * 1000 + k, tstop=f"{nb * stimuli.T_BIT:.6g}", reads=reads))
         for k, n in enumerate(per) if n]
-    res = _check(run_many(decks, jobs=jobs, timeout=3600), "pulse-train Monte Carlo")
+    res = _check(run_many(decks, timeout=3600), "pulse-train Monte Carlo")
     rows = []
     for r in res:
         runs = sorted({int(key.split("_")[1]) for key in r.values if key.startswith("vbit")})

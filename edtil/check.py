@@ -12,8 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import characterise as ch
+from . import sim
 from .circuit import Detector
-from .pdk import corner as get_corner
+from .pdk import cores, corner as get_corner
 from .spec import judge, limits, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,15 +32,17 @@ def measure_corner(det: Detector, cname: str, form: str, jobs: int, spec: dict,
     t0 = time.time()
     ch.log(f"{det.name} {cname}: conversion gain, window, pulse train, {nmc}-sample Monte Carlo"
            + (f" and {srow['mc'][form]}-sample pulse-train Monte Carlo" if srow else ""))
-    with ThreadPoolExecutor(max_workers=5) as pool:
-        f_sens = (pool.submit(ch.sensitivity, det, c, srow["input"]["case"], srow["mc"][form],
-                              max(1, jobs - 1), srow.get("seed", 1), netlist) if srow else None)
-        f_rf = pool.submit(ch.rf_gain, det, c, form, max(1, jobs - 1), netlist)
-        f_win = pool.submit(ch.window, det, c, netlist)
+    # the longest single deck (the 5-bit pulse train) queues first on the ngspice slots
+    with ThreadPoolExecutor(max_workers=6) as pool:
         f_tr = pool.submit(ch.train, det, c, case, netlist, ch.CASES, workdir / f"train_{cname}")
-        f_mc = pool.submit(ch.offset_mc, det, c, nmc, max(1, jobs - 1), 1, netlist)
+        f_sens = (pool.submit(ch.sensitivity, det, c, srow["input"]["case"], srow["mc"][form],
+                              jobs, srow.get("seed", 1), netlist) if srow else None)
+        f_mc = pool.submit(ch.offset_mc, det, c, nmc, jobs, 1, netlist)
+        f_rf = pool.submit(ch.rf_gain, det, c, form, jobs, netlist)
+        f_win = pool.submit(ch.window, det, c, netlist)
+        f_cm = pool.submit(ch.cm_loop, det, c, netlist)
         out = {}
-        for f in (f_rf, f_win, f_tr, f_mc, f_sens):
+        for f in (f_rf, f_win, f_tr, f_mc, f_sens, f_cm):
             if f is not None:
                 out.update(f.result())
     out["hbt_vce_max"] = max(out["hbt_vce_max"], out.pop("hbt_vce_max_train"))
@@ -53,7 +56,8 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
               out_dir: Path | None = None, plots: bool = True) -> dict:
     spec = load_spec()
     corners = corners or spec["corners"][form]
-    jobs = jobs or int(os.environ.get("EDTIL_JOBS", "0") or 0) or os.cpu_count() or 2
+    jobs = jobs or int(os.environ.get("EDTIL_JOBS", "0") or 0) or cores()
+    sim.set_slots(jobs)
     out_dir = out_dir or BUILD / det.name
     out_dir.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="work_", dir=out_dir))

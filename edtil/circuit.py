@@ -48,7 +48,7 @@ class Detector:
 
     @property
     def ports(self) -> list[str]:
-        return (["VDD", "VSS", "VIP", "VIN", "OP", "ON", "ID", "PH", "IBIAS"]
+        return (["VDD", "VSS", "VIP", "VIN", "OP", "ON", "ID", "EN", "PH", "PHO", "IBIAS"]
                 + [f"B{k}" for k in range(self.bits)])
 
     def cap_unit_f(self) -> float:
@@ -88,7 +88,7 @@ def _mos(name, kind, d, g, s, b, w, l, group, ng=None):
     return Device(name, kind, (d, g, s, b), {"w": round(w, 4), "l": l, "ng": ng}, group)
 
 
-RES_SEG_MAX = 30.0     # um: longest straight poly-resistor segment drawn
+RES_SEG_MAX = 10.0     # um: longest straight poly-resistor segment drawn (folded resistor blocks)
 RES_HEAD = 0.86        # um: the kit model's contact-head length (lhead in rppd/rhigh)
 
 
@@ -141,9 +141,17 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     def mirror_n(name, d, g, current, group):
         return _mos(name, "nmos", d, g, "VSS", "VSS", bu["w"] * current / ib, bu["l"], group)
 
-    # --- logic: complements of the control inputs
+    # --- logic: complements of the control inputs, and the squarer's modulation
+    # phm = PH xor PHO (transmission-gate XOR, buffered by two inverters): nested chopping, see
+    # the output section below and docs/hand_analysis.md §13
     dev += _inv("IID", "ID", "IDB", sz)
+    dev += _inv("IEN", "EN", "ENB", sz)
     dev += _inv("IPH", "PH", "PHB", sz)
+    dev += _inv("IPHO", "PHO", "PHOB", sz)
+    dev += _tg("TXA", "PH", "phx", "PHOB", "PHO", sz, "logic")
+    dev += _tg("TXB", "PHB", "phx", "PHO", "PHOB", sz, "logic")
+    dev += _inv("IPX", "phx", "phmb", sz)
+    dev += _inv("IPM", "phmb", "phm", sz)
     for k in range(bits):
         dev += _inv(f"IB{k}", f"B{k}", f"BB{k}", sz)
 
@@ -159,10 +167,24 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     i_g = sz["i_gate"]
     i_keep = sz["i_keep"]
     i_sink = N * (i_hbt + 2 * i_dev) + (i_rep + i_g) / 2
-    dev += [_mos("MSGON", "nmos", "IBIAS", "ID", "ngs", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors"),
-            _mos("MSGOFF", "nmos", "ngs", "IDB", "VSS", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors")]
-    dev.append(mirror_n("MSP", "sp", "ngs", i_sink - i_keep, "mirrors"))
-    dev.append(mirror_n("MSN", "sn", "ngs", i_sink - i_keep, "mirrors"))
+    # squarer-tracking part of the sinks: the squarer's DC current is set by voltages (Vov, Vds)
+    # and moves 0.6x .. 1.6x over the corners; a fixed sink gave the followers what was left,
+    # 16 uA of 40 at ff_cold and ~5 uA on mismatched dies (gain lost at 300 mV peak). A share
+    # sink_track of the sinks now follows the loads' current (= the squarer's, held by the
+    # CMFB): a PMOS copy on pg (1/track_div of a load) into an NMOS diode ntk, mirrored into
+    # both sinks. In idle pg is at VDD and this part is off with the squarer.
+    i_load_side = N * 2 * i_dev
+    k_tr, n_tr = sz["sink_track"], sz["track_div"]
+    i_tr = k_tr * i_load_side
+    dev += [_mos("MSGON", "nmos", "IBIAS", "EN", "ngs", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors"),
+            _mos("MSGOFF", "nmos", "ngs", "ENB", "VSS", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors")]
+    dev.append(mirror_n("MSP", "sp", "ngs", i_sink - i_keep - i_tr, "mirrors"))
+    dev.append(mirror_n("MSN", "sn", "ngs", i_sink - i_keep - i_tr, "mirrors"))
+    ldm = sz["load"]
+    dev.append(_mos("MTR", "pmos", "ntk", "pg", "VDD", "VDD", ldm["w"] * N / n_tr, ldm["l"], "mirrors"))
+    dev.append(mirror_n("MTD", "ntk", "ntk", i_load_side / n_tr, "mirrors"))
+    dev.append(mirror_n("MTP", "sp", "ntk", i_tr, "mirrors"))
+    dev.append(mirror_n("MTN", "sn", "ntk", i_tr, "mirrors"))
     # keepers: always-on part of the sinks, so the emitters and the bias nodes riding on
     # them stay alive in idle and the window starts without a slow wake-up
     dev.append(mirror_n("MKP", "sp", "IBIAS", i_keep, "mirrors"))
@@ -172,13 +194,13 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     dev.append(Device("QP", "npn", ("vc", "VIP", "sp", "VSS"), {"Nx": sz["npn_nx"]}, "followers"))
     dev.append(Device("QN", "npn", ("vc", "VIN", "sn", "VSS"), {"Nx": sz["npn_nx"]}, "followers"))
 
-    # --- squarer units: sources fixed on the emitters, gates chopped.
-    # Phase 1 (PH low): A,B (drain X) cross-coupled -> X carries +beta*v^2;
-    # phase 2 (PH high): C,D (drain Y) cross-coupled -> Y carries it. Each emitter feeds one
-    # device of each branch in both phases, so follower Vbe mismatch cancels; the drains
-    # are fixed, so every DC error of the X and Y paths is swapped by the output chopper.
+    # --- squarer units: sources fixed on the emitters, gates chopped by phm.
+    # phm low: A,B (drain X) cross-coupled -> X carries +beta*v^2; phm high: C,D (drain Y)
+    # cross-coupled -> Y carries it. Each emitter feeds one device of each branch in both
+    # phases, so follower Vbe mismatch cancels; the drains are fixed, so every DC error of the
+    # X and Y paths is not modulated and is chopped away by the two choppers further up.
     sq, gs = sz["squarer"], sz["gate_switch"]
-    #        source  gate in phase 1  gate in phase 2  drain
+    #        source  gate (phm low)  gate (phm high)  drain
     conn = {"A": ("sn", "gp", "gn", "X"), "B": ("sp", "gn", "gp", "X"),
             "C": ("sp", "gp", "gn", "Y"), "D": ("sn", "gn", "gp", "Y")}
     for u in range(1, N + 1):
@@ -188,8 +210,8 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
             gate = f"g{u}{t.lower()}"
             dev.append(_mos(nm, "nmos", drain, gate, src, "VSS", w, sq["l"], "squarer"))
             # PMOS pass switches: the gate bias (~0.85-1.05 V) keeps Vsg large at every corner
-            dev.append(_mos(f"SG{u}{t}1", "pmos", g1, "PH", gate, "VDD", gs["w"], gs["l"], "switches"))
-            dev.append(_mos(f"SG{u}{t}2", "pmos", g2, "PHB", gate, "VDD", gs["w"], gs["l"], "switches"))
+            dev.append(_mos(f"SG{u}{t}1", "pmos", g1, "phm", gate, "VDD", gs["w"], gs["l"], "switches"))
+            dev.append(_mos(f"SG{u}{t}2", "pmos", g2, "phmb", gate, "VDD", gs["w"], gs["l"], "switches"))
 
     # --- bias of the squarer and of the CG buffers, riding on the emitters:
     #  q  = emitter common mode + Vds0, Vds0 = (i_rep + i_gate)/2 * R_level
@@ -218,72 +240,106 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     hc = sz["hold_cap"]
     dev.append(Device("CVB", "cap", ("vbr", "VSS"), {"w": hc["w"], "l": hc["l"], "m": 1}, "replica"))
     # CG gates: connected to vbr while integrating, grounded in idle
-    dev += _tg("TVB", "vbr", "vbg", "ID", "IDB", sz, "replica")
-    dev.append(_mos("MVBOFF", "nmos", "vbg", "IDB", "VSS", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "replica"))
+    dev += _tg("TVB", "vbr", "vbg", "EN", "ENB", sz, "replica")
+    dev.append(_mos("MVBOFF", "nmos", "vbg", "ENB", "VSS", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "replica"))
 
     # --- common-gate current buffers and NMOS cascodes
-    dev.append(_mos("MCGP", "nmos", "cp", "vbg", "X", "VSS", cg["w"] * N, cg["l"], "buffers"))
-    dev.append(_mos("MCGN", "nmos", "cn", "vbg", "Y", "VSS", cg["w"] * N, cg["l"], "buffers"))
+    # --- common-gate current buffers, the inner chopper, NMOS cascodes.
+    # Inner chopper (PH) at the cascodes' sources, low-impedance nodes that barely move with the
+    # output: the CG drains dx/dy swap between the cascodes (PH low: X path -> cp).
+    csw = sz["chop_nsw"]
+    dev.append(_mos("MCGP", "nmos", "dx", "vbg", "X", "VSS", cg["w"] * N, cg["l"], "buffers"))
+    dev.append(_mos("MCGN", "nmos", "dy", "vbg", "Y", "VSS", cg["w"] * N, cg["l"], "buffers"))
+    dev.append(_mos("TCX1", "nmos", "dx", "PHB", "cp", "VSS", csw["w"] * N, csw["l"], "chopper"))
+    dev.append(_mos("TCX2", "nmos", "dx", "PH", "cn", "VSS", csw["w"] * N, csw["l"], "chopper"))
+    dev.append(_mos("TCY1", "nmos", "dy", "PHB", "cn", "VSS", csw["w"] * N, csw["l"], "chopper"))
+    dev.append(_mos("TCY2", "nmos", "dy", "PH", "cp", "VSS", csw["w"] * N, csw["l"], "chopper"))
     dev.append(_mos("MCCP", "nmos", "P", "vcn", "cp", "VSS", cc["w"] * N, cc["l"], "buffers"))
     dev.append(_mos("MCCN", "nmos", "N", "vcn", "cn", "VSS", cc["w"] * N, cc["l"], "buffers"))
 
-    # --- PMOS cascode loads; cascode gate switched off (pulled to VDD) in idle
+    # --- PMOS cascode loads (gates pg pulled to VDD in idle, see MPGU)
     # pcas = VDD - Vsg(load replica at the loads' density) - i_br*R_pcas: loads sit
     # ~i_br*R_pcas from VDD
     ld, lc, rp = sz["load"], sz["load_cascode"], sz["pcas_res"]
     dev.append(_mos("MLR", "pmos", "plr", "plr", "VDD", "VDD", ld["w"] * i_br / (2 * i_dev), ld["l"], "bias"))
     dev += _res("RPC", "res", "plr", "pcas", rp, "bias")
     dev.append(mirror_n("MBPC", "pcas", "IBIAS", i_br, "bias"))
-    dev.append(_mos("MPCG", "nmos", "pcas", "ID", "pcg", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "loads"))
-    dev.append(_mos("MPCU", "pmos", "pcg", "ID", "VDD", "VDD", sz["switch_p"]["w"], sz["switch_p"]["l"], "loads"))
+    # idle (EN low): the loads' gate line pg is pulled to VDD (loads off). The cascode gates stay
+    # on pcas: pcas is a slow node (~2 uA into the cascode gates through R_pcas), and releasing
+    # it at every wake-up took ~100 ns at ss_hot; pg is the CMFB's diode node and recovers in ns
+    dev.append(_mos("MPGU", "pmos", "pg", "EN", "VDD", "VDD", sz["switch_p"]["w"], sz["switch_p"]["l"], "loads"))
+    # loads swapped between the PMOS cascodes by the inner chopper too (lp/ln, low impedance)
+    lsw = sz["chop_psw"]
     dev.append(_mos("MLP", "pmos", "lp", "pg", "VDD", "VDD", ld["w"] * N, ld["l"], "loads"))
     dev.append(_mos("MLN", "pmos", "ln", "pg", "VDD", "VDD", ld["w"] * N, ld["l"], "loads"))
-    dev.append(_mos("MLCP", "pmos", "P", "pcg", "lp", "VDD", lc["w"] * N, lc["l"], "loads"))
-    dev.append(_mos("MLCN", "pmos", "N", "pcg", "ln", "VDD", lc["w"] * N, lc["l"], "loads"))
+    dev.append(_mos("TCL1", "pmos", "lp", "PH", "lcp", "VDD", lsw["w"] * N, lsw["l"], "chopper"))
+    dev.append(_mos("TCL2", "pmos", "lp", "PHB", "lcn", "VDD", lsw["w"] * N, lsw["l"], "chopper"))
+    dev.append(_mos("TCL3", "pmos", "ln", "PH", "lcn", "VDD", lsw["w"] * N, lsw["l"], "chopper"))
+    dev.append(_mos("TCL4", "pmos", "ln", "PHB", "lcp", "VDD", lsw["w"] * N, lsw["l"], "chopper"))
+    dev.append(_mos("MLCP", "pmos", "P", "pcas", "lcp", "VDD", lc["w"] * N, lc["l"], "loads"))
+    dev.append(_mos("MLCN", "pmos", "N", "pcas", "lcn", "VDD", lc["w"] * N, lc["l"], "loads"))
 
-    # --- CMFB: capacitive common-mode sense (two MIM caps from OP/ON to cmx, cmx reset
-    # to vcm in the dump), one NMOS pair cmx vs vcm; the reference branch's PMOS diode
-    # pg is the loads' mirror master: the loads carry i_load when the reference branch
-    # takes cmfb_balance of the tail, so the CMFB covers 0 .. i_load/cmfb_balance.
+    # --- CMFB: capacitive common-mode sense (two MIM caps from OP/ON to cmx; cmx reset to vcm
+    # while the stack is off), one NMOS pair cmx vs vcm on a tail of cmfb_tail_ratio*IBIAS,
+    # switched with the stack (its mirror gate is the gated line ngs: no CMFB current in idle);
+    # the reference branch's PMOS diode pg is the loads' mirror master and the sense branch's
+    # diode a copy of it. The loads carry i_load when the share cmfb_share of the tail flows in
+    # the master, so the CMFB covers 0 .. i_load/cmfb_share: the squarer stack's current moves
+    # 0.6x .. 1.6x against IBIAS over the corners and ~+-25 % more with mismatch
+    # (docs/hand_analysis.md §14). Loop: the output common-mode capacitance (CCOP/CCON) is the
+    # dominant pole, pg (load gates / gm of MCG) the second (benches/cm_loop.cir).
     i_tail = sz["cmfb_tail_ratio"] * ib
     i_load = N * 2 * i_dev
-    se, pdd, cs = sz["cmfb_sense"], sz["cmfb_pdiode"], sz["cmfb_cap"]
+    se, cs, co, vc = sz["cmfb_sense"], sz["cmfb_cap"], sz["cmo_cap"], sz["vcm_cap"]
     dev.append(Device("CCM1", "cap", ("OP", "cmx"), {"w": cs["w"], "l": cs["l"], "m": 1}, "cmfb"))
     dev.append(Device("CCM2", "cap", ("ON", "cmx"), {"w": cs["w"], "l": cs["l"], "m": 1}, "cmfb"))
-    dev += _tg("TCM", "cmx", "vcm", "IDB", "ID", sz, "cmfb")
-    dev.append(mirror_n("MCT", "tl", "IBIAS", i_tail, "cmfb"))
+    dev += _tg("TCM", "cmx", "vcm", "ENB", "EN", sz, "cmfb")
+    dev.append(Device("CCOP", "cap", ("OP", "VSS"), {"w": co["w"], "l": co["l"], "m": 1}, "cmfb"))
+    dev.append(Device("CCON", "cap", ("ON", "VSS"), {"w": co["w"], "l": co["l"], "m": 1}, "cmfb"))
+    dev.append(mirror_n("MCT", "tl", "ngs", i_tail, "cmfb"))
     dev.append(_mos("MCS", "nmos", "ca", "cmx", "tl", "VSS", se["w"], se["l"], "cmfb"))
     dev.append(_mos("MCR", "nmos", "pg", "vcm", "tl", "VSS", se["w"], se["l"], "cmfb"))
-    dev.append(_mos("MCA", "pmos", "ca", "ca", "VDD", "VDD", pdd["w"], pdd["l"], "cmfb"))
-    dev.append(_mos("MCG", "pmos", "pg", "pg", "VDD", "VDD", ld["w"] * N * (i_tail * sz["cmfb_balance"]) / i_load, ld["l"], "cmfb"))
-    # output common-mode target: midway between the NMOS and PMOS cascode gates, i.e.
-    # the middle of the output range at every corner
+    w_mcg = ld["w"] * N * (sz["cmfb_share"] * i_tail) / i_load
+    dev.append(_mos("MCA", "pmos", "ca", "ca", "VDD", "VDD", w_mcg, ld["l"], "cmfb"))
+    dev.append(_mos("MCG", "pmos", "pg", "pg", "VDD", "VDD", w_mcg, ld["l"], "cmfb"))
+    # output common-mode target: midway between the NMOS and PMOS cascode gates, i.e. the middle
+    # of the output range at every corner; decoupled (the divider is ~85 kOhm)
     rv = sz["vcm_res"]
     dev += _res("RVM1", "rhigh", "vcn", "vcm", rv, "cmfb")
     dev += _res("RVM2", "rhigh", "vcm", "pcas", rv, "cmfb")
+    dev.append(Device("CVCM", "cap", ("vcm", "VSS"), {"w": vc["w"], "l": vc["l"], "m": 1}, "cmfb"))
 
-    # --- output chopper (transmission gates), dump and common-mode reset
-    # the squared current is pulled from P in phase 1 (N in phase 2): P drives ON in phase 1
-    # and OP in phase 2, so v_o = OP - ON rises with the input energy in both phases
-    dev += _tg("TC1P", "P", "ON", "PHB", "PH", sz, "chopper")
-    dev += _tg("TC1N", "N", "OP", "PHB", "PH", sz, "chopper")
-    dev += _tg("TC2P", "P", "OP", "PH", "PHB", sz, "chopper")
-    dev += _tg("TC2N", "N", "ON", "PH", "PHB", sz, "chopper")
+    # --- outer chopper (PHO, transmission gates) between the cascode drains P/N and the outputs:
+    # it chops what the inner chopper cannot (the cascodes' and the inner switches' own errors),
+    # at a few phases per window only, so that its charge sharing costs little droop.
+    # With phm = PH xor PHO the squared current reaches P when PH = PHO, N otherwise; PHO low
+    # connects P -> ON and N -> OP, so v_o = OP - ON rises with the input energy in every phase.
+    dev += _tg("TC1P", "P", "ON", "PHOB", "PHO", sz, "chopper")
+    dev += _tg("TC1N", "N", "OP", "PHOB", "PHO", sz, "chopper")
+    dev += _tg("TC2P", "P", "OP", "PHO", "PHOB", sz, "chopper")
+    dev += _tg("TC2N", "N", "ON", "PHO", "PHOB", sz, "chopper")
+    # --- dump (ID low) and common-mode reset of the outputs (and of cmx above) only while the
+    # stack is off (EN low): with the stack on, the CMFB holds the common mode through the dumps
+    # (a reset at every dump was tried: the common-mode step at each release converts to a
+    # differential error of several mV on mismatched dies)
     dump_gate = ("VSS", "VDD") if faults.get("open_dump") else ("IDB", "ID")
     dev += _tg("TDUMP", "OP", "ON", dump_gate[0], dump_gate[1], sz, "dump", size=sz["dump_switch"])
-    dev += _tg("TRSP", "OP", "vcm", "IDB", "ID", sz, "dump")
-    dev += _tg("TRSN", "ON", "vcm", "IDB", "ID", sz, "dump")
+    dev += _tg("TRSP", "OP", "vcm", "ENB", "EN", sz, "dump")
+    dev += _tg("TRSN", "ON", "vcm", "ENB", "EN", sz, "dump")
 
     # --- integration capacitor bank: one always-on unit + binary-weighted switched units
     cu = sz["cap_unit"]
     dev.append(Device("CU0", "cap", ("OP", "ON"), {"w": cu["w"], "l": cu["l"], "m": 1}, "bank"))
     for k in range(bits):
         dev.append(Device(f"CB{k}", "cap", (f"c{k}p", f"c{k}n"), {"w": cu["w"], "l": cu["l"], "m": 2 ** k}, "bank"))
-        # minimum switches: wider ones (width following 2^k) halve the dump time and the
-        # ss droop but their charge injection at every chopper swap raised the end-of-window
-        # offset sigma from 4.0 to 6.7 mV (tt, 20-sample MC); offset is the critical row
-        dev += _tg(f"TB{k}P", "OP", f"c{k}p", f"B{k}", f"BB{k}", sz, "bank")
-        dev += _tg(f"TB{k}N", "ON", f"c{k}n", f"B{k}", f"BB{k}", sz, "bank")
+        # switch width follows the bit weight: every bit sees the same R*C, and the IR drop of
+        # the chopped offset current across the switches at the read instant stays
+        # I_os * R_unit * C_unit / C (docs/hand_analysis.md §13)
+        bsw = sz["bank_switch"]
+        tsz = {"n": {"w": bsw["n"]["w"] * 2 ** k, "l": bsw["n"]["l"]},
+               "p": {"w": bsw["p"]["w"] * 2 ** k, "l": bsw["p"]["l"]}}
+        dev += _tg(f"TB{k}P", "OP", f"c{k}p", f"B{k}", f"BB{k}", sz, "bank", size=tsz)
+        dev += _tg(f"TB{k}N", "ON", f"c{k}n", f"B{k}", f"BB{k}", sz, "bank", size=tsz)
 
     for fault in faults:
         if fault not in ("halfwidth", "open_dump"):

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from .pdk import EdtilError
+from .pdk import EdtilError, cores
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -89,7 +89,9 @@ def cmd_offset_budget(a) -> int:
     from .pdk import corner as get_corner
     for c in corners:
         get_corner(c)
-    budget = ch.offset_budget(det, corners, nmc=a.mc, jobs=min(a.jobs, 4), seed=a.seed)
+    from . import sim
+    sim.set_slots(a.jobs)
+    budget = ch.offset_budget(det, corners, nmc=a.mc, jobs=a.jobs, seed=a.seed)
     text = ch.budget_markdown(det, budget, a.mc, a.seed)
     _write_atomic(Path(a.out), text)
     print(text)
@@ -109,7 +111,7 @@ def cmd_size(a) -> int:
     from . import sizing
     from .circuit import SIZES
     inject = tuple(int(x) for x in a.inject_fail.split(",") if x.strip()) if a.inject_fail else ()
-    study = sizing.run_study(a.study, a.trials, a.jobs or os.cpu_count() or 1, a.seed, a.storage,
+    study = sizing.run_study(a.study, a.trials, a.jobs or cores(), a.seed, a.storage,
                              a.units, a.bits, a.form, a.sampler, a.sim_jobs, a.timeout,
                              inject_fail=inject)
     front = sizing.pareto(sizing.feasible_trials(study))
@@ -189,7 +191,7 @@ def main(argv=None) -> int:
     p.add_argument("--corners", default="tt,ss_hot,ff_cold", help="comma-separated corner names")
     p.add_argument("--mc", type=int, default=40, help="mismatch samples per group and corner (default 40)")
     p.add_argument("--seed", type=int, default=1)
-    p.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs (at most 4)")
+    p.add_argument("--jobs", type=int, default=cores(), help="parallel ngspice runs (default: cores)")
     p.add_argument("--out", default=str(ROOT / "docs" / "offset_budget.md")); p.set_defaults(fn=cmd_offset_budget)
     for name, helptext in (("check", "run the benches and hold them against spec/detector.yaml"),
                            ("signoff", "schematic check, views, DRC, LVS, extraction, post-layout check, datasheet")):

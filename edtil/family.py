@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .circuit import BITS_RANGE, UNITS_RANGE
+from .pdk import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -36,7 +37,7 @@ def _one(units: int, bits: int, va: bool) -> dict:
 
 
 def run_family(jobs: int | None = None, va: bool = False) -> int:
-    jobs = jobs or max(1, (os.cpu_count() or 2))
+    jobs = jobs or max(1, cores())
     sizes = [(u, b) for u in UNITS_RANGE for b in BITS_RANGE]
     print(f"edtil family: {len(sizes)} sizes on {jobs} worker(s)", flush=True)
     t0 = time.time()

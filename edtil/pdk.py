@@ -11,6 +11,14 @@ class EdtilError(RuntimeError):
     """An error with a one-line message telling the user what to fix."""
 
 
+def cores() -> int:
+    """CPU cores this process may use (its affinity mask, e.g. under taskset or a CI limit)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # pragma: no cover (non-Linux)
+        return os.cpu_count() or 2
+
+
 def pdk_root() -> Path:
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     kit = root / "ihp-sg13g2"

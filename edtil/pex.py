@@ -62,27 +62,35 @@ def extract(det: Detector, cell_dir: Path, threads: int = 2) -> Path:
 
 
 def wrap(kpex_text: str, det: Detector) -> str:
-    """Rename kpex's subcircuit (which lists every net as a pin) and wrap it in a .subckt with the
-    block's ports in the schematic's order."""
-    inner = f"{det.name}_kpex"
+    """kpex's subcircuit lists every net as a pin: inline its body in a .subckt with the block's
+    ports in the schematic's order, so that its internal nets are nodes of the block (benches
+    probe xdut.sp, xdut.vc, ...). Nets named inside a leaf cell (``\\$1.sp``) take their plain
+    schematic name when that name is not used otherwise."""
     lines = kpex_text.replace("\n+", " ").splitlines()
-    pins = None
-    out = []
+    pins, body, inside = None, [], False
     for ln in lines:
-        m = re.match(rf"^\.SUBCKT\s+{det.name}\s+(.*)$", ln, re.I)
-        if m:
-            pins = m.group(1).split()
-            ln = f".SUBCKT {inner} {m.group(1)}"
-        elif re.match(rf"^\.ENDS\b", ln, re.I):
-            ln = f".ENDS {inner}"
-        out.append(ln)
+        m = re.match(r"^\.SUBCKT\s+\S+\s+(.*)$", ln, re.I)
+        if m and pins is None:
+            pins, inside = m.group(1).split(), True
+            continue
+        if inside and re.match(r"^\.ENDS\b", ln, re.I):
+            inside = False
+            continue
+        if inside:
+            body.append(ln)
     if pins is None:
-        raise EdtilError(f"kpex netlist has no .SUBCKT {det.name}")
+        raise EdtilError(f"kpex netlist has no .SUBCKT for {det.name}")
     missing = [p for p in det.ports if p not in pins]
     if missing:
         raise EdtilError(f"extracted netlist lacks the ports {missing}")
-    body = [f"* {det.name} extracted view: {CONTENT}", *out,
-            f".subckt {det.name} {' '.join(det.ports)}",
-            f"xpex {' '.join(pins)} {inner}",
-            f".ends {det.name}"]
-    return "\n".join(body) + "\n"
+    plain = set(pins)
+    rename = {}
+    for p in pins:
+        m = re.match(r"^\\\$\d+\.(\w+)$", p)
+        if m and m.group(1) not in plain and m.group(1) not in rename.values():
+            rename[p] = m.group(1)
+    text = "\n".join(body)
+    for old, new in rename.items():
+        text = re.sub(rf"(?<=\s){re.escape(old)}(?=\s|$)", new, text, flags=re.M)
+    return "\n".join([f"* {det.name} extracted view: {CONTENT}",
+                      f".subckt {det.name} {' '.join(det.ports)}", text, f".ends {det.name}"]) + "\n"

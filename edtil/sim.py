@@ -11,11 +11,12 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .pdk import EdtilError, pdk_root, spiceinit, tool
+from .pdk import EdtilError, cores, pdk_root, spiceinit, tool
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
 
@@ -37,6 +38,17 @@ class SimResult:
         return np.loadtxt(self.workdir / name, ndmin=2)
 
 
+# ngspice processes allowed at once in this Python process: every bench queues its decks here,
+# so the runs of all corners and benches share the machine's cores without oversubscribing them
+_SLOTS = threading.BoundedSemaphore(cores())
+
+
+def set_slots(n: int) -> None:
+    """Run at most n ngspice processes at once (call before starting any run)."""
+    global _SLOTS
+    _SLOTS = threading.BoundedSemaphore(max(1, int(n)))
+
+
 def _env() -> dict[str, str]:
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())
@@ -55,11 +67,15 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
     own = workdir is None
     wd = Path(tempfile.mkdtemp(prefix=f"edtil_{name}_")) if own else Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), wd / ".spiceinit")
+    # the kit's spiceinit, plus one model-evaluation thread per deck: ngspice's default (2
+    # OpenMP threads) costs 1.45x the CPU for a 1.3x speed-up (measured on the train bench);
+    # edtil runs decks side by side instead
+    (wd / ".spiceinit").write_text(Path(spiceinit()).read_text() + "\nset num_threads=1\n")
     (wd / f"{name}.cir").write_text(deck)
     try:
-        proc = subprocess.run([ngspice, "-b", f"{name}.cir"], cwd=wd, env=_env(),
-                              capture_output=True, text=True, timeout=timeout)
+        with _SLOTS:
+            proc = subprocess.run([ngspice, "-b", f"{name}.cir"], cwd=wd, env=_env(),
+                                  capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice timed out after {timeout:.0f} s on bench '{name}' ({wd})") from None
     log = proc.stdout + proc.stderr
@@ -86,8 +102,9 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
 
 def run_many(decks: list[tuple[str, str]], jobs: int | None = None, timeout: float = 600.0,
              workroot: Path | None = None) -> list[SimResult | SimulationError]:
-    """Run several (name, deck) pairs in parallel; a failed run is returned as its error."""
-    jobs = jobs or os.cpu_count() or 2
+    """Run several (name, deck) pairs in parallel (at most `jobs` at once here, and never more
+    than the process-wide slots of set_slots); a failed run is returned as its error."""
+    jobs = jobs or len(decks) or 1
 
     def one(item):
         name, deck = item

@@ -20,8 +20,8 @@ Energy of one pulse (analytic, Gaussian moments):
 
     int p(t)^2 dt = A^2 sigma / P5^2 * int He5(x)^2 exp(-x^2) dx = A^2 sigma sqrt(pi) (945/32) / P5^2
 
-`bit_energy` returns the energy of the waveform actually written (5 ps PWL samples), which is
-~0.8 % below npulses times that continuous value at fc = 6.5 GHz.
+`bit_energy` returns the energy of the waveform as simulated (continuous pulses gated at
++-5 sigma), npulses times that value to ~1e-8.
 
 The waveform is the differential input v_i = v_ip - v_in, written as node ``vid`` (to ground).
 
@@ -39,6 +39,12 @@ Every bit starts with its dump, so the detector is reset before the first integr
   (N_CHOP even): both phases get equal total time and the offset integrated in each phase is
   centred in the window.  PH is low during the dump.  `ph_pwl` gives the PWL text of one window
   (for the benches' ``VPH ph 0 PWL(...)``).
+* PHO (outer chopper phase): the same centred pattern with N_CHOP_OUT = 4 phases per window
+  (toggles at t_bit + T_INT_START + T_W (2k+1) / 8, k = 0..3), i.e. in the middle of PH phases.
+  The detector chops its squarer with PH xor PHO, its cascode sources with PH and its outputs with
+  PHO (nested chopping, docs/hand_analysis.md §13).
+* EN (stack enable): rises at t = 0 and stays high over the burst; the first bit's dump covers the
+  stack's wake-up, and the common mode is held by the CMFB through every later dump.
 * T_READ = 999 ns: the end-of-window read instant inside each bit (just before the next dump).
 * Control edges start at the nominal instant and take T_EDGE = 100 ps (linear ramp); levels are
   0 V and the SPICE parameter ``{vlogic}`` that the including deck must define.  The last bit's
@@ -47,14 +53,22 @@ Every bit starts with its dump, so the detector is reset before the first integr
 * A '1' bit carries `npulses` pulses; the pulse repetition period is
   T_PR = (T_WIN_END - T_WIN_START) / npulses = (980 - 70) ns / npulses and pulse k
   (k = 0 .. npulses-1) is centred at t_bit + T_WIN_START + (k + 1/2) T_PR, so all pulses lie
-  inside [70 ns, 980 ns) of the bit.  A '0' bit carries none.
-* Each pulse is sampled every T_SAMPLE = 5 ps over +-5 sigma (end samples forced to 0 V); between
-  pulses only 0 V breakpoints are written, so ngspice's adaptive step handles the gaps.  The
-  reference waveform is the piecewise-linear interpolation of exactly these breakpoints
-  (`pwl_points` / `evaluate`), which is what ngspice simulates.
+  inside [70 ns, 980 ns) of the bit.  A pulse that would fall within T_GUARD = 1.5 ns of a PH or
+  PHO edge is moved to T_GUARD from it: the receiver toggles its chopper between pulses (a pulse
+  on a PH edge is lost or reversed: 0 and -0.7 of a pulse's step, measured at tt).  A '0' bit
+  carries none.
+* The input is the continuous pulse shape, evaluated by ngspice (a B-source of `time` in the
+  bench include, `Bvid`), gated by a PWL grid source `Vid_grid` that is 1 over +-5 sigma of each
+  pulse and 0 elsewhere. The grid has a breakpoint every T_GRID = 20 ps inside a pulse: it bounds
+  ngspice's time step there (each breakpoint restarts the step at a tenth of the segment), and
+  between pulses the step grows freely. A 5 ps-sampled PWL of the same train cost 2.9x the time
+  points (each of its 110 breakpoints per pulse restarts the step) for the same end-of-window
+  output within 0.7 % (measured on ed_u2_b4, tt, train_11001_a300m_n40: 21,541 against 7,400 time
+  points per bit). `evaluate` and `bit_energy` are the same continuous pulse, gated at +-5 sigma.
 
-Files: ``<case>_vid.inc`` (``Vid vid 0 PWL(...)``), ``id.inc`` (``Vctl_id id 0 PWL(...)``),
-``ph.inc`` (``Vctl_ph ph 0 PWL(...)``), and ``README.md``.
+Files: ``<case>_vid.inc`` (``Vid_grid vid_grid 0 PWL(...)`` and ``Bvid vid 0 V=...``), ``id.inc`` (``Vctl_id id 0 PWL(...)``),
+``en.inc`` (``Vctl_en en 0 PWL(...)``), ``ph.inc`` (``Vctl_ph ph 0 PWL(...)``),
+``pho.inc`` (``Vctl_pho pho 0 PWL(...)``), and ``README.md``.
 """
 from __future__ import annotations
 
@@ -74,12 +88,14 @@ T_W = T_INT_END - T_INT_START  # integration window length (950 ns)
 N_CHOP = 32                    # chopper phases per integration window (PH toggles N_CHOP times);
                                # 32 rather than 8: the chopped residual offset falls about as 1/N_CHOP
                                # (mismatch MC, docs/hand_analysis.md §13)
+N_CHOP_OUT = 4                 # phases of the slow outer (output) chopper PHO per window
 T_WIN_START = 70e-9            # pulse window start inside a bit
 T_WIN_END = 980e-9             # pulse window end (exclusive)
 T_READ = 999e-9                # end-of-window read instant inside a bit (just before the next dump)
 T_HOLD = 1e-9                  # control sources stay defined up to nbits * T_BIT + T_HOLD
 T_EDGE = 100e-12               # control rise/fall time
-T_SAMPLE = 5e-12               # pulse sampling step
+T_GUARD = 1.5e-9               # least distance of a pulse centre from a chopper edge
+T_GRID = 20e-12                # breakpoint grid inside a pulse (bounds ngspice's time step)
 PULSE_HALF_SPAN_SIGMAS = 5.0   # pulses sampled over +-5 sigma
 
 FC_DEFAULT = 6.5e9
@@ -91,6 +107,8 @@ VLOGIC_PARAM = "vlogic"
 VID_NODE, VID_SOURCE = "vid", "Vid"
 ID_NODE, ID_SOURCE = "id", "Vctl_id"
 PH_NODE, PH_SOURCE = "ph", "Vctl_ph"
+PHO_NODE, PHO_SOURCE = "pho", "Vctl_pho"
+EN_NODE, EN_SOURCE = "en", "Vctl_en"
 
 _HE5 = np.polynomial.hermite_e.HermiteE.basis(5)
 _HE6 = np.polynomial.hermite_e.HermiteE.basis(6)
@@ -122,35 +140,39 @@ def pulse_energy(amp: float, fc: float = FC_DEFAULT) -> float:
     return amp * amp * sigma_of(fc) * _E5 / (P5 * P5)
 
 
-def sampled_pulse(amp: float, fc: float = FC_DEFAULT) -> tuple[np.ndarray, np.ndarray]:
-    """One pulse as written to the files: times relative to its centre (5 ps grid over +-5 sigma,
-    end samples forced to 0 V) and values."""
-    n = int(math.ceil(PULSE_HALF_SPAN_SIGMAS * sigma_of(fc) / T_SAMPLE))
-    rel = np.arange(-n, n + 1) * T_SAMPLE
-    v = pulse(rel, amp, fc)
-    v[0] = v[-1] = 0.0
-    return rel, v
-
-
-def _pwl_energy(t: np.ndarray, v: np.ndarray) -> float:
-    a, b = v[:-1], v[1:]
-    return float(np.sum(np.diff(t) * (a * a + a * b + b * b) / 3.0))   # exact for linear segments
+def sampled_pulse(amp: float, fc: float = FC_DEFAULT, dt: float = 0.25e-12) -> tuple[np.ndarray, np.ndarray]:
+    """One pulse as simulated, on a fine grid for numerical use: times relative to its centre
+    over +-5 sigma (the gate) and values of the continuous shape."""
+    half = PULSE_HALF_SPAN_SIGMAS * sigma_of(fc)
+    n = int(math.ceil(half / dt))
+    rel = np.linspace(-half, half, 2 * n + 1)
+    return rel, pulse(rel, amp, fc)
 
 
 def bit_energy(amp: float, npulses: int = NPULSES_DEFAULT, fc: float = FC_DEFAULT) -> float:
-    """Integral of v_i^2 over one '1' bit (V^2*s) of the waveform actually written (numeric,
-    exact for the piecewise-linear 5 ps samples).
+    """Integral of v_i^2 over one '1' bit (V^2*s) of the simulated waveform: npulses continuous
+    pulses gated at +-5 sigma (the gate removes a fraction ~1e-8 of the analytic energy)."""
+    t, v = sampled_pulse(amp, fc)
+    return npulses * float(np.trapezoid(v * v, t))
 
-    It is ~0.8 % below the continuous-pulse value npulses * pulse_energy(amp, fc) at 6.5 GHz
-    (linear interpolation between 5 ps samples and the +-5 sigma truncation).
-    """
-    return npulses * _pwl_energy(*sampled_pulse(amp, fc))
+
+def chopper_edges_in_bit() -> np.ndarray:
+    """PH and PHO toggle instants inside one bit (seconds from the bit start)."""
+    return np.array(chop_edges(T_INT_START, T_W) + chop_edges(T_INT_START, T_W, N_CHOP_OUT))
 
 
 def pulse_centres(npulses: int) -> np.ndarray:
-    """Pulse centre times inside one bit (seconds from the bit start)."""
+    """Pulse centre times inside one bit (seconds from the bit start): the regular grid
+    T_WIN_START + (k + 1/2) T_PR, with every pulse that would fall within T_GUARD of a chopper
+    edge moved to T_GUARD from it (the receiver's chopper toggles between pulses; a pulse on a
+    PH edge is lost or reversed, measured in docs/hand_analysis.md §13)."""
     tpr = (T_WIN_END - T_WIN_START) / npulses
-    return T_WIN_START + (np.arange(npulses) + 0.5) * tpr
+    c = T_WIN_START + (np.arange(npulses) + 0.5) * tpr
+    for e in chopper_edges_in_bit():
+        d = c - e
+        near = np.abs(d) < T_GUARD
+        c[near] = e + np.where(d[near] >= 0, T_GUARD, -T_GUARD)
+    return c
 
 
 # ---- cases ------------------------------------------------------------------------------------
@@ -196,40 +218,46 @@ def get_case(name: str) -> Case:
 
 
 # ---- waveforms --------------------------------------------------------------------------------
-def pwl_points(case: Case) -> tuple[np.ndarray, np.ndarray]:
-    """Breakpoints (t, v) of the differential input exactly as written to the PWL file."""
-    rel, shape = sampled_pulse(case.amp, case.fc)
+def centres(case: Case) -> np.ndarray:
+    """Absolute centre times of every pulse of the case (seconds)."""
+    if case.amp == 0.0:
+        return np.zeros(0)
+    return np.concatenate([b * T_BIT + pulse_centres(case.npulses)
+                           for b, bit in enumerate(case.bits) if bit == "1"] or [np.zeros(0)])
+
+
+def grid_points(case: Case) -> tuple[np.ndarray, np.ndarray]:
+    """Breakpoints (t, level) of the gate source Vid_grid: 1 over +-5 sigma of every pulse,
+    with a breakpoint every T_GRID, 0 elsewhere (1 ps edges)."""
+    half = PULSE_HALF_SPAN_SIGMAS * sigma_of(case.fc)
+    n = int(math.ceil(2 * half / T_GRID))
     ts, vs = [np.array([0.0])], [np.array([0.0])]
-    if case.amp != 0.0:
-        for b, bit in enumerate(case.bits):
-            if bit != "1":
-                continue
-            for c in pulse_centres(case.npulses):
-                # round centres to the sample grid so the times print exactly
-                tc = round((b * T_BIT + c) / T_SAMPLE) * T_SAMPLE
-                ts.append(tc + rel)
-                vs.append(shape)
+    for tc in centres(case):
+        t0 = tc - half
+        inner = t0 + np.arange(n + 1) * (2 * half / n)
+        ts.append(np.concatenate([[t0 - 1e-12], inner, [inner[-1] + 1e-12]]))
+        vs.append(np.concatenate([[0.0], np.ones(n + 1), [0.0]]))
     ts.append(np.array([case.duration]))
     vs.append(np.array([0.0]))
     return np.concatenate(ts), np.concatenate(vs)
 
 
 def evaluate(case: Case, t) -> np.ndarray:
-    """Reference v_i(t): linear interpolation of the PWL breakpoints (what ngspice simulates)."""
-    tp, vp = pwl_points(case)
-    return np.interp(np.asarray(t, dtype=float), tp, vp)
-
-
-def bit_energies_pwl(case: Case) -> np.ndarray:
-    """Exact integral of v_i^2 of the piecewise-linear waveform over each bit window (V^2*s)."""
-    tp, vp = pwl_points(case)
-    out = np.zeros(len(case.bits))
-    a, b = vp[:-1], vp[1:]
-    seg = np.diff(tp) * (a * a + a * b + b * b) / 3.0       # exact for linear segments
-    mid = 0.5 * (tp[:-1] + tp[1:])
-    idx = np.clip((mid // T_BIT).astype(int), 0, len(case.bits) - 1)
-    np.add.at(out, idx, seg)
+    """Reference v_i(t): the continuous pulses, gated at +-5 sigma (what ngspice simulates,
+    apart from the 1 ps gate edges)."""
+    t = np.asarray(t, dtype=float)
+    out = np.zeros_like(t)
+    half = PULSE_HALF_SPAN_SIGMAS * sigma_of(case.fc)
+    for tc in centres(case):
+        m = np.abs(t - tc) <= half
+        out[m] += pulse(t[m] - tc, case.amp, case.fc)
     return out
+
+
+def bit_energies(case: Case) -> np.ndarray:
+    """Integral of v_i^2 over each bit (V^2*s) of the simulated waveform."""
+    e1 = bit_energy(case.amp, case.npulses, case.fc) if case.amp else 0.0
+    return np.array([e1 if bit == "1" else 0.0 for bit in case.bits])
 
 
 def chop_edges(t0: float, t_w: float, n: int = N_CHOP) -> list[float]:
@@ -264,20 +292,24 @@ def ph_pwl(t0: float, t_w: float, vhigh: str, n: int = N_CHOP, edge: float = T_E
 def control_points(nbits: int, which: str) -> list[tuple[float, str]]:
     """Breakpoints (t, level) for ID or PH over nbits bits; level is '0' or '{vlogic}'."""
     hi, lo = "{%s}" % VLOGIC_PARAM, "0"
+    if which == "en":
+        # stack enable: rises at t = 0 and stays high over the burst; the first bit's dump
+        # (ID low) covers the wake-up of the stack, so its settling is dumped, not integrated
+        return [(0.0, lo), (T_EDGE, hi), (max(nbits * T_BIT + T_HOLD, 2 * T_EDGE), hi)]
     if which == "id":
         edges = [(T_INT_START, hi), (T_INT_END, lo)]    # (time in bit, new level)
         start = lo
-    elif which == "ph":
+    elif which in ("ph", "pho"):
         edges = []
         level = lo
-        for e in chop_edges(T_INT_START, T_W, N_CHOP):
+        for e in chop_edges(T_INT_START, T_W, N_CHOP if which == "ph" else N_CHOP_OUT):
             level = hi if level == lo else lo
             edges.append((e, level))
         if level != lo:                     # odd N_CHOP: back low for the next dump
             edges.append((T_BIT, lo))
         start = lo
     else:
-        raise ValueError("which must be 'id' or 'ph'")
+        raise ValueError("which must be 'id', 'en', 'ph' or 'pho'")
     pts = [(0.0, start)]
     level = start
     for b in range(nbits):
@@ -308,27 +340,66 @@ def _pwl_text(source: str, node: str, pairs: list[tuple[str, str]], header: str)
     return "\n".join(lines) + "\n"
 
 
+def centre_points(case: Case) -> tuple[np.ndarray, np.ndarray]:
+    """Breakpoints of the staircase Vid_tc: the centre time of the nearest pulse, stepping half
+    way between pulses (1 ps steps)."""
+    tc = centres(case)
+    if len(tc) == 0:
+        return np.array([0.0, case.duration]), np.array([0.0, 0.0])
+    mids = 0.5 * (tc[:-1] + tc[1:])
+    ts, vs = [0.0], [tc[0]]
+    for m, a, b in zip(mids, tc[:-1], tc[1:]):
+        ts += [m, m + 1e-12]
+        vs += [a, b]
+    ts.append(case.duration)
+    vs.append(tc[-1])
+    return np.array(ts), np.array(vs)
+
+
+def vid_expression(case: Case) -> str:
+    """The B-source expression of the pulse train: v(vid_grid) times the pulse shape around the
+    current pulse's centre v(vid_tc)."""
+    sig = sigma_of(case.fc)
+    x = f"((time-v(vid_tc))/{sig:.12g})"
+    return (f"v(vid_grid)*({-case.amp / P5:.12g})*(pwr({x},5)-10*pwr({x},3)+15*{x})"
+            f"*exp(-{x}*{x}/2)")
+
+
 def write_vid(case: Case, path: Path) -> Path:
-    tp, vp = pwl_points(case)
-    pairs = [(_fmt_t(t), f"{v:.9g}") for t, v in zip(tp, vp)]
     hdr = (f"edtil stimulus {case.name}: differential input v_i = v(vid) (= v_ip - v_in)\n"
            f"bits {case.bits} at {BIT_RATE / 1e6:g} Mbps, {case.npulses} pulses per '1' bit, "
            f"peak {case.amp * 1e3:g} mV, fc {case.fc / 1e9:g} GHz, sigma {sigma_of(case.fc) * 1e12:.4f} ps\n"
+           f"v(vid) = v(vid_grid) x fifth-order Gaussian pulse around v(vid_tc), the current pulse's centre (B-source\n"
+           f"of time, test-bench stimulus); Vid_grid is 1 over +-{PULSE_HALF_SPAN_SIGMAS:g} sigma of each pulse, with a\n"
+           f"breakpoint every {T_GRID * 1e12:g} ps that bounds the simulator's time step there\n"
            f"generated by edtil.stimuli; do not edit")
-    path.write_text(_pwl_text(VID_SOURCE, VID_NODE, pairs, hdr))
+    if case.amp == 0.0:
+        text = "\n".join(f"* {l}" for l in hdr.splitlines()) + f"\n{VID_SOURCE} {VID_NODE} 0 0\n"
+    else:
+        tp, vp = grid_points(case)
+        pairs = [(_fmt_t(t), f"{v:g}") for t, v in zip(tp, vp)]
+        text = _pwl_text("Vid_grid", "vid_grid", pairs, hdr)
+        tt, vv = centre_points(case)
+        text += _pwl_text("Vid_tc", "vid_tc", [(_fmt_t(t), f"{v:.15g}") for t, v in zip(tt, vv)],
+                          "centre time (s) of the current pulse, as a voltage")
+        text += f"B{VID_NODE} {VID_NODE} 0 V={vid_expression(case)}\n"
+    path.write_text(text)
     return path
 
 
 def write_control(nbits: int, which: str, path: Path) -> Path:
     pts = control_points(nbits, which)
     pairs = [(_fmt_t(t), v) for t, v in pts]
-    src, node = (ID_SOURCE, ID_NODE) if which == "id" else (PH_SOURCE, PH_NODE)
+    src, node = {"id": (ID_SOURCE, ID_NODE), "en": (EN_SOURCE, EN_NODE), "ph": (PH_SOURCE, PH_NODE),
+                 "pho": (PHO_SOURCE, PHO_NODE)}[which]
     ns = lambda t: f"{t * 1e9:g}"  # noqa: E731
+    n = N_CHOP if which == "ph" else N_CHOP_OUT
     desc = (f"ID: low = dump [0, {ns(T_INT_START)} ns), high = integrate [{ns(T_INT_START)}, "
             f"{ns(T_INT_END)} ns) of each bit; low at t = 0" if which == "id"
-            else f"PH: centred chopping, {N_CHOP} phases per window [{ns(T_INT_START)}, {ns(T_INT_END)} ns) "
+            else "EN: stack enable, rises at t = 0 and stays high over the burst (the first dump covers the wake-up)"
+            if which == "en" else f"{which.upper()}: centred chopping, {n} phases per window [{ns(T_INT_START)}, {ns(T_INT_END)} ns) "
                  f"of each bit; low at the bit start,\ntoggles at {ns(T_INT_START)} ns + "
-                 f"{ns(T_W)} ns x (2k+1)/{2 * N_CHOP}, k = 0..{N_CHOP - 1}; low in the dump")
+                 f"{ns(T_W)} ns x (2k+1)/{2 * n}, k = 0..{n - 1}; low in the dump")
     hdr = (f"edtil control signal {which.upper()} for {nbits} bits at {BIT_RATE / 1e6:g} Mbps\n{desc}\n"
            f"levels 0 / {{{VLOGIC_PARAM}}} (define .param {VLOGIC_PARAM}=... in the deck), "
            f"edges {T_EDGE * 1e12:g} ps\ngenerated by edtil.stimuli; do not edit")
@@ -350,11 +421,14 @@ def _readme(cases: list[Case], nbits: int) -> str:
 |---|---|---|---|---|---|---|
 {rows}
 | `id.inc` | integrate/dump control ID, {nbits} bits | {BIT_RATE / 1e6:g} Mbps | | 0 / `{{{VLOGIC_PARAM}}}` | | |
-| `ph.inc` | chopper phase PH, {nbits} bits | {BIT_RATE / 1e6:g} Mbps | | 0 / `{{{VLOGIC_PARAM}}}` | | |
+| `en.inc` | stack enable EN, high over the {nbits}-bit burst | | | 0 / `{{{VLOGIC_PARAM}}}` | | |
+| `ph.inc` | chopper phase PH ({N_CHOP} phases per window), {nbits} bits | {BIT_RATE / 1e6:g} Mbps | | 0 / `{{{VLOGIC_PARAM}}}` | | |
+| `pho.inc` | outer chopper phase PHO ({N_CHOP_OUT} phases per window), {nbits} bits | {BIT_RATE / 1e6:g} Mbps | | 0 / `{{{VLOGIC_PARAM}}}` | | |
 
-Each `<case>_vid.inc` holds one source `{VID_SOURCE} {VID_NODE} 0 PWL(...)`: node `{VID_NODE}` is the
-differential input v_i = v_ip - v_in.  `id.inc` holds `{ID_SOURCE} {ID_NODE} 0 PWL(...)` and `ph.inc`
-holds `{PH_SOURCE} {PH_NODE} 0 PWL(...)`; their high level is the parameter `{{{VLOGIC_PARAM}}}`, which the
+Each `<case>_vid.inc` holds the gate `Vid_grid vid_grid 0 PWL(...)` and `B{VID_NODE} {VID_NODE} 0 V=...`: node `{VID_NODE}` is the
+differential input v_i = v_ip - v_in.  `id.inc` holds `{ID_SOURCE} {ID_NODE} 0 PWL(...)`, `en.inc`
+`{EN_SOURCE} {EN_NODE} 0 PWL(...)`, `ph.inc` `{PH_SOURCE} {PH_NODE} 0 PWL(...)` and `pho.inc`
+`{PHO_SOURCE} {PHO_NODE} 0 PWL(...)`; their high level is the parameter `{{{VLOGIC_PARAM}}}`, which the
 including deck must define (`.param {VLOGIC_PARAM}=1.2`).
 
 ## Pulse
@@ -368,7 +442,7 @@ Its spectrum ~ f^5 exp(-(2 pi f sigma)^2/2) peaks at fc, hence
     sigma = sqrt(5) / (2 pi fc)     (fc = {fc0 / 1e9:g} GHz -> sigma = {sigma_of(fc0) * 1e12:.3f} ps)
 
 Energy of one continuous pulse: A^2 sigma sqrt(pi) (945/32) / P5^2.  The table lists the energy per
-'1' bit of the written PWL waveform (`edtil.stimuli.bit_energy`), ~0.8 % below N times that value.
+'1' bit of the simulated waveform (`edtil.stimuli.bit_energy`): N times that value, gated at +-5 sigma.
 
 ## Timing (per bit, t_bit = k x {T_BIT * 1e9:g} ns)
 
@@ -381,14 +455,23 @@ Every bit starts with its dump, so the detector is reset before the first integr
   ({', '.join(f'{(e % T_BIT) * 1e9:g}' for e in chop_edges(T_INT_START, T_W))} ns), i.e. {T_W / (2 * N_CHOP) * 1e9:g} ns low,
   {N_CHOP - 1} x {T_W / N_CHOP * 1e9:g} ns alternating, {T_W / (2 * N_CHOP) * 1e9:g} ns {'low' if N_CHOP % 2 == 0 else 'high'}: equal time in both phases, offset of
   each phase centred in the window.  PH is low during the dump.
+* PHO (outer chopper, N_CHOP_OUT = {N_CHOP_OUT} phases per window): the same centred pattern, toggling at
+  t_bit + {T_INT_START * 1e9:g} ns + {T_W * 1e9:g} ns x (2k+1)/{2 * N_CHOP_OUT}, k = 0..{N_CHOP_OUT - 1}
+  ({', '.join(f'{(e % T_BIT) * 1e9:g}' for e in chop_edges(T_INT_START, T_W, N_CHOP_OUT))} ns), in the middle of PH phases.
+  The detector chops its squarer with PH xor PHO, its cascode sources with PH, its outputs with PHO.
+* EN (stack enable) rises at t = 0 and stays high over the burst: the first bit's dump covers the wake-up.
 * Read instant (end of the window): t_bit + {T_READ * 1e9:g} ns.
-* Control edges start at the nominal instant and ramp linearly in {T_EDGE * 1e12:g} ps. At t = 0 ID and PH are low.
+* Control edges start at the nominal instant and ramp linearly in {T_EDGE * 1e12:g} ps. At t = 0 ID, PH and PHO are low.
   The last bit's final edges at {nbits} x {T_BIT * 1e9:g} ns are not written; the sources hold their level up to
   {(nbits * T_BIT + T_HOLD) * 1e9:g} ns.
 * A '1' bit carries N pulses centred at t_bit + {T_WIN_START * 1e9:g} ns + (k + 1/2) T_PR, T_PR = ({T_WIN_END * 1e9:g} - {T_WIN_START * 1e9:g}) ns / N,
-  k = 0..N-1 (centres rounded to the 5 ps grid); a '0' bit carries none.
-* Each pulse is sampled every {T_SAMPLE * 1e12:g} ps over +-{PULSE_HALF_SPAN_SIGMAS:g} sigma (end samples set to 0 V); between
-  pulses only 0 V breakpoints are written.  ngspice interpolates linearly between breakpoints.
+  k = 0..N-1, except that a pulse within {T_GUARD * 1e9:g} ns of a PH or PHO edge is moved to {T_GUARD * 1e9:g} ns from it (the
+  receiver toggles its chopper between pulses: a pulse on a PH edge loses or reverses its charge); a '0' bit carries none.
+* `<case>_vid.inc` evaluates the continuous pulse in ngspice: `Bvid vid 0 V=v(vid_grid)*p(time - v(vid_tc))`,
+  `Vid_tc` a staircase holding the current pulse's centre time, and
+  `Vid_grid` is 1 over +-{PULSE_HALF_SPAN_SIGMAS:g} sigma of each pulse and 0 between pulses, with a breakpoint every
+  {T_GRID * 1e12:g} ps inside a pulse that bounds the simulator's time step (a 5 ps-sampled PWL of the same train
+  cost 2.9x the time points for the same end-of-window output within 0.7 %).
 
 Check: ngspice 45 reads these files; `tests/test_stimuli.py` compares v(vid) at sample points and the
 per-bit integral of v_i^2 with the Python values (within 1 %).
@@ -407,7 +490,9 @@ def generate(out_dir: Path, cases=None) -> list[Path]:
     nbits = max((len(c.bits) for c in sel), default=len(PATTERN_DEFAULT))
     paths = [write_vid(c, out_dir / f"{c.name}_vid.inc") for c in sel]
     paths.append(write_control(nbits, "id", out_dir / "id.inc"))
+    paths.append(write_control(nbits, "en", out_dir / "en.inc"))
     paths.append(write_control(nbits, "ph", out_dir / "ph.inc"))
+    paths.append(write_control(nbits, "pho", out_dir / "pho.inc"))
     readme = out_dir / "README.md"
     readme.write_text(_readme(sel, nbits))
     paths.append(readme)

@@ -76,7 +76,8 @@ def lvs(gds: Path, cdl: Path, cell: str, run_dir: Path) -> dict:
 
 def drawn_fingers(gds: Path, cell: str) -> dict[str, int]:
     """Gate fingers of every MOS instance as drawn: the GatPoly-over-Activ regions inside each
-    instance tagged with its schematic name (GDS property 1, written by the layout compiler)."""
+    instance tagged with its schematic name (GDS property 1, written by the layout compiler), at
+    any depth of the hierarchy (top -> leaf cell -> device cell -> kit PCell)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -85,15 +86,29 @@ def drawn_fingers(gds: Path, cell: str) -> dict[str, int]:
         raise EdtilError(f"cell {cell} not found in {gds}")
     act, poly = ly.layer(1, 0), ly.layer(5, 0)
     out = {}
-    insts = [inst for ci in top.each_child_cell() for inst in ly.cell(ci).each_inst()]
-    for inst in list(top.each_inst()) + insts:
-        name = inst.property(1)
-        if name is None:
-            continue
-        c = inst.cell
-        gates = (kdb.Region(c.begin_shapes_rec(poly)) & kdb.Region(c.begin_shapes_rec(act))).merged()
-        out[str(name)] = gates.count()
+    # instances tagged with a schematic name, at any depth below the top cell
+    for ci in _below(top):
+        for inst in ly.cell(ci).each_inst():
+            name = inst.property(1)
+            if name is None:
+                continue
+            c = inst.cell
+            gates = (kdb.Region(c.begin_shapes_rec(poly)) & kdb.Region(c.begin_shapes_rec(act))).merged()
+            out[str(name)] = gates.count()
     return out
+
+
+def _below(top) -> list[int]:
+    """The top cell and every cell under it."""
+    seen, todo = [], [top.cell_index()]
+    ly = top.layout()
+    while todo:
+        ci = todo.pop()
+        if ci in seen:
+            continue
+        seen.append(ci)
+        todo += list(ly.cell(ci).each_child_cell())
+    return seen
 
 
 def finger_check(gds: Path, cell: str, det) -> list[str]:

@@ -37,13 +37,13 @@ rows:
     unit: "%"
     max: 10
     bench: benches/window.cir
-    hand: "§8 droop ~ T/(4 R_o C) = 3.3 % with R_o = 2.5 MOhm, C = 2.9 pF; limit allows R_o down to 0.8 MOhm"
+    hand: "§8 droop ~ T/(4 R_o C) = 3.4 % with R_o = 2.4 MOhm, C = 2.9 pF, plus ~C_P/C per swap of the 4-phase outer chopper; limit allows R_o down to 0.8 MOhm"
   - id: dump_time
     name: dump time, output below 1 % of its end-of-window value
     unit: ns
     max: 40
     bench: benches/window.cir
-    hand: "§9 dump: 4.6 tau to 1 %, tau = 2 R_TG,bank C_bit = 2 x 2.5 kOhm x 1.5 pF = 7 ns -> 34 ns; must fit the 50 ns dump slot"
+    hand: "§9 dump: bank switches scale with the bit (equal R C per bit), tau = 2 R_TG,0 C_unit ~ 0.5 ns, ~5 ns to 1 % (34 ns with minimum switches); must fit the 50 ns dump slot"
   - id: offset_mean
     name: end-of-window output offset under mismatch MC, |mean|
     unit: mV
@@ -64,14 +64,14 @@ rows:
     max: 200
     scale: units
     bench: benches/window.cir
-    hand: "§11 currents: 2 N (i_hbt + 2 i_dev) + bias branches = 163 uA; +20 %"
+    hand: "§11 currents: 2 N (i_hbt + 2 i_dev) + bias branches + tracking copy + CMFB tail = 167 uA (163 uA at milestone 1); limit set at milestone 1 (+20 %)"
     paper: "287 uW at 1.8 V (= 159 uA), comparison only"
   - id: i_idle
-    name: supply current in idle (ID low)
+    name: supply current in idle (EN low)
     unit: uA
     max: 50
     bench: benches/window.cir
-    hand: "§11 currents: IBIAS + keepers + bias branches + CMFB = 40 uA; +25 %"
+    hand: "§11 currents: IBIAS + keepers + bias branches = 34 uA (the CMFB tail is off in idle since issue 9; 40 uA at milestone 1); limit set at milestone 1 (+25 % of 40)"
   - id: area
     name: area (schematic estimate until layout exists)
     unit: um^2
@@ -90,6 +90,12 @@ rows:
     min: 0.4
     bench: benches/window.cir
     hand: "§3 headroom: npn13G2 model valid from Vce = 0.4 V"
+  - id: cmfb_pm
+    name: phase margin of the common-mode feedback loop while integrating
+    unit: deg
+    min: 45
+    bench: benches/cm_loop.cir
+    hand: "§14 CMFB loop: dominant pole at the outputs (C_cm = CCOP/CCON + wiring), second pole at pg (load gates over gm of MCG); PM = 90 deg - atan(UGF/p2); 45 deg keeps the step response within one overshoot (~20 %) so that chopper edges and the wake-up settle inside a chopper phase"
   - id: train_margin
     name: 11001 decision margin at the reference input, fixed threshold v_1,hand/2
     unit: "%"
@@ -102,7 +108,6 @@ rows:
     min: 99
     input: {case: train_11001_a300m_n20, npulses: 20, amp_mV: 300, energy_per_bit: 1.5307e-10}
     mc: {short: 30, long: 200}
-    corners: {short: []}   # CI time: 30 dies took ~110 CPU-minutes at tt alone (32-phase chopping); measured by the long form (make signoff) at every corner
     seed: 1
     bench: benches/train_mc.cir
     hand: "§13 sensitivity: the stated input gives v_1 = beta E/(2C) = 9.9 mV (hand, tt); one threshold for every die, half the nominal '1' level at the corner; all dies decode while |mean| + 2.6 sigma of the residual offset < v_1,nom/2; per die a '1' window and a '0'-after-'1' window (benches/train_mc.cir, tests/cases/pair_10_a300m_n20), 30 dies (short) / 200 (long), seed 1"

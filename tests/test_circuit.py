@@ -25,7 +25,7 @@ def test_every_size_builds_from_kit_devices_only(units, bits):
         assert line[0] == "X", line
         model = line.split()[[i for i, t in enumerate(line.split()) if "=" in t][0] - 1]
         assert model in KIT_MODELS, line
-    assert det.ports == ["VDD", "VSS", "VIP", "VIN", "OP", "ON", "ID", "PH", "IBIAS"] + [f"B{k}" for k in range(bits)]
+    assert det.ports == ["VDD", "VSS", "VIP", "VIN", "OP", "ON", "ID", "EN", "PH", "PHO", "IBIAS"] + [f"B{k}" for k in range(bits)]
     assert f".subckt {det.name} " in text
     # squarer: 4 devices per unit, binary bank: 2^k units on bit k
     assert sum(d.group == "squarer" and d.kind == "nmos" for d in det.devices) == 4 * units

@@ -41,26 +41,14 @@ def _rows(res, rid):
 # Rows the cell does not yet meet, with the measured figure in the milestone note. Strict: the
 # test turns red the day the row passes, so the mark must then be removed. The limit stays.
 KNOWN_SHORTFALL = {
-    "sensitivity": "20 pulses x 300 mV: first MC (issue 9) decoded 12/12 dies at tt but 5/6 at ss_hot and "
-                   "ff_cold: the 32-phase residual (sigma 1.5 / 3.1 mV in the '0' window) is not yet below "
-                   "v_1,nom/2 = 1.5 / 3.4 mV there",
-    "droop": "measured 10.7 / 14.2 / 11.9 % (tt / ss_hot / ff_cold) against 10 % after the 32-phase "
-             "chopping and the resistor chains of 2026-12-16 (was 4.5 / 9.3 / 5.0 %): not yet examined",
-    "offset_sigma": "4.86 mV at ff_cold (20 dies) against 3.8 mV on the final circuit of 2026-12-16; "
-                    "1.38 / 1.36 mV at tt / ss_hot pass",
-    "train_margin": "at ss_hot the reference train decodes with ~1 % margin against the 20 % limit: "
-                    "gain falls to ~0.6x of the tt hand value there (issue 9, sensitivity)",
+    "train_margin": "ss_hot: the reference train's '1' bits read 9.6 mV against the fixed hand threshold "
+                    "v_1,hand/2 = 9.97 mV (-4 %; limit +20 %): gain 283 uA/V^2 there (0.75 x hand) and the "
+                    "squarer compresses at 300 mV peak (check of 2026-12-16 15:50 UTC); tt and ff_cold pass",
 }
 
 
-# Measured on circuits that changed since (the CI form now holds the sensitivity at tt only;
-# the coupling cap grew for the extracted view): the outcome is not known for sure, so these
-# marks may pass without turning the run red; make signoff measures them at every corner.
-NOT_STRICT = {"sensitivity", "train_margin"}
-
-
 @pytest.mark.parametrize("rid", [
-    pytest.param(r["id"], marks=pytest.mark.xfail(strict=r["id"] not in NOT_STRICT, reason=KNOWN_SHORTFALL[r["id"]]))
+    pytest.param(r["id"], marks=pytest.mark.xfail(strict=True, reason=KNOWN_SHORTFALL[r["id"]]))
     if r["id"] in KNOWN_SHORTFALL else r["id"] for r in load_spec()["rows"]])
 def test_row_passes_at_every_corner(default_check, rid):
     failing = [(r["corner"], r["value"]) for r in _rows(default_check, rid) if not r["pass"]]
@@ -77,8 +65,8 @@ def test_monte_carlo_draws_a_new_die_every_run(default_check):
             assert len(set(pairs)) == len(pairs), c
 
 
-@pytest.mark.xfail(strict=False, reason="ss_hot, final circuit of 2026-12-16: '1' bits 9.71 / 9.92 / "
-                   "9.71 mV against the fixed 9.89 mV threshold, decoded 01000 (issue 9)")
+@pytest.mark.xfail(strict=True, reason="ss_hot: '1' bits 9.6 mV against the fixed hand threshold 9.97 mV "
+                   "(the train_margin shortfall above); tt and ff_cold decode 11001")
 def test_decodes_11001(default_check):
     for c, d in default_check["details"].items():
         assert d["_train"]["decoded"] == "11001", (c, d["_train"])

@@ -36,10 +36,7 @@ def test_beta_over_c_comes_from_the_characterisation(model):
 
 
 @pytest.mark.parametrize("case", ["train_11001_a100m_n20", "train_11001_a200m_n20",
-                                  pytest.param("train_11001_a300m_n40", marks=pytest.mark.xfail(
-                                      strict=False, reason="10.14 % of full scale on the circuit of "
-                                      "2026-12-16 (model 13.43 mV, circuit 15.03-15.10 mV per '1'): the "
-                                      "two-window calibration under-reads the 300 mV x 40 train (issue 6)")),
+                                  "train_11001_a300m_n40",
                                   "quiet_5bit"])
 def test_model_within_10_percent_and_decodes_like_the_circuit(model, case):
     _, res = model

@@ -21,7 +21,7 @@ def test_files_written(gen):
         assert f"{c}_vid.inc" in names
     assert {"id.inc", "ph.inc", "README.md"} <= names
     text = (out / "train_11001_a100m_n20_vid.inc").read_text()
-    assert "Vid vid 0 PWL(" in text
+    assert "Vid_grid vid_grid 0 PWL(" in text and "Bvid vid 0 V=" in text
     assert "{vlogic}" in (out / "id.inc").read_text()
     readme = (out / "README.md").read_text()
     assert "sqrt(5) / (2 pi fc)" in readme and "11001" in readme
@@ -30,7 +30,7 @@ def test_files_written(gen):
 @pytest.mark.parametrize("name", st.case_names())
 def test_bit_pattern(name):
     case = st.get_case(name)
-    e = st.bit_energies_pwl(case)
+    e = st.bit_energies(case)
     for bit, eb in zip(case.bits, e):
         if bit == "1":
             assert eb > 0
@@ -38,9 +38,14 @@ def test_bit_pattern(name):
         else:
             assert eb == 0.0
     # pulses stay inside [T_WIN_START, T_WIN_END) of the bit, i.e. inside the integration window
-    t, v = st.pwl_points(case)
+    t, v = st.grid_points(case)
     tb = np.mod(t[v != 0], st.T_BIT)
     assert np.all((tb >= st.T_WIN_START) & (tb < st.T_WIN_END))
+    # the gate holds a breakpoint at least every T_GRID inside each pulse
+    if len(st.centres(case)):
+        inner = np.diff(t[v != 0])
+        assert np.max(inner[inner < 1e-9]) <= st.T_GRID * (1 + 1e-9)
+        assert len(st.centres(case)) == case.bits.count("1") * case.npulses
 
 
 def test_timing_constants():
@@ -160,8 +165,8 @@ def test_generated_text_has_no_stale_numbers(gen):
 def test_peak_amplitude_and_energy():
     _, v = st.sampled_pulse(0.2)
     assert np.max(np.abs(v)) == pytest.approx(0.2, rel=2e-3)
-    # PWL energy close to the analytic continuous value
-    assert st.bit_energy(0.2, 20) == pytest.approx(20 * st.pulse_energy(0.2), rel=0.01)
+    # gated at +-5 sigma: the analytic continuous value
+    assert st.bit_energy(0.2, 20) == pytest.approx(20 * st.pulse_energy(0.2), rel=1e-6)
 
 
 @pytest.mark.parametrize("fc", [st.FC_DEFAULT, 4e9])
@@ -173,10 +178,10 @@ def test_spectral_peak(fc):
     spec = np.abs(np.fft.rfft(v, nfft))
     f = np.fft.rfftfreq(nfft, dt)
     assert f[np.argmax(spec)] == pytest.approx(fc, rel=0.05)
-    # and the sampled/written pulse (5 ps PWL samples)
-    rel, vs = st.sampled_pulse(0.1, fc)
+    # and the simulated pulse (gated at +-5 sigma)
+    rel, vs = st.sampled_pulse(0.1, fc, dt=1e-12)
     spec = np.abs(np.fft.rfft(vs, nfft))
-    f = np.fft.rfftfreq(nfft, st.T_SAMPLE)
+    f = np.fft.rfftfreq(nfft, rel[1] - rel[0])
     assert f[np.argmax(spec)] == pytest.approx(fc, rel=0.05)
 
 

@@ -6,7 +6,7 @@
   otherwise the bounding box of every shape. Geometry is written in the GDS's own coordinates
   and ORIGIN is minus the lower-left corner, so the macro's lower-left sits at 0,0 and
   FOREIGN <cell> 0 0 keeps the GDS origin where the layout has it.
-* One PIN per port: DIRECTION INPUT for VIP VIN ID PH IBIAS B*, OUTPUT for OP ON, INOUT with
+* One PIN per port: DIRECTION INPUT for VIP VIN ID EN PH PHO IBIAS B*, OUTPUT for OP ON, INOUT with
   USE POWER / GROUND for VDD / VSS (analog signals VIP VIN OP ON IBIAS are USE ANALOG, the
   logic controls USE SIGNAL). A pin is a shape on a metal's pin datatype (e.g. Metal2 10/2)
   covered by a text on that metal's label datatype (10/25; 10/1 and the pin datatype itself
@@ -49,9 +49,9 @@ def port_direction(name: str) -> str:
         return "inout"
     if name in OUTPUTS:
         return "out"
-    if name in ("VIP", "VIN", "ID", "PH", "IBIAS") or re.fullmatch(r"B\d+", name):
+    if name in ("VIP", "VIN", "ID", "EN", "PH", "PHO", "IBIAS") or re.fullmatch(r"B\d+", name):
         return "in"
-    raise EdtilError(f"unknown detector port '{name}': expected VDD VSS VIP VIN OP ON ID PH IBIAS B<k>")
+    raise EdtilError(f"unknown detector port '{name}': expected VDD VSS VIP VIN OP ON ID EN PH PHO IBIAS B<k>")
 
 
 def _kdb():

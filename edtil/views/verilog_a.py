@@ -41,7 +41,8 @@ def verilog_a(det: Detector, beta: float, source: str, vk: float = 0.0, vcm: flo
 //   ro      : output resistance per side (Ohm), droop with tau = 2*ro*C
 //   ioff    : static differential offset current (A), integrated like the signal
 //   vsat    : |v_o| saturation (V)
-// PH (chopper phase) and IBIAS are accepted and ignored: the model is the ideal chopped result.
+// EN (stack enable), PH and PHO (chopper phases) and IBIAS are accepted and ignored: the model
+// is the ideal chopped result of an enabled detector.
 `include "disciplines.vams"
 `include "constants.vams"
 

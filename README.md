@@ -8,10 +8,16 @@ every size against one specification table at process/voltage/temperature corner
 mismatch Monte Carlo.
 
 State: specification from hand analysis; the core cell at transistor level (kit devices
-only); stimuli, benches, spec checker and planted faults; the layout compiler (kit PCells,
-DRC- and LVS-clean for all 20 sizes) with the LEF, xschem symbol and Verilog-A views; parasitic
-extraction with kpex and the post-layout specification table and datasheet; an Optuna sizer.
-See the issues for what is left (post-layout RF performance, area, offset).
+only) with nested chopping for the end-of-window offset; stimuli, benches, spec checker and
+planted faults; the layout compiler (kit PCells, DRC- and LVS-clean) with the LEF, xschem symbol
+and Verilog-A views; parasitic extraction with kpex and the post-layout table and datasheet; an
+Optuna sizer. See "Where the detector stands" below and the issues for what is left.
+
+Block ports (every view): `VDD VSS VIP VIN OP ON ID EN PH PHO IBIAS B0..B<bits-1>`: EN enables
+the stack (idle when low), ID integrates (high) or dumps (low), PH and PHO are the inner (32
+phases per window) and outer (4 phases) chopper phases, B<k> the bank code, IBIAS a 10 uA
+reference current in. `tests/cases/` holds the control waveforms (`id.inc`, `en.inc`, `ph.inc`,
+`pho.inc`) with the pulse trains.
 
 ## Two commands on a fresh machine
 
@@ -72,7 +78,8 @@ are written through a temporary name, so nothing half-written is left.
 `spec/detector.yaml` is the single source of truth: one row per figure (conversion gain
 against eq. (4), square-law fit error over 3-10 GHz, -3 dB frequency, droop over the window,
 dump time, end-of-window offset mean and sigma under mismatch MC, integrating and idle current,
-area, npn13G2 Vce max/min, decision margin on the 11001 train), each with its unit, limits,
+area, npn13G2 Vce max/min, CMFB phase margin, decision margin on the 11001 train, and the
+sensitivity: the share of mismatch-MC dies that decode 11001 at a stated input), each with its unit, limits,
 the bench that measures it and the section of `docs/hand_analysis.md` the limit comes from.
 The paper's 287 uW is printed beside the current row as a comparison only. Code and tests read
 limits only from there.
@@ -114,17 +121,27 @@ build/            generated: netlists, results, plots (ignored by git)
 Measured figures are printed by `make test` / `make signoff` and written into
 `build/ed_u2_b4/datasheet.md`; the reasoning is in `docs/hand_analysis.md`, the layout
 compiler in `docs/layout.md`, the sizing study in `docs/sizing.md`, the offset budget in
-`docs/offset_budget.md`. Known shortfalls (tests mark them as expected failures; limits stay):
+`docs/offset_budget.md`.
 
-* Post-layout RF: the extracted -3 dB frequency is 4.5-5.2 GHz against 10 GHz (schematic
-  13-16 GHz): the squarer's gate nodes sit behind the PMOS gate switches and the emitter nodes
-  carry ~24 fF of wiring. The conversion gain extracted was 211 uA/V^2 with the 8 um coupling
-  cap and 275 with the 14 um cap now used (limit >= 220).
-* Area: the bus-matrix layout is ~3x the 12,000 um^2 limit (38,000 um^2 for ed_u2_b4).
-* Sensitivity under mismatch MC: 32-phase chopping brought the offset sigma to 1.4 / 1.4 /
-  2.5 mV (tt / ss_hot / ff_cold, 20 dies), but the 20 x 300 mV input decodes on 5 of 6 dies at
-  ss_hot and ff_cold (first, small MC); the CI short form holds the row at tt only (time).
-* At ss_hot the reference train's decision margin is below its 20 % limit.
+Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16): every row passes
+except one. Conversion gain 447 / 283 / 476 uA/V^2, fit error 1.3 / 1.4 / 2.1 %, -3 dB
+frequency 15.4 / 10.8 / 15.8 GHz, droop 3.6 / 6.8 / 4.4 %, dump 4.8 / 6.5 / 2.8 ns, offset
+sigma 0.65 / 0.10 / 0.95 mV (20 dies), integrating current 179 / 173 / 193 uA, idle 34 uA, CMFB
+phase margin 52 / 59 / 56 deg, sensitivity (20 pulses x 300 mV, 30 dies) 100 % at all three.
+The Verilog-A model stays within 4-6 % of the circuit on every stimulus (tt). Known shortfall
+(tests mark it as an expected failure; the limit stays):
+
+* At ss_hot the reference train's '1' reads 9.6 mV against the fixed hand threshold 9.97 mV
+  (decision margin -4 % against +20 %): gain 0.75x the hand value there and compression at
+  300 mV peak. With the per-corner threshold of the sensitivity row every die decodes.
+Post-layout (kpex 2.5D with coupling caps, tt, the short check of `make test`): gain 419
+uA/V^2, fit 1.8 %, f3db 10.8 GHz, droop 8.2 %, dump 5.2 ns, currents as schematic; the full
+sign-off at every corner is `make signoff`.
+
+Simulation time: the pulse trains are evaluated as the continuous pulse (a B-source of time
+gated by a 20 ps breakpoint grid, `tests/cases/README.md`) instead of a 5 ps PWL: 2.9x fewer
+time points; ngspice runs one model-evaluation thread per deck and edtil queues all decks of
+a check on one pool of cores (`--jobs`).
 
 Tools and packages: everything named in the issues was served; klayout-pex runs in its own
 venv on the first Python >= 3.12 that runs (this machine's `python3.12` pyenv shim does not;

@@ -13,30 +13,41 @@ Default detector `ed_u2_b4`: N = 2 squarer units, 4-bit bank, operating code 15 
 Signal path, bottom to top, all on one current per side:
 
 * **Emitter followers** QP/QN (npn13G2, Nx=1), bases DC-coupled to VIP/VIN, biased by NMOS
-  mirror sinks from IBIAS. The sinks are split: an always-on *keeper* (10 uA) and a part gated
-  by ID, so the follower emitters and every bias that rides on them stay alive in idle and the
-  window starts without a slow wake-up (the flashing idea of `001_287739ab59ddb5dd.txt`).
-  Collectors go to VDD through one PMOS diode (MPC) to keep Vce well below BVCEO (§3).
+  mirror sinks. Each sink has three parts: an always-on *keeper* (10 uA) so the follower
+  emitters and every bias that rides on them stay alive in idle (the flashing idea of
+  `001_287739ab59ddb5dd.txt`); a part gated by EN (from IBIAS); and a part that *tracks the
+  squarer's DC current* (mirrored from a 1/8 copy of a load on pg, §11, §13), so the follower
+  keeps its current when the squarer draws more (ff, cold). Collectors go to VDD through one
+  PMOS diode (MPC) to keep Vce well below BVCEO (§3).
 * **Squarer**: per unit four triode sg13_lv_nmos A..D. Sources fixed on the emitters (A, D on
   sn; B, C on sp), drains fixed (A, B -> X; C, D -> Y). The **gates are chopped** by PMOS
-  switches: in phase 1 A, B are cross-coupled (X carries +beta v^2, eq. (1)) and C, D
-  same-coupled (eq. (2)); in phase 2 the roles swap. The gates are AC-coupled to VIP/VIN by MIM
-  caps (C_G) and biased through rhigh resistors at vgb (§4).
+  switches driven by phm = PH xor PHO: with phm low A, B are cross-coupled (X carries +beta v^2,
+  eq. (1)) and C, D same-coupled (eq. (2)); with phm high the roles swap. The gates are
+  AC-coupled to VIP/VIN by MIM caps (C_G) and biased through rhigh resistors at vgb (§4).
 * **Common-gate current buffers** (M9/M10 of the paper: MCGP/MCGN) hold the squarer drains
   Vds0 above the sources; **NMOS cascodes** above them; **PMOS cascode loads** on top.
-* **Output chopper** (transmission gates) swaps which stack node (P, N) drives which output
-  (OP, ON) in step with the squarer's gate chopper, so the signal integrates with one sign and
-  every DC error of the X and Y paths (squarer device mismatch, CG, cascodes, loads) alternates
-  sign and cancels over the window (§10).
+* **Nested chopping** (§13): an *inner* chopper (PH, 32 phases per window) swaps the CG drains
+  dx/dy between the NMOS cascodes' sources cp/cn and the loads' drains lp/ln between the PMOS
+  cascodes' sources lcp/lcn: low-impedance nodes, so its swaps share no charge with the outputs.
+  An *outer* chopper (PHO, 4 phases per window, transmission gates) swaps the cascode drains P/N
+  between the outputs OP/ON and chops what the inner one cannot: the cascodes' own mismatch and
+  the inner switches' errors. With the squarer modulated by PH xor PHO the signal reaches the
+  outputs with one sign in every phase, while every DC error of the stack alternates and cancels
+  over the window.
 * **Integration capacitor**: floating between OP and ON, one always-on unit plus a binary bank
-  (bit k: 2^k cap_cmim units behind transmission gates sized with the bit). **Dump**: a
-  transmission gate across OP-ON plus common-mode reset of OP, ON and the CMFB sense node to
-  vcm while ID is low.
-* **CMFB**: capacitive common-mode sense (two MIM caps OP/ON -> cmx, reset with the outputs),
-  one NMOS pair cmx vs vcm; the reference side's PMOS diode is the loads' mirror master.
-
-Idle (ID low): CG gates grounded (squarer carries no current), PMOS cascode gates pulled to VDD,
-gated sink parts off; keepers, bias branches and CMFB stay on.
+  (bit k: 2^k cap_cmim units behind transmission gates 2^k times the bit-0 switch). **Dump**: a
+  transmission gate across OP-ON while ID is low. The stack stays on through the dumps.
+* **CMFB** (§14): capacitive common-mode sense (two 8x8 um MIM caps OP/ON -> cmx), one NMOS
+  pair cmx vs vcm on a tail of 1 x IBIAS that is on only while EN is high; the reference side's
+  PMOS diode MCG is the loads' mirror master and carries 40 % of the tail at the nominal load
+  current (range 0 .. 2.5 x), the sense side's diode is a copy of it; CCOP/CCON (MIM, outputs to
+  VSS) set the loop's dominant pole; vcm (rhigh divider between the cascode gate biases) is
+  decoupled by CVCM.
+* **Control**: EN enables the stack (idle when low), ID integrates (high) or dumps (low), PH and
+  PHO are the two chopper phases, B<k> the bank code. Idle (EN low): CG gates grounded (squarer
+  carries no current), the loads' gate line pg pulled to VDD, gated sink parts off, the outputs
+  and cmx reset to vcm; keepers and bias branches stay on, the CMFB tail and the tracking sinks
+  are off.
 
 ## 2. Supply, input common mode and headroom
 
@@ -130,7 +141,9 @@ Gate path: the PMOS chopper switch (R_on ~ 3 kOhm) into the gate node (~3 fF): p
 Source path: the follower's output pole gm/(2 pi C_E), gm = 40 uA / 26 mV = 1.5 mS, C_E
 (sink drain, squarer sources, rppd, HBT) ~ 10 fF: ~ 24 GHz. The average product of two
 first-order paths falls to 1/sqrt(2) near 0.64 x the common pole: ~ 15 GHz. Limit: the top of
-the band, 10 GHz (measured 15.8 / 13.3 / 16.3 GHz; prototype 15.7 / 10.6 / 22).
+the band, 10 GHz (measured 15.4 / 10.8 / 15.8 GHz at tt / ss_hot / ff_cold; prototype 15.7 / 10.6 /
+22). ss_hot is the tight corner: the tracking sinks' drains add ~5 fF on the emitters (11.9 GHz
+before them).
 
 ## 8. Integrator: output resistance and droop
 
@@ -146,13 +159,26 @@ at the operating code (C = 16 units x 183 fF = 2.93 pF). Limit 10 % (R_o down to
 ss/125 C). Lower codes droop more (code 0: ~50 %): the bank trades gain for droop; the
 datasheet quotes the operating code.
 
+Chopping adds a second loss: at every swap of the outer chopper (PHO, §13) the cascode drain
+nodes P/N (C_P ~ 0.1 pF with the chopper switches) are moved from one output to the other and
+share their charge with C: a fraction ~C_P/C of the integrated signal per swap. With the
+32-phase chopper placed at the outputs (first scheme of issue 9) that was 32 x ~0.3 % ~ 10 %
+of droop on top of R_o (measured 10.7 / 14.2 / 11.9 % at tt / ss_hot / ff_cold); the nested
+scheme swaps at the outputs only 4 times per window (the 32 inner swaps sit at low-impedance
+nodes that hold no signal charge). Measured now (window bench, test current, code 15):
+**3.6 / 6.8 / 4.4 %** (tt / ss_hot / ff_cold).
+
 ## 9. Dump time
 
-The dump transmission gate (8/16 um) shorts OP-ON directly (R ~ 75 Ohm); the slowest charge is
-the largest bank bit behind its own minimum transmission gates (0.5/1 um, R_TG ~ 2.5 kOhm):
-tau = 2 R_TG C_bit ~ 2 x 2.5 kOhm x 1.47 pF = 7 ns; 1 % after 4.6 tau = 34 ns (tt), less with the
-parallel paths through the smaller bits. Limit 40 ns (the dump slot is 50 ns). Wider bank
-switches halve it but raise the offset (§10), so they stay minimum.
+The dump transmission gate (8/16 um) shorts OP-ON directly (R ~ 75 Ohm). Each bank bit k sits
+behind its own transmission gates, 2^k times the bit-0 gate (1/2 um, R_TG ~ 1.3 kOhm at tt):
+every bit has the same time constant tau = 2 R_TG C_unit ~ 2 x 1.3 kOhm x 0.19 pF = 0.5 ns,
+and the dump settles with the dump gate's R and the lumped C: 1 % in ~5 ns. Limit 40 ns (the
+dump slot is 50 ns). The scaled switches were chosen for the offset, not the speed: with
+minimum switches the chopped offset current I_os flowing through the largest bit's 2.5 kOhm
+gate left an IR drop at the read instant of ~I_os R_TG that chopping does not remove (0.5 mV
+per 20 % mis-sized squarer device, measured); with equal R C per bit it falls to I_os R_0 C_0 / C
+(0.04 mV, measured). Measured dump time: **4.8 / 6.5 / 2.8 ns**.
 
 ## 10. Offset: budget, cancellation, decision
 
@@ -175,124 +201,194 @@ Decision: the reference input (tests/cases/train_11001_a300m_n40: 300 mV peak, 4
 threshold v_1/2 decodes 99 % of dies if |mean| + 2.6 sigma < v_1/2:
 **offset |mean| <= 3 mV, sigma <= 3.8 mV.** The 8-phase figures above came from decks whose
 Monte Carlo loop redrew the same die at every run (see §13); the cancellation scheme of issue 9
-(32-phase centred chopping) and the measured residual are in §13.
+(nested chopping) and the measured residual are in §13.
 
 ## 11. Currents
 
 Integrating: each sink carries N (i_hbt + 2 i_dev) + (i_rep + i_gate)/2 = 2 (20 + 13) + 4 =
-70 uA (squarer stack, bias injections and the follower all end in the sinks) -> 140 uA; plus
-IBIAS 10, pb 2, pcas 2, CMFB tail 6 uA = **160 uA** (240 uW at 1.5 V). Limit 200 uA. The paper's
-287 uW (at 1.8 V, 159 uA) is printed beside for comparison only; the prototype drew 222 uA.
-Idle: keepers 2 x 10 + IBIAS 10 + pb 2 + pcas 2 + CMFB 6 = **40 uA**. Limit 50 uA.
+70 uA (squarer stack, bias injections and the follower all end in the sinks) -> 140 uA at the
+nominal squarer current. Half of the squarer's share of each sink (sink_track = 0.5, 13 uA)
+follows the loads' current through a 1/8 copy on pg (3.3 uA, §13): the squarer's DC current is
+set by voltages and moves 0.6x .. 1.6x against IBIAS over the corners, so the sinks grow at
+ff_cold (followers keep >= 21 uA on every sampled die) and shrink at ss_hot. Plus IBIAS 10, pb
+2, pcas 2, CMFB tail 10 uA (on only while EN is high) = **167 uA** (hand, tt; 250 uW at 1.5 V).
+Measured 178.8 / 173.4 / 193.2 uA (tt / ss_hot / ff_cold): at tt the squarer draws ~10 %
+above i_dev and the tracking part follows it. Limit 200 uA. The paper's 287 uW (at 1.8 V,
+159 uA) is printed beside for comparison only; the prototype drew 222 uA.
+Idle (EN low): keepers 2 x 10 + IBIAS 10 + pb 2 + pcas 2 = **34 uA** (the CMFB tail and the
+tracking copy are off with the stack). Measured 33.7 / 33.7 / 34.7 uA. Limit 50 uA.
 
 ## 12. Area
 
-Schematic estimate (`edtil.circuit.area_estimate`): MIM 16 x 121 um^2 bank + CMFB, gate and
-decoupling caps ~ 2.3e3 um^2 with pitch, MOS and resistors ~ 1.8e3 um^2, x2 for routing and
-guard rings = 8.2e3 um^2. Limit 12e3 um^2 until the layout measures it.
+Schematic estimate (`edtil.circuit.area_estimate`): drawn device areas with their pitch, x2
+for routing and guard rings: 11.8e3 um^2 for ed_u2_b4 after issue 9 (MIM: 16 bank units, CMFB
+output caps 2 x 22x22 um, coupling caps 2 x 14x14 um, hold, vcm and sense caps). Limit
+12e3 um^2 (set at milestone 1 from 9.9e3 + 20 %); the layout's bounding box is what the
+sign-off holds against it (docs/layout.md: the compiler puts the MIM caps over the transistor
+rows).
 
 ## 13. Offset cancellation (issue 9): budget, scheme, sensitivity
 
-**Monte Carlo repaired first.** `benches/offset_mc.cir` set `.option seed` and looped
+**Monte Carlo repaired first.** `benches/offset_mc.cir` once set `.option seed` and looped
 `tran ... reset`: in ngspice 45 every `reset` re-seeds from `.option seed`, so each deck repeated
-ONE die (checked: three runs of one deck gave 0.440228 mV three times). The milestone-1
-"20-sample" sigmas (4.0 / 5.1 / 6.2 mV) therefore came from 7 dies (one per deck). The benches
-now do `setseed <seed>; reset` once and no `.option seed`: a fixed, reproducible sequence and a
-new die at every reset (three runs: 0.44, 6.66, -0.74 mV). `tests/test_detector.py` checks that
-every MC sample is a distinct die.
+ONE die (three runs of one deck gave 0.440228 mV three times). The benches now do
+`setseed <seed>; reset` once and no `.option seed`: a fixed, reproducible sequence and a new die
+at every reset. Each deck carries 2 dies (`characterise.MC_CHUNK`; deck k seeds with
+seed x 1000 + k), so a seed gives the same dies on any machine; `tests/test_detector.py`
+checks that every MC sample is a distinct die. (The dies are drawn in netlist order: any
+change of the device list redraws them.)
 
-**Budget by device group** (`edtil offset-budget`, `docs/offset_budget.md`): the kit's
-instance switch `mm_ok` (subcircuit parameter of sg13_lv_nmos/pmos and npn13G2 in the
-`*_mismatch` sections: `agauss(..., (mm_ok != 1 ? 0 : 1))`) is set to 1 on one group's MOS/HBT
-instances and 0 on all others; resistors and MIM caps stay in their typical sections. By
-analysis (§10) the raw, unchopped offset current is the squarer's (8 devices at 0.15/0.13 um,
-sigma(Delta I) ~ 3 uA) with the PMOS loads next and the CG buffers, followers, mirrors and
-switches negligible: follower Vbe mismatch cancels in the squarer, the CG and cascodes only
-move the squarer drains, mirror/bias mismatch is common to both sides. After chopping every
-one of these DC errors alternates sign; what is left is set by how far the output swings
-between swaps, i.e. by the raw offset current times the phase length.
+**Raw offset, by analysis** (§10): the squarer's eight 0.15/0.13 um devices give
+sigma(Delta I) ~ 3 uA of DC current imbalance, i.e. ~0.5 V at the end of an unchopped window;
+loads next; CG buffers, followers, mirrors and switches small (follower Vbe mismatch cancels in
+the squarer, the CG and cascodes only move the squarer drains, mirror mismatch is common to
+both sides). Chopping turns every DC error into an alternating one; what is left is set by
+how much of each phase's error does *not* return in the next phase.
 
-**Why the residual scales as it does.** With N centred phases the output excursion inside the
-window is a = I_os T / (2 N C) (a triangle between -a and +a). At every swap the stack nodes P,
-N (capacitance C_p) are moved from one output to the other and the squarer gates are switched:
-each swap leaves an error ~ (C_p/C) a that does not fully alternate in sign. If these errors
-added at random the residual would go as sqrt(N) (C_p/C) a ~ 1/sqrt(N); if they cancelled
-pairwise, as 1/N^2. Measured: it falls about as 1/N at fixed C (8 -> 16 -> 32 phases below), and
-as 1/C^2 at fixed N (milestone 1), i.e. as (C_p/C) x a with a ~ 1/(N C). Measured (cells/sizes.yaml as in the working
-tree on 2026-12-16 06:00 UTC, i.e. with the resistor legs b = 0 set by the layout work;
-20 distinct dies, seed 1, 2 decks, operating code 15):
+**What limited the residual, found one by one** (deterministic experiments: one squarer device
+planted 20 % wide, zero input, window bench; then the MC):
 
-| chopper phases per window | tt sigma / mean (mV) | ss_hot | ff_cold |
-|---|---|---|---|
-| 8 (milestone 1) | 4.25 / +0.50 | 2.74 / +0.41 | 5.96 / +1.12 |
-| 16 | 2.37 / +0.33 | 0.99 / +0.15 | 4.29 / +0.50 |
-| **32 (chosen)** | **1.38 / -0.14** | **1.36 / -0.20** | **2.52 / +0.34** |
+1. *Wake-up transient.* The stack was enabled by ID and its start-up settled inside the first
+   half-phase, which no later phase cancels. A separate enable EN now wakes the stack at the
+   burst start; the first dump covers the wake-up (the loads' gate line pg is pulled to VDD in
+   idle and recovers in < 20 ns at ss_hot, where releasing the cascode gate took ~100 ns).
+2. *IR drop at the read instant.* The chopped offset current flows through the bank switches;
+   at the read instant it leaves I_os R_TG across the largest bit's minimum switch, independent
+   of the number of phases (0.5 mV per planted 20 %). Bank switches 2^k x the bit-0 gate: 0.04 mV
+   (§9).
+3. *Common-mode ringing.* The CMFB loop had -1 deg of phase margin: +-150 mV of CM ringing after
+   every chopper edge, converted to differential by the mismatched halves. Redesigned (§14):
+   PM >= 51 deg at five corners.
+4. *Charge sharing of the output chopper.* With 32 swaps at the outputs every swap shares the
+   P/N node charge with C: the residual fell as 1/N but droop rose to 10-14 % (§8).
 
-Budget of the chosen design at tt (`docs/offset_budget.md`, 4 dies per group, the first run of
-the repaired MC; at ss_hot/ff_cold only the all-groups MC above was run in this issue): loads
-0.25 mV, squarer 0.19 mV, chopper switches 0.12 mV, CG buffers 0.06 mV, every other group
-<= 0.03 mV. As the analysis said, only the squarer and the loads matter, and only through the
-chopped excursion; the chopper's own switch mismatch is third. The per-group sigmas do not add
-up to the all-groups figure (0.34 mV rss against 1.38 mV with 20 dies): the residual is not a
-sum of independent linear terms, and 4 dies per group are a ranking, not a figure.
+**Scheme chosen: nested chopping** (drawn at transistor level inside the block; two control
+inputs PH and PHO, pins in every view):
 
-**Scheme chosen: 32-phase centred chopping** of the squarer gates and of the whole stack
-(the gate chopper SG* and the output chopper TC* that are already drawn at transistor level):
-PH toggles at t0 + T_W (2k+1)/64, k = 0..31 (T_W/64 low, 31 x T_W/32 alternating, T_W/64 low),
-29.7 ns phases. No new device, port or current: the block's digital input PH toggles 32 times
-per window instead of 8 (tests/cases/ph.inc regenerated by `edtil stimuli`; the Verilog-A model
-ignores PH, it models the ideal chopped result). Cost: 32 x (gate + chopper switch charge)
-per window, a few fF x 1.5 V x 32 MHz-equivalent toggling, < 1 uA; the phase is long against
-the 100 ps edges and the ~2 ns settling of the P/N nodes.
+* the squarer gates are modulated by phm = PH xor PHO (the gate chopper: 2 PMOS switches per
+  squarer device, a transmission-gate XOR and two inverters);
+* an *inner* chopper on PH (32 centred phases per window, 29.7 ns each; T_W/64 low,
+  31 x T_W/32 alternating, T_W/64 low) swaps the CG drains between the NMOS cascodes' sources
+  (NMOS switches 2/0.13 um for N = 2) and the loads' drains between the PMOS cascodes' sources
+  (PMOS switches 8/0.13 um): low-impedance nodes that hold no signal charge, so 32 swaps cost no
+  droop, and the squarer, CG and load errors are cancelled at 32 phases;
+* an *outer* chopper on PHO (4 centred phases, transmission gates) swaps the cascode drains P/N
+  between OP and ON: it cancels what the inner one cannot reach, the cascodes' own mismatch and
+  the inner switches' errors, which are small, so 4 phases suffice and cost ~4 x C_P/C of droop.
 
-Alternatives weighed:
+With phm = PH xor PHO the signal reaches the outputs with one sign in every phase, while every
+DC error of the stack alternates. Cost: 28 switches and 9 logic devices (~100 um^2), no
+static current; the switching charge is < 1 uA at 32 MHz-equivalent toggling.
 
-* **Sizing the dominant group (squarer)**: area x4 (0.3/0.26 um) halves sigma_Vt, but the
-  squarer's L sets the triode channel's quasi-static limit: f3db fell to 7.7 GHz (tt) and beta
-  to 262 uA/V^2 (rf_gain, nominal); 0.6/0.52 um gave 3.2 GHz. The f3db row (>= 10 GHz) rules it out.
-* **Lower squarer Vds** (R_level halved, Vds0 ~ 0.05 V): the raw offset current falls with
-  Vds, but eta = Vds/(Vds + n U_T) falls too: beta 213 uA/V^2 (< 220 limit) and f3db 9.4 GHz at
-  ss_hot. Rejected.
-* **Chopping the CG buffers and loads separately**: they already sit inside the chopped path
-  (drains X/Y fixed, output chopper swaps P/N), and the budget shows the buffers negligible.
-* **CDS against a noise-only window**: a second, empty window per bit doubles the integration
-  time (0.5 Mbps) or the integrator; the residual after chopping is not a fixed die offset
-  only (it moves with the corner and the input), so a subtraction adds its own sigma x sqrt(2).
-* **Trim (bank or current DAC)**: needs a per-die calibration and a stored code (new ports and
-  a test step); kept as the fallback if the layout parasitics (C_p) raise the residual.
-* **More phases than 32**: the residual keeps falling as ~1/N but each swap costs gain
-  (charge sharing of the signal) and the phase (< 30 ns) approaches the dump slot; 32 meets
-  the limits at all three corners with margin.
+Alternatives weighed (measured where marked):
+
+* *32-phase output chopping only* (first scheme): sigma 0.19 / 0.40 / 0.35 mV but droop 9.7 / 11
+  / 22 % (tt / ss_hot / ff_cold, measured): the droop row fails.
+* *Inner (low-Z) chopping only*: the cascodes' mismatch is not chopped: sigma 4-10 mV (measured).
+* *Sizing the dominant group (squarer)*: area x4 (0.3/0.26 um) halves sigma_Vt but the squarer's
+  L sets the triode channel's quasi-static limit: f3db fell to 7.7 GHz (tt) and beta to
+  262 uA/V^2 (measured); the f3db row (>= 10 GHz) rules it out.
+* *Lower squarer Vds*: the raw offset current falls with Vds, but eta falls too: beta 213
+  uA/V^2 and f3db 9.4 GHz at ss_hot (measured). Rejected.
+* *CDS against a noise-only window*: doubles the integration time (0.5 Mbps) or the integrator,
+  and the residual is not a fixed die offset only (it moves with corner and input).
+* *Trim through the bank or a current DAC*: needs a per-die calibration, a stored code and a
+  test step; kept as the fallback for the extracted view.
+* *Resetting the output common mode at every dump* (to stop it walking, §14): tried; the CM step
+  at every release turned into several mV of differential error on mismatched dies. Rejected.
+
+**Offset under MC after the scheme** (`edtil check`, 20 dies per corner, seed 1, code 15, zero
+input, read at the end of the first window after wake-up): |mean| 0.09 / 0.02 / 0.10 mV,
+**sigma 0.65 / 0.10 / 0.95 mV** (tt / ss_hot / ff_cold), against the limit of 3.8 mV and
+1.4 / 1.4 / 2.5 mV with the first scheme. The budget by device group is in
+`docs/offset_budget.md` (`edtil offset-budget`, 10 dies per group and corner, the kit's
+per-instance switch `mm_ok`: 1 on one group's MOS/HBT instances, 0 on all others; resistors and
+MIM caps typical): the squarer's residual is 97 / 86 / 99 % of the variance (0.38 / 0.12 /
+0.67 mV), CG buffers and gate switches next (<= 0.06 mV), the loads, once first, now 0.01-0.03
+mV (chopped at a low-impedance node by the inner chopper). What is left of the squarer is the
+part of its offset current that flows during the chopper edges and the 4 outer swaps.
+
+**Gain under mismatch: two failures that the offset MC does not see.** With the offset small,
+the '1' level itself spread at ff_cold ('1' sigma 1.6-2.2 mV on a mean of 6.1 mV, a few dies at
+1 mV). Two causes, found with the same group switch applied to the '1' window:
+
+* *CMFB out of range.* The squarer's DC current is set by voltages (Vov, Vds) and moves 0.6x
+  (ss_hot) .. 1.6x (ff_cold) against IBIAS; the loads follow IBIAS through the CMFB, whose
+  balanced pair already sat 80 % steered at nominal ff_cold. On some dies it saturated and the
+  output common mode fell to 0.45 V, the CG and cascodes entered triode and the '1' was lost.
+  Now the loads' master takes 40 % of the tail at nominal load current (range 0 .. 2.5x) and
+  the sense caps are 4x larger (§14).
+* *Followers starved.* The sinks were fixed: the followers got what the squarer left, 16 uA of
+  40 at ff_cold nominal and ~5 uA on dies whose bias branches (group `bias`: '1' sigma 1.54 mV
+  alone) raised the squarer's current. Half of the squarer's share of each sink now tracks the
+  loads' current (§11): follower current 44 / 53 / 29 uA (tt / ss_hot / ff_cold, nominal),
+  >= 21 uA on the sampled bias-group dies; '1' sigma at ff_cold 0.80 mV.
+
+**Pulses on a chopper edge.** A pulse that arrives during a PH edge (within ~0.3 ns) is
+lost or reversed: the squarer gates are swapped under it (measured at tt, 300 mV: a step of
++0.382 mV per pulse, 0.001 and -0.272 mV for the two pulses of the 20-pulse grid that fell
+0.16 ns from an edge; the '1' was 13 % low, and the Verilog-A model, calibrated on that grid,
+missed the 40-pulse train by 16 %). Pulses 1.8 ns from an edge lose nothing. The receiver
+therefore toggles its chopper between pulses (it knows the pulse repetition once
+synchronised): the stimuli move any pulse within 1.5 ns of a PH/PHO edge to 1.5 ns from it
+(`stimuli.T_GUARD`), and the '1' level is then linear in the pulse count (57.3 uV per
+1e-12 V^2 s at 100 mV for 10, 20 and 40 pulses).
 
 **Sensitivity row** (`spec/detector.yaml` `sensitivity`): the stated input is **20 pulses per
 '1' bit x 300 mV peak** (fifth-order Gaussian, 6.5 GHz, E = 1.53e-10 V^2 s per bit;
 tests/cases/train_11001_a300m_n20), half the reference energy. Hand: v_1 = beta E/(2C) =
-379u x 1.53e-10 / 5.86 pF = 9.9 mV at tt (measured nominal '1': 5.2 mV at tt with the current
-sizes, compression at 300 mV peak, §6). One threshold for every die, half the nominal '1' level
-at the corner (the receiver's threshold is set once per corner/temperature, not per die);
-all dies decode while |mean| + 2.6 sigma < v_1,nom/2 (2.6 mV at tt), i.e. sigma < 1.0 mV of
-the '0' window; the 32-phase residual (1.4 / 1.4 / 2.5 mV) is above that, so the stated input
-sits at the edge and the row is measured, not assumed (first measurement below). Per die the MC runs a '1' window followed by a '0'
-window (tests/cases/pair_10_a300m_n20: the '0' after a '1' is the dump's worst case); every bit
-of 11001 starts from a dumped integrator (dump_time row, < 40 ns of the 50 ns slot), so each '1'
-bit reads the pair's '1' and each '0' its '0'. This runs 2 windows per die instead of 5
-(about 40 % of the cost of the full train). Measured on a loaded 8-core machine, one die still
-took ~2 min of CPU, so 30 dies x 3 corners add ~90 CPU-minutes to `make test` (~11 min on 8
-free cores), above the ~5 min CI allowance: open point of issue 9. The yield against the hand threshold v_1,hand/2 of the train_margin row is reported
-beside it in results.json.
+379u x 1.53e-10 / 5.86 pF = 9.9 mV at tt (the squarer compresses at 300 mV peak, §6: measured
+nominal '1' 7.5 mV). One threshold for every die, half the nominal '1' level at the corner (a
+receiver sets its threshold once per corner/temperature, not per die); all dies decode while
+|mean| + 2.6 sigma of the residual < v_1,nom/2. Per die the MC runs a '1' window and a '0'
+window after it (tests/cases/pair_10_a300m_n20: the dump's worst case); every bit of 11001
+starts from a dumped integrator (dump_time row), so each '1' bit reads the pair's '1' and each
+'0' its '0' (2 windows per die instead of 5).
 
-First measurement of the row (pair MC, seed 1, repaired MC, 32 phases, current sizes; fewer dies
-than the row asks because of the time available in issue 9 — `edtil check` runs 30 / 200):
+Measured (`edtil check`, short form: 30 dies per corner, seed 1, 2026-12-16 15:50 UTC, pulses
+kept 1.5 ns off the chopper edges):
 
-| corner | dies | decoded 11001 | nominal '1' (mV) | v_th (mV) | '1' mean / sigma (mV) | '0' mean / sigma (mV) | worst margin | yield at the hand threshold |
-|---|---|---|---|---|---|---|---|---|
-| tt | 12 | 12 (100 %) | 5.16 | 2.58 | 5.00 / 0.92 | +0.13 / 1.06 | +5 % | 50 % |
-| ss_hot | 6 | 5 (83 %) | 3.06 | 1.53 | 1.85 / 1.43 | -0.97 / 1.52 | -158 % | 0 % |
-| ff_cold | 6 | 5 (83 %) | 6.81 | 3.41 | 8.39 / 3.29 | +1.96 / 3.11 | -137 % | 83 % |
+| corner | decoded 11001 | nominal '1' (mV) | v_th (mV) | '1' mean / sigma (mV) | '0' mean / sigma (mV) | worst margin | yield at the hand threshold |
+|---|---|---|---|---|---|---|---|
+| tt | 30 / 30 (100 %) | 7.52 | 3.76 | 7.37 / 0.40 | -0.02 / 0.49 | +73 % | 100 % |
+| ss_hot | 30 / 30 (100 %) | 4.80 | 2.40 | 4.73 / 0.16 | -0.01 / 0.11 | +86 % | 7 % |
+| ff_cold | 30 / 30 (100 %) | 8.65 | 4.32 | 8.69 / 0.79 | -0.01 / 0.82 | +55 % | 100 % |
 
-The row fails at ss_hot and ff_cold (strict known shortfall in tests/test_detector.py); the
-limit stays. What is left: the residual at ss_hot/ff_cold must come down by ~2-3x for this
-input (trim of the dominant loads/squarer term through the bank or a current DAC, or more
-phases with a measured gain cost), and the gain at ss_hot (nominal '1' = 0.31 of the hand
-v_1 at this input) must come back: with the resistor legs of cells/sizes.yaml set to b = 0
-(the kit's leff = (b+1) l: R_level about R/4) the squarer Vds and eta fell (§4, §5).
+The row passes at the three corners of the short form. 30 dies show a yield >= 99 % only
+loosely (one failing die in 30 would read 96.7 %); `make signoff` runs the long form (200 dies).
+At ss_hot 2 of 30 dies decode against the *hand* threshold (v_1,hand/2 = 5.0 mV at this input): the
+gain there is 0.75x the hand value and the squarer compresses; this is the train_margin
+shortfall (§10, known, the limit stays).
+
+## 14. Common-mode feedback loop
+
+The outputs are high-impedance nodes (R_o ~ 2.4 MOhm per side) loaded by the floating bank and
+by CCOP/CCON (22x22 um MIM, ~0.73 pF each, to VSS). Loop, broken at the sense pair's gate
+(`benches/cm_loop.cir`, `characterise.cm_loop`: AC with the loop opened through a 1 H / 1 F
+pair, PM = 180 deg - |phase(UGF) - phase(LF)|):
+
+    T(s) = k_s (gm_p/2)(1/gm_MCG) gm_L R_cm / ((1 + s R_cm C_cm)(1 + s C_pg/gm_MCG))
+
+* k_s = 2 C_s/(2 C_s + C_cmx): the sense caps C_s (8x8 um, ~100 fF) against the parasitics of
+  the floating node cmx (pair gate, reset switch): ~0.8. With 4x4 um caps it was ~0.5 and the
+  output CM error was twice the pair's steering voltage (measured +0.14 V at tt);
+* dominant pole at the outputs: C_cm = C_CMO + the bank's share + wiring, R_cm = R_o/2;
+* second pole at pg: the load gates (2 x 16/0.5 um + tracking copy) over gm of the master MCG
+  at 4 uA: it sets the PM. The loads were 16/1 um (was -1 deg PM); 8/0.5 um per unit moves the
+  pole up 4x.
+
+Design: UGF ~ 28 MHz at tt, well above the chopper rate (32 MHz-equivalent edges settle in a
+29.7 ns phase when the loop settles in ~3/(2 pi UGF) ~ 17 ns) and PM >= 45 deg (step response
+within ~20 % overshoot). Pair 2/0.5 um on 1 x IBIAS (gated with the stack): measured
+
+| corner | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| PM (deg) | 51.9 | 58.6 | 55.5 | 51.4 | 53.2 |
+| UGF (MHz) | 27.6 | 14.0 | 35.8 | 26.9 | 27.6 |
+| V_CM out - vcm (V, op) | +0.020 | +0.060 | -0.045 | +0.039 | -0.002 |
+
+Range: the loads' master MCG carries 40 % of the tail at the nominal load current, so the
+loads span 0 .. 2.5x their nominal current, against 0.6x (ss_hot) .. 1.6x (ff_cold) needed by
+the squarer stack plus ~+-25 % on mismatched dies. A tail of 2 x IBIAS with a 4/0.5 um pair
+gave 60-67 deg but cost 10 uA more while integrating (i_int at ff_cold 205 uA > 200 with the
+tracking sinks); the row limit is 45 deg (`cmfb_pm`).

@@ -4,20 +4,23 @@
 
 | file | bit pattern | bit rate | pulses per '1' bit | peak amplitude of v_i | fc | energy per '1' bit (V^2 s) |
 |---|---|---|---|---|---|---|
-| `train_11001_a100m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 100 mV | 6.5 GHz | 1.7008e-11 |
-| `train_11001_a200m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 200 mV | 6.5 GHz | 6.8031e-11 |
-| `train_11001_a300m_n40_vid.inc` | `11001` | 1 Mbps | 40 | 300 mV | 6.5 GHz | 3.0614e-10 |
-| `train_11001_a300m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5307e-10 |
-| `pair_10_a300m_n20_vid.inc` | `10` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5307e-10 |
+| `train_11001_a100m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 100 mV | 6.5 GHz | 1.7138e-11 |
+| `train_11001_a200m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 200 mV | 6.5 GHz | 6.8553e-11 |
+| `train_11001_a300m_n40_vid.inc` | `11001` | 1 Mbps | 40 | 300 mV | 6.5 GHz | 3.0849e-10 |
+| `train_11001_a300m_n20_vid.inc` | `11001` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5424e-10 |
+| `pair_10_a300m_n20_vid.inc` | `10` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5424e-10 |
 | `quiet_5bit_vid.inc` | `00000` | 1 Mbps | 0 | 0 mV | 6.5 GHz | 0.0000e+00 |
-| `calib_1_a100m_n20_vid.inc` | `1` | 1 Mbps | 20 | 100 mV | 6.5 GHz | 1.7008e-11 |
-| `calib_1_a300m_n20_vid.inc` | `1` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5307e-10 |
+| `calib_1_a100m_n20_vid.inc` | `1` | 1 Mbps | 20 | 100 mV | 6.5 GHz | 1.7138e-11 |
+| `calib_1_a300m_n20_vid.inc` | `1` | 1 Mbps | 20 | 300 mV | 6.5 GHz | 1.5424e-10 |
 | `id.inc` | integrate/dump control ID, 5 bits | 1 Mbps | | 0 / `{vlogic}` | | |
-| `ph.inc` | chopper phase PH, 5 bits | 1 Mbps | | 0 / `{vlogic}` | | |
+| `en.inc` | stack enable EN, high over the 5-bit burst | | | 0 / `{vlogic}` | | |
+| `ph.inc` | chopper phase PH (32 phases per window), 5 bits | 1 Mbps | | 0 / `{vlogic}` | | |
+| `pho.inc` | outer chopper phase PHO (4 phases per window), 5 bits | 1 Mbps | | 0 / `{vlogic}` | | |
 
-Each `<case>_vid.inc` holds one source `Vid vid 0 PWL(...)`: node `vid` is the
-differential input v_i = v_ip - v_in.  `id.inc` holds `Vctl_id id 0 PWL(...)` and `ph.inc`
-holds `Vctl_ph ph 0 PWL(...)`; their high level is the parameter `{vlogic}`, which the
+Each `<case>_vid.inc` holds the gate `Vid_grid vid_grid 0 PWL(...)` and `Bvid vid 0 V=...`: node `vid` is the
+differential input v_i = v_ip - v_in.  `id.inc` holds `Vctl_id id 0 PWL(...)`, `en.inc`
+`Vctl_en en 0 PWL(...)`, `ph.inc` `Vctl_ph ph 0 PWL(...)` and `pho.inc`
+`Vctl_pho pho 0 PWL(...)`; their high level is the parameter `{vlogic}`, which the
 including deck must define (`.param vlogic=1.2`).
 
 ## Pulse
@@ -31,7 +34,7 @@ Its spectrum ~ f^5 exp(-(2 pi f sigma)^2/2) peaks at fc, hence
     sigma = sqrt(5) / (2 pi fc)     (fc = 6.5 GHz -> sigma = 54.751 ps)
 
 Energy of one continuous pulse: A^2 sigma sqrt(pi) (945/32) / P5^2.  The table lists the energy per
-'1' bit of the written PWL waveform (`edtil.stimuli.bit_energy`), ~0.8 % below N times that value.
+'1' bit of the simulated waveform (`edtil.stimuli.bit_energy`): N times that value, gated at +-5 sigma.
 
 ## Timing (per bit, t_bit = k x 1000 ns)
 
@@ -44,14 +47,23 @@ Every bit starts with its dump, so the detector is reset before the first integr
   (64.8438, 94.5312, 124.219, 153.906, 183.594, 213.281, 242.969, 272.656, 302.344, 332.031, 361.719, 391.406, 421.094, 450.781, 480.469, 510.156, 539.844, 569.531, 599.219, 628.906, 658.594, 688.281, 717.969, 747.656, 777.344, 807.031, 836.719, 866.406, 896.094, 925.781, 955.469, 985.156 ns), i.e. 14.8438 ns low,
   31 x 29.6875 ns alternating, 14.8438 ns low: equal time in both phases, offset of
   each phase centred in the window.  PH is low during the dump.
+* PHO (outer chopper, N_CHOP_OUT = 4 phases per window): the same centred pattern, toggling at
+  t_bit + 50 ns + 950 ns x (2k+1)/8, k = 0..3
+  (168.75, 406.25, 643.75, 881.25 ns), in the middle of PH phases.
+  The detector chops its squarer with PH xor PHO, its cascode sources with PH, its outputs with PHO.
+* EN (stack enable) rises at t = 0 and stays high over the burst: the first bit's dump covers the wake-up.
 * Read instant (end of the window): t_bit + 999 ns.
-* Control edges start at the nominal instant and ramp linearly in 100 ps. At t = 0 ID and PH are low.
+* Control edges start at the nominal instant and ramp linearly in 100 ps. At t = 0 ID, PH and PHO are low.
   The last bit's final edges at 5 x 1000 ns are not written; the sources hold their level up to
   5001 ns.
 * A '1' bit carries N pulses centred at t_bit + 70 ns + (k + 1/2) T_PR, T_PR = (980 - 70) ns / N,
-  k = 0..N-1 (centres rounded to the 5 ps grid); a '0' bit carries none.
-* Each pulse is sampled every 5 ps over +-5 sigma (end samples set to 0 V); between
-  pulses only 0 V breakpoints are written.  ngspice interpolates linearly between breakpoints.
+  k = 0..N-1, except that a pulse within 1.5 ns of a PH or PHO edge is moved to 1.5 ns from it (the
+  receiver toggles its chopper between pulses: a pulse on a PH edge loses or reverses its charge); a '0' bit carries none.
+* `<case>_vid.inc` evaluates the continuous pulse in ngspice: `Bvid vid 0 V=v(vid_grid)*p(time - v(vid_tc))`,
+  `Vid_tc` a staircase holding the current pulse's centre time, and
+  `Vid_grid` is 1 over +-5 sigma of each pulse and 0 between pulses, with a breakpoint every
+  20 ps inside a pulse that bounds the simulator's time step (a 5 ps-sampled PWL of the same train
+  cost 2.9x the time points for the same end-of-window output within 0.7 %).
 
 Check: ngspice 45 reads these files; `tests/test_stimuli.py` compares v(vid) at sample points and the
 per-bit integral of v_i^2 with the Python values (within 1 %).
