@@ -13,7 +13,7 @@ CELL := ed_u$(UNITS)_b$(BITS)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: help venv pex-venv signoff check netlist stimuli devices build drc lvs family faults test clean
+.PHONY: help venv pex-venv signoff check netlist stimuli devices build drc lvs family family-signoff faults test clean
 
 help:            ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -65,19 +65,27 @@ lvs: venv        ## kit LVS deck (deep) + finger check on build/$(CELL)/
 family: venv     ## build, DRC and LVS all 20 sizes in parallel; one table
 	$(EDTIL) family
 
+family-signoff: venv pex-venv  ## post-layout check (extraction, tt benches) of all 20 sizes; docs/family.md
+	$(EDTIL) family --signoff
+
+FAULT_TABLE = $(PY) -c "import sys; from pathlib import Path; from edtil.faults import print_table; sys.exit(print_table(Path('build/faults.jsonl')) > 0)"
+
 faults: venv pex-venv  ## the fault-planting stage alone
-	$(PY) -m pytest -v -s tests/test_faults.py tests/test_detector.py -k "fault or planted"
+	@mkdir -p build; rm -f build/faults.jsonl
+	$(PY) -m pytest -v tests/test_faults.py tests/test_detector.py -k "fault or planted"
+	@$(FAULT_TABLE)
 
 SIM_TESTS := tests/test_detector.py
 test: venv pex-venv  ## the test suite: the long simulation stage and the layout/extraction stage run side by side
-	@mkdir -p build
+	@mkdir -p build; rm -f build/faults.jsonl
 	@start=$$(date +%s); \
 	$(PY) -m pytest -v -rs --durations=8 $(SIM_TESTS) > build/test_sim.log 2>&1 & sim=$$!; \
 	$(PY) -m pytest -v -rs --durations=12 tests $(addprefix --ignore=,$(SIM_TESTS)) > build/test_rest.log 2>&1 & rest=$$!; \
 	wait $$sim; rs=$$?; t1=$$(( $$(date +%s) - start )); wait $$rest; rr=$$?; t2=$$(( $$(date +%s) - start )); \
 	cat build/test_sim.log build/test_rest.log; \
 	echo "stage detector: exit $$rs after $$t1 s; stage model/layout/extraction/faults/views/sizing/rest: exit $$rr after $$t2 s"; \
-	test $$rs -eq 0 -a $$rr -eq 0
+	$(FAULT_TABLE); rf=$$?; \
+	test $$rs -eq 0 -a $$rr -eq 0 -a $$rf -eq 0
 
 clean:           ## remove build products
 	rm -rf build

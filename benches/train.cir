@@ -21,7 +21,7 @@ XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
 .nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
 .option rshunt=1e12
 .control
-tran 5p @tstop@ 0 1n
+tran 5p @tstop@ 0 3n
 let vo = v(op) - v(on)
 @reads@
 let vce = max(v(xdut.vc) - v(xdut.sp), v(xdut.vc) - v(xdut.sn))

@@ -27,7 +27,7 @@ setseed @seed@
 reset
 let run = 0
 dowhile run < @nmc@
-  tran 5p @tstop@ 0 1n
+  tran 5p @tstop@ 0 3n
   let vo = v(op) - v(on)
 @reads@
   let run = run + 1

@@ -27,6 +27,13 @@ SWEEPS = {
              "bw_f": [0.5e9, 1e9, 2e9, 12e9, 15e9, 20e9, 25e9, 30e9], "mc": 200, "sens_mc": 200},
 }
 BW_AMP = 0.1
+# the RF bench averages i_o after RF_SETTLE: the rectified current's DC shift settles through the
+# CG drains and cascode nodes in ~4 ns at ss_hot (extracted view: at 1 ns the 10 GHz point read
+# 0.70 uA against 1.06 uA settled, a false -3 dB of 4.3 GHz; schematic 1.11 against 1.23 uA)
+RF_SETTLE = 4e-9
+# time step of the RF bench: period/RF_STEPS, at most RF_STEP_MAX. Measured at tt against a fixed
+# 1 ps step (0.5-30 GHz, 50-150 mV): i_o within 0.3 %, 45 % less CPU on those points
+RF_STEPS, RF_STEP_MAX = 50, 5e-12
 WINDOW_T0, WINDOW_TW = 100e-9, 950e-9     # window.cir / offset_mc.cir timing
 
 
@@ -70,11 +77,11 @@ def rf_gain(det: Detector, corner: Corner, form: str, jobs: int, netlist: str | 
     decks = []
     for f, a in points:
         period = 1.0 / f
-        n1 = math.ceil(1e-9 / period)
+        n1 = math.ceil(RF_SETTLE / period)
         n2 = n1 + max(2, math.ceil(0.6e-9 / period))
         decks.append((f"rf_{corner.name}_{f / 1e9:g}G_{a * 1e3:g}m", bench.deck(
             "rf_gain", det, corner, netlist=netlist, amp=a, freq=f, vout=0.9, ph=0, pho=0,
-            bitsrc=bitsrc(det, 0), tstep="1p", tstop=f"{n2 * period:.6g}",
+            bitsrc=bitsrc(det, 0), tstep=f"{min(period / RF_STEPS, RF_STEP_MAX):.4g}", tstop=f"{n2 * period:.6g}",
             t1=f"{n1 * period:.6g}", t2=f"{n2 * period:.6g}")))
     res = _check(run_many(decks), "conversion-gain")
     io = {p: r.values["io"] for p, r in zip(points, res)}
@@ -206,6 +213,17 @@ def offset_mc(det: Detector, corner: Corner, nmc: int, jobs: int, seed: int = 1,
             "_mc": {"vend_mV": vend.tolist(), "seed": seed}}
 
 
+def offset_nominal(det: Detector, corner: Corner, netlist: str | None = None) -> dict:
+    """End-of-window output of the nominal (mismatch-free) detector at zero input: the systematic
+    part of the offset (benches/offset_mc.cir without mismatch). Zero by symmetry on the
+    schematic; on the extracted view it shows asymmetric coupling of the clocks (docs/layout.md)."""
+    code = operating_code(det)
+    r = bench.run("offset_mc", det, corner, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
+                  nmc=1, seed=1, tmid="574n", phpwl=ph_window(), phopwl=ph_window(n=stimuli.N_CHOP_OUT),
+                  chop=f"{stimuli.N_CHOP} centred phases")
+    return {"offset_nominal": r.values["vend0"] * 1e3, "_offset_nominal": {"vmid_mV": r.values["vmid0"] * 1e3}}
+
+
 def offset_budget(det: Detector, corners=("tt", "ss_hot", "ff_cold"), nmc: int = 10, jobs: int = 4,
                   seed: int = 1, groups=GROUPS) -> dict:
     """End-of-window offset under mismatch MC with the kit's mismatch switched on for one device
@@ -285,17 +303,27 @@ def train(det: Detector, corner: Corner, case: str, netlist: str | None = None,
     vb = np.array([r.values[f"vbit{k}"] for k in range(nb)])
     e = stimuli.bit_energy(cs.amp, cs.npulses, cs.fc)
     v1 = beta_hand(det) * e / (2 * det.c_int(code))
-    vth = v1 / 2
     ones = np.array([b == "1" for b in cs.bits])
-    decoded = "".join("1" if v > vth else "0" for v in vb)
-    margin = float(np.min(np.where(ones, vb - vth, vth - vb)) / vth * 100)
+
+    def decide(vth):
+        decoded = "".join("1" if v > vth else "0" for v in vb)
+        margin = float(np.min(np.where(ones, vb - vth, vth - vb)) / abs(vth) * 100) if vth else -100.0
+        return decoded, (margin if decoded == cs.bits else min(margin, -abs(margin)))
+
+    # threshold: half the mean '1' of this detector at this corner, as a receiver sets it from
+    # its preamble (spec train_margin, revised at milestone 1); the fixed tt hand threshold
+    # v_1,hand/2 is reported beside it
+    vth = float(vb[ones].mean()) / 2 if ones.any() else v1 / 2
+    decoded, margin = decide(vth)
+    decoded_h, margin_h = decide(v1 / 2)
     wave = None
     if workdir is not None:
         wave = np.loadtxt(r.workdir / "train.txt", ndmin=2)[:, :2]
-    return {"train_margin": margin if decoded == cs.bits else min(margin, -abs(margin)),
-            "hbt_vce_max_train": r.values["vcemax"],
+    return {"train_margin": margin, "hbt_vce_max_train": r.values["vcemax"],
             "_train": {"case": case, "v_bits_mV": (vb * 1e3).tolist(), "decoded": decoded,
-                       "v_th_mV": vth * 1e3, "v1_hand_mV": v1 * 1e3}, "_wave": wave}
+                       "v_th_mV": vth * 1e3, "margin_pct": margin, "v1_hand_mV": v1 * 1e3,
+                       "v_th_hand_mV": v1 / 2 * 1e3,
+                       "decoded_hand": decoded_h, "margin_hand_pct": margin_h}, "_wave": wave}
 
 
 def train_mc(det: Detector, corner: Corner, case: str, nmc: int, jobs: int, seed: int = 1,
@@ -361,7 +389,7 @@ def sensitivity(det: Detector, corner: Corner, case: str, nmc: int, jobs: int, s
     vth = float(v_nom[ones].mean()) / 2
     ok = np.all(np.where(ones, v > vth, v < vth), axis=1)
     margin = np.min(np.where(ones, v - vth, vth - v), axis=1) / vth * 100
-    vth_h = nom["_train"]["v_th_mV"] * 1e-3
+    vth_h = nom["_train"]["v_th_hand_mV"] * 1e-3
     ok_h = np.all(np.where(ones, v > vth_h, v < vth_h), axis=1)
     return {"sensitivity": float(100 * ok.mean()),
             "_sensitivity": {"case": case, "mc_case": pair_case(case), "npulses": cs.npulses,

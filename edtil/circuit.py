@@ -364,6 +364,27 @@ def area_estimate(det: Detector, routing: float = 2.0) -> float:
     return total * routing
 
 
+def net_classes(det: Detector) -> dict:
+    """Nets by how their wires may neighbour each other (read by the layout compiler).
+
+    clocks: control nets that toggle inside an integration window (the chopper phases and their
+    logic, the dump control). A clock wire beside one half of a differential signal pair injects
+    charge at every edge into that half only; where the chopper swaps the node between edges
+    the charges add up to an offset (measured on the extracted ed_u2_b4 before this rule: PHO
+    ran 27 um beside P, +1.7 mV at the end of the window at tt, docs/layout.md).
+    quiet: supplies and controls that hold still during a window (the bank code, EN): they
+    may neighbour anything. Every other net is a signal or bias net.
+    pairs: complementary clocks, routed side by side over the same length, so that what one
+    edge couples into a neighbour the other takes back (ID/IDB under the bank's Metal5 plates:
+    -0.56 mV at the start of the window at tt before pairing)."""
+    clocks = ["PH", "PHB", "PHO", "PHOB", "phx", "phm", "phmb", "ID", "IDB"]
+    quiet = ["VDD", "VSS", "EN", "ENB"] + [f"B{k}" for k in range(det.bits)] + [f"BB{k}" for k in range(det.bits)]
+    nets = {n for d in det.devices for n in d.nodes}
+    pairs = [("ID", "IDB"), ("PH", "PHB"), ("PHO", "PHOB"), ("phm", "phmb")]
+    return {"clocks": [n for n in clocks if n in nets], "quiet": [n for n in quiet if n in nets],
+            "pairs": [list(p) for p in pairs if p[0] in nets and p[1] in nets]}
+
+
 def operating_code(det: Detector) -> int:
     """The bank code the specification is held at: all bits on (largest C)."""
     return 2 ** det.bits - 1

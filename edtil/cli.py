@@ -65,19 +65,22 @@ def cmd_check(a, form=None) -> int:
 
 def cmd_model(a) -> int:
     from .circuit import build
-    from .model_check import validate
+    from .model_check import validate_corners
     det = build(a.units, a.bits)
-    res = validate(det, ROOT / "build" / det.name)
-    print(f"{det.name}: Verilog-A {res['va']}, beta/C = {res['beta_model'] / res['c_nominal']:.4g} A/(V^2 F)")
-    print("| case | circuit (mV) | model (mV) | error (% of full scale) | decoded circuit / model |")
-    print("|---|---|---|---|---|")
+    out = ROOT / "build" / det.name
     bad = 0
-    for r in res["rows"]:
-        ok = r["error_pct"] <= 10 and r["decoded_circuit"] == r["decoded_model"] == r["pattern"]
-        bad += not ok
-        print(f"| {r['case']} | {' '.join(f'{v:.2f}' for v in r['v_circuit_mV'])} | "
-              f"{' '.join(f'{v:.2f}' for v in r['v_model_mV'])} | {r['error_pct']:.1f} | "
-              f"{r['decoded_circuit']} / {r['decoded_model']} |")
+    corners = [x.strip() for x in a.corners.split(",") if x.strip()]
+    _, full = validate_corners(det, out, corners)
+    for c, res in full.items():
+        print(f"{det.name} {c}: Verilog-A {res['va']}, beta/C = {res['beta_model'] / res['c_nominal']:.4g} A/(V^2 F)")
+        print("| case | circuit (mV) | model (mV) | error (% of full scale) | decoded circuit / model |")
+        print("|---|---|---|---|---|")
+        for r in res["rows"]:
+            ok = r["error_pct"] <= 10 and r["decoded_circuit"] == r["decoded_model"] == r["pattern"]
+            bad += not ok
+            print(f"| {r['case']} | {' '.join(f'{v:.2f}' for v in r['v_circuit_mV'])} | "
+                  f"{' '.join(f'{v:.2f}' for v in r['v_model_mV'])} | {r['error_pct']:.1f} | "
+                  f"{r['decoded_circuit']} / {r['decoded_model']} |")
     return 1 if bad else 0
 
 
@@ -158,8 +161,19 @@ def cmd_lvs(a) -> int:
 
 
 def cmd_family(a) -> int:
-    from .family import run_family
+    from .family import run_family, run_family_signoff
+    if a.signoff:
+        return run_family_signoff(jobs=a.jobs)
     return run_family(jobs=a.jobs, va=not a.no_va)
+
+
+def cmd_postcheck(a) -> int:
+    from .family import post_check
+    out = post_check(a.units, a.bits, jobs=a.jobs)
+    failing = [r["row"] for r in out["rows"] if not r["pass"]]
+    print(f"edtil postcheck ed_u{a.units}_b{a.bits}: DRC {out['drc']}, LVS {'match' if out['lvs'] else 'FAIL'}, "
+          f"failing rows: {', '.join(failing) or 'none'}")
+    return 0 if not failing and out["drc"] == 0 and out["lvs"] else 1
 
 
 def main(argv=None) -> int:
@@ -177,7 +191,12 @@ def main(argv=None) -> int:
     p.set_defaults(fn=cmd_lvs)
     p = sub.add_parser("family", help="build and check all 20 sizes in parallel, print one table")
     p.add_argument("--no-va", action="store_true"); p.add_argument("--jobs", type=int, default=None)
+    p.add_argument("--signoff", action="store_true",
+                   help="the post-layout check of every size (extraction, tt benches) into docs/family.md")
     p.set_defaults(fn=cmd_family)
+    p = sub.add_parser("postcheck", help="one size: views, DRC, LVS, extraction and the tt benches on "
+                                         "the extracted view (what `family --signoff` runs per size)")
+    _size_args(p); p.add_argument("--jobs", type=int, default=1); p.set_defaults(fn=cmd_postcheck)
     p = sub.add_parser("netlist", help="write build/<cell>/<cell>.spice"); _size_args(p)
     p.add_argument("--out", default=str(ROOT / "build")); p.set_defaults(fn=cmd_netlist)
     p = sub.add_parser("stimuli", help="write the pulse-train stimuli into tests/cases")
@@ -185,6 +204,8 @@ def main(argv=None) -> int:
     p = sub.add_parser("devices", help="measure the device facts into docs/devices.md")
     p.add_argument("--out", default=str(ROOT / "docs" / "devices.md")); p.set_defaults(fn=cmd_devices)
     p = sub.add_parser("model", help="characterise, write and validate the Verilog-A model"); _size_args(p)
+    p.add_argument("--corners", default="tt", help="comma-separated corners to characterise and compare "
+                                                   "(the size's view is the tt model)")
     p.set_defaults(fn=cmd_model)
     p = sub.add_parser("offset-budget", help="end-of-window offset sigma per device group (mismatch MC) "
                                              "into docs/offset_budget.md"); _size_args(p)

@@ -46,6 +46,44 @@ def _limit(r):
                                 f"<= {fmt(r['max'])}" if r["max"] is not None else "") if s)
 
 
+def _read(path: Path) -> dict:
+    return json.loads(path.read_text()) if path.is_file() else {}
+
+
+def _decision(sch: dict, post: dict) -> list[str]:
+    """The 11001 reference train per corner (bits, threshold, margin; the fixed tt hand
+    threshold beside) and the sensitivity Monte Carlo per corner."""
+    L = []
+    views = [(v, n) for v, n in ((sch, "schematic"), (post, "post-layout")) if v]
+    if not views:
+        return L
+    L += ["", "## Decision", "",
+          "Reference train (spec `reference_input`): end-of-window output of each bit, threshold half "
+          "the nominal '1' at the corner (spec `train_margin`); the margin against the fixed tt hand "
+          "threshold (the row's definition before its milestone-1 revision) beside, for comparison.", "",
+          "| view | corner | bits (mV) | threshold (mV) | decoded | margin | hand threshold (mV) | decoded / margin there |",
+          "|---|---|---|---|---|---|---|---|"]
+    for det_, name in views:
+        for c, dd in det_.items():
+            t = dd.get("_train")
+            if not t:
+                continue
+            L.append(f"| {name} | {c} | {' '.join(f'{v:.2f}' for v in t['v_bits_mV'])} | {t['v_th_mV']:.2f} | "
+                     f"{t['decoded']} | {t.get('margin_pct', float('nan')):+.0f} % | {t.get('v_th_hand_mV', float('nan')):.2f} | "
+                     f"{t.get('decoded_hand', '-')} / {t.get('margin_hand_pct', float('nan')):+.0f} % |")
+    rows = [(name, c, dd["_sensitivity"]) for det_, name in views for c, dd in det_.items() if "_sensitivity" in dd]
+    if rows:
+        L += ["", "Sensitivity (spec `sensitivity`): mismatch Monte Carlo of the stated input; each die runs a "
+              "'1' window and a '0' window after it.", "",
+              "| view | corner | dies | decoded | threshold (mV) | '1' mean / sigma (mV) | '0' mean / sigma (mV) | worst margin |",
+              "|---|---|---|---|---|---|---|---|"]
+        for name, c, s in rows:
+            L.append(f"| {name} | {c} | {s['nmc']} | {s['decoded_ok']} | {s['v_th_mV']:.2f} | "
+                     f"{s['v_one_mV'][0]:.2f} / {s['v_one_mV'][1]:.2f} | {s['v_zero_mV'][0]:.2f} / "
+                     f"{s['v_zero_mV'][1]:.2f} | {s['worst_margin_pct']:+.0f} % |")
+    return L
+
+
 def write_datasheet(det: Detector, d: Path) -> Path:
     data = json.loads((d / "results.json").read_text())
     spec = {r["id"]: r for r in load_spec()["rows"]}
@@ -88,6 +126,21 @@ def write_datasheet(det: Detector, d: Path) -> Path:
         ok = (p or s)["pass"]
         L.append(f"| {k[0]} | {k[1]} | {fmt(sv)} | {fmt(pv)} | {ch} | {_limit(r)} | {r['unit']} | "
                  f"{spec.get(k[0], {}).get('paper') or ''} | {'PASS' if ok else '**FAIL**'} |")
+    L += _decision(data.get("details", {}), _read(d / "pex_check" / "results.json").get("details", {}))
+    px = data.get("pex", {})
+    if px.get("clock_balance_fF"):
+        L += ["", "## Clock coupling of the extracted view", "",
+              "Imbalance of each clock group's extracted coupling between the halves of the nodes a "
+              "chopper swaps (sum of |C(clock, p) - C(clock, n)|) and between the integrating nodes' "
+              "p and n sides (OP and the bank's p nodes against ON and the n nodes); a complementary "
+              "pair counts as one (docs/layout.md, 'Clock wires'). Systematic end-of-window offset of "
+              "the nominal extracted detector at zero input beside it.", "",
+              "| clock group | swapped pairs (fF) | integrating nodes (fF) |", "|---|---|---|"]
+        for g, v in px["clock_balance_fF"].items():
+            L.append(f"| {g} | {v['swapped_fF']:.2f} | {v['integrating_fF']:+.2f} |")
+        if px.get("offset_nominal_mV"):
+            L += ["", "Nominal extracted offset (mV): " + ", ".join(
+                f"{c} {v:+.3f}" for c, v in px["offset_nominal_mV"].items())]
     model = d / "model.json"
     if model.is_file():
         m = json.loads(model.read_text())
@@ -97,6 +150,15 @@ def write_datasheet(det: Detector, d: Path) -> Path:
               "| case | error (% of full scale) | decoded circuit / model |", "|---|---|---|"]
         for r in m["rows"]:
             L.append(f"| {r['case']} | {r['error_pct']:.1f} | {r['decoded_circuit']} / {r['decoded_model']} |")
+    per = d / "model_corners.json"
+    if per.is_file():
+        pc = json.loads(per.read_text())
+        cases = sorted({k for v in pc.values() for k in v})
+        L += ["", "Model error per corner (`edtil model --corners ...`: the model constant characterised at "
+              "each corner, compared with the circuit there), % of full scale:", "",
+              "| case | " + " | ".join(pc) + " |", "|---|" + "---|" * len(pc)]
+        for k in cases:
+            L.append(f"| {k} | " + " | ".join(f"{pc[c].get(k, float('nan')):.1f}" for c in pc) + " |")
     L += ["", "## Pictures", ""]
     for png, what in (("layout.png", "layout"), ("pex_check/eq4_fit.png", "eq. (4) fit, post-layout"),
                       ("pex_check/train.png", "11001 pulse train, post-layout"),

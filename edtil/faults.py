@@ -93,3 +93,18 @@ def copy_views(src_dir: Path, cell: str, dst_dir: Path) -> None:
     dst_dir.mkdir(parents=True, exist_ok=True)
     for ext in ("gds", "cdl"):
         shutil.copy(src_dir / f"{cell}.{ext}", dst_dir / f"{cell}.{ext}")
+
+
+def print_table(path: Path) -> int:
+    """The planted-fault table of a test run (build/faults.jsonl, written by the tests):
+    fault, the check made to catch it, caught or not. Returns the number not caught (or 1 when
+    no fault was recorded)."""
+    import json
+    rows = [json.loads(ln) for ln in path.read_text().splitlines() if ln.strip()] if path.is_file() else []
+    print("| planted fault | check expected to catch it | caught | figure |")
+    print("|---|---|---|---|")
+    for r in rows:
+        print(f"| {r['fault']} | {r['check']} | {'yes' if r['caught'] else 'NO'} | {r.get('figure', '')} |")
+    missed = sum(not r["caught"] for r in rows)
+    print(f"{len(rows)} planted faults, {len(rows) - missed} caught")
+    return missed if rows else 1

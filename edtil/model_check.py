@@ -41,9 +41,11 @@ def model_bits(det: Detector, osdi: Path, case: str, params: str = "", casedir: 
 VALIDATION_CASES = ["train_11001_a100m_n20", "train_11001_a200m_n20", "train_11001_a300m_n40", "quiet_5bit"]
 
 
-def validate(det: Detector, out_dir: Path, cases=VALIDATION_CASES, corner: str = "tt", jobs: int = 4) -> dict:
+def validate(det: Detector, out_dir: Path, cases=VALIDATION_CASES, corner: str = "tt", jobs: int = 4,
+             netlist: str | None = None) -> dict:
     """Characterise the integrator gain, write and compile <cell>.va, run model and circuit on
-    every stimulus case and compare the end-of-window outputs."""
+    every stimulus case and compare the end-of-window outputs. With `netlist` (the extracted
+    view) the circuit, and so the characterisation, is that netlist."""
     from concurrent.futures import ThreadPoolExecutor
 
     from . import characterise as ch
@@ -51,8 +53,8 @@ def validate(det: Detector, out_dir: Path, cases=VALIDATION_CASES, corner: str =
     c = get_corner(corner)
     out_dir.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        fg = pool.submit(ch.integrator_gain, det, c)
-        fc = {k: pool.submit(ch.train, det, c, k) for k in cases}
+        fg = pool.submit(ch.integrator_gain, det, c, netlist)
+        fc = {k: pool.submit(ch.train, det, c, k, netlist) for k in cases}
         gain = fg.result()
         circ = {k: np.array(f.result()["_train"]["v_bits_mV"]) * 1e-3 for k, f in fc.items()}
     va = verilog_a.write(det, out_dir, gain)
@@ -82,8 +84,28 @@ def validate(det: Detector, out_dir: Path, cases=VALIDATION_CASES, corner: str =
         r["decoded_circuit"] = "".join("1" if v > vth else "0" for v in vc)
         r["decoded_model"] = "".join("1" if v > vth else "0" for v in vm)
         r["pattern"] = bits
-    result = {"cell": det.name, "corner": corner, "K": gain["K"], "beta_model": beta,
+    result = {"cell": det.name, "corner": corner, "view": "pex" if netlist else "schematic",
+              "K": gain["K"], "beta_model": beta,
               "c_nominal": cap, "va": str(va), "rows": rows}
     import json
     (out_dir / "model.json").write_text(json.dumps(result, indent=1))
     return result
+
+
+def validate_corners(det: Detector, out: Path, corners=("tt",), netlist: str | None = None,
+                     jobs: int = 4) -> tuple[dict, dict]:
+    """validate() at every corner (the size's view in `out` is the tt model; other corners, and
+    the extracted view, are characterised and compared in folders of their own) and, with
+    `netlist`, once more on the extracted view at tt. Writes out/model_corners.json
+    {label: {case: error %}} and returns it with the full results per label."""
+    import json
+    summary, full = {}, {}
+    todo = [(c, None) for c in corners] + ([("tt", netlist)] if netlist else [])
+    for c, nl in todo:
+        label = f"{c} (extracted)" if nl else c
+        sub = out if (c == "tt" and nl is None) else out / ("model_pex" if nl else f"model_{c}")
+        res = validate(det, sub, corner=c, jobs=jobs, netlist=nl)
+        full[label] = res
+        summary[label] = {r["case"]: r["error_pct"] for r in res["rows"]}
+    (out / "model_corners.json").write_text(json.dumps(summary, indent=1))
+    return summary, full

@@ -94,3 +94,42 @@ def wrap(kpex_text: str, det: Detector) -> str:
         text = re.sub(rf"(?<=\s){re.escape(old)}(?=\s|$)", new, text, flags=re.M)
     return "\n".join([f"* {det.name} extracted view: {CONTENT}",
                       f".subckt {det.name} {' '.join(det.ports)}", text, f".ends {det.name}"]) + "\n"
+
+
+# differential signal pairs of the detector whose halves a clock must couple into alike
+# (p side first): the nodes a chopper swaps, and the integrating nodes with the bank behind them
+SWAPPED_PAIRS = [("P", "N"), ("cp", "cn"), ("lcp", "lcn"), ("lp", "ln"), ("dx", "dy"), ("X", "Y"),
+                 ("sp", "sn"), ("gp", "gn")]
+
+
+def clock_balance(text: str, det: Detector) -> dict:
+    """Coupling imbalance of every clock of the extracted view (fF): for each clock, the sum over
+    the swapped pairs of |C(clock, p) - C(clock, n)|, and over the integrating nodes (OP and the
+    bank's p nodes against ON and the n nodes) C(clock, p side) - C(clock, n side). A pair of
+    complementary clocks is counted as one: its edges are opposite, so what matters is the
+    difference of the two clocks' imbalances. Only the extracted capacitors (Cext) count."""
+    from .circuit import net_classes
+    cap: dict[frozenset, float] = {}
+    for ln in text.splitlines():
+        if ln.startswith("Cext"):
+            f = ln.split()
+            v = f[3]
+            val = float(v[:-1]) if v.lower().endswith("f") else float(v) * 1e15
+            key = frozenset((f[1], f[2]))
+            cap[key] = cap.get(key, 0.0) + val
+
+    def c(a, b):
+        return cap.get(frozenset((a, b)), 0.0)
+
+    pside = ["OP"] + [f"c{k}p" for k in range(det.bits)]
+    nside = ["ON"] + [f"c{k}n" for k in range(det.bits)]
+    nc = net_classes(det)
+    groups = [tuple(p) for p in nc["pairs"]]
+    groups += [(k,) for k in nc["clocks"] if not any(k in g for g in groups)]
+    out = {}
+    for g in groups:
+        sign = [1.0] + [-1.0] * (len(g) - 1)     # a complementary clock swings the other way
+        swapped = sum(abs(sum(s * (c(k, p) - c(k, n)) for s, k in zip(sign, g))) for p, n in SWAPPED_PAIRS)
+        integ = sum(s * (sum(c(k, p) for p in pside) - sum(c(k, n) for n in nside)) for s, k in zip(sign, g))
+        out["/".join(g)] = {"swapped_fF": round(swapped, 3), "integrating_fF": round(integ, 3)}
+    return out

@@ -44,8 +44,21 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
             r["pass"] = r["max"] is None or r["value"] <= r["max"]
     print(table(post), flush=True)
     stages["pex_check"] = round(time.time() - t1)
+    from . import characterise as ch
+    from .pdk import corner as get_corner
+    text = nl.read_text()
+    sysoff = {c: ch.offset_nominal(det, get_corner(c), netlist=text)["offset_nominal"]
+              for c in post["corners"]}
     merge_results(d, pex={"rows": post["rows"], "corners": post["corners"], "form": form,
-                          "content": pex.CONTENT, "netlist": str(nl)}, stages=stages)
+                          "content": pex.CONTENT, "netlist": str(nl),
+                          "clock_balance_fF": pex.clock_balance(text, det),
+                          "offset_nominal_mV": sysoff}, stages=stages)
+    t1 = time.time()
+    log(f"{det.name}: Verilog-A model against the circuit (tt, ss_hot, ff_cold) and the extracted view (tt)")
+    from .model_check import validate_corners
+    validate_corners(det, d, corners=("tt", "ss_hot", "ff_cold"), netlist=text)
+    stages["model"] = round(time.time() - t1)
+    merge_results(d, stages=stages)
     layout_png(d / f"{det.name}.gds", det.name, d / "layout.png")
     ds = write_datasheet(det, d)
     log(f"{det.name}: datasheet {ds} ({time.time() - t0:.0f} s)")

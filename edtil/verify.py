@@ -27,8 +27,13 @@ def _env() -> dict:
     return env
 
 
-def drc(gds: Path, cell: str, run_dir: Path, density: bool = False, jobs: int = 2) -> dict:
-    """Full kit DRC deck; density/fill rules only when `density` (a finished tile)."""
+def drc(gds: Path, cell: str, run_dir: Path, density: bool = False, jobs: int = 2,
+        tables: list[str] | None = None) -> dict:
+    """Full kit DRC deck; density/fill rules only when `density` (a finished tile).
+
+    `tables` runs only those rule tables of the kit's deck (its own --table option, e.g.
+    "metaln" for the Metal2-5 rules): used to judge a planted fault by the table that holds
+    its rule. Sign-off always runs the whole deck (tables=None)."""
     deck = kit() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -37,6 +42,7 @@ def drc(gds: Path, cell: str, run_dir: Path, density: bool = False, jobs: int = 
            f"--mp={jobs}"]
     if not density:
         cmd.append("--no_density")
+    cmd += [f"--table={t}" for t in tables or []]
     t0 = time.time()
     r = subprocess.run(cmd, capture_output=True, text=True, env=_env(), timeout=3600)
     (run_dir / "drc.log").write_text(r.stdout + r.stderr)
@@ -49,7 +55,7 @@ def drc(gds: Path, cell: str, run_dir: Path, density: bool = False, jobs: int = 
         for item in root.iter("item"):
             cat = (item.findtext("category") or "?").strip("'\"")
             counts[cat] = counts.get(cat, 0) + 1
-    return {"errors": sum(counts.values()), "by_rule": counts, "density": density,
+    return {"errors": sum(counts.values()), "by_rule": counts, "density": density, "tables": tables or "all",
             "seconds": round(time.time() - t0, 1), "reports": [str(d) for d in dbs]}
 
 

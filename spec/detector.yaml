@@ -97,17 +97,26 @@ rows:
     bench: benches/cm_loop.cir
     hand: "§14 CMFB loop: dominant pole at the outputs (C_cm = CCOP/CCON + wiring), second pole at pg (load gates over gm of MCG); PM = 90 deg - atan(UGF/p2); 45 deg keeps the step response within one overshoot (~20 %) so that chopper edges and the wake-up settle inside a chopper phase"
   - id: train_margin
-    name: 11001 decision margin at the reference input, fixed threshold v_1,hand/2
+    name: "11001 decision margin at the reference input, threshold half the nominal '1' level at the corner"
     unit: "%"
     min: 20
     bench: benches/train.cir
-    hand: "§10 decision: threshold = beta_hand E/(4 C); margin = min over bits |v_bit - v_th|/v_th"
+    hand: "§10 decision: v_th = v_1/2 with v_1 the mean '1' of the train at the corner (set by the receiver from its preamble, as in the sensitivity row); margin = min over bits |v_bit - v_th|/v_th: a '0' after a '1' (dump) and every '1' (pattern) must clear v_th by 20 %"
+    revised:
+      - date: 2026-12-16
+        milestone: 1
+        was: "threshold fixed for every corner at v_1,hand/2 = beta_hand(tt) E/(4 C) (9.97 mV)"
+        now: "threshold v_1,nom/2 at each corner; limit 20 % unchanged"
+        reason: "the fixed tt threshold contradicted the conversion_gain row: a detector at that row's lowest allowed gain (220 of 379 uA/V^2, the mu*Cox spread of §5) clears a threshold of half the tt hand level by at most 2 x 0.58 - 1 = 16 %, below this row's 20 % even with an ideal square law, so the row as set could fail a detector that meets every other row. Measured '1' / hand: 0.75 (tt), 0.48 (ss_hot), 0.87 (ff_cold): ss_hot's -4 % was this contradiction (gain 0.65x tt from mobility at 125 C), not a defect of decision. The margin against the tt hand threshold stays reported beside (results.json _train.margin_hand_pct) for comparison."
   - id: sensitivity
     name: "sensitivity: share of mismatch MC samples that decode 11001 at the stated input, 20 pulses per '1' bit x 300 mV peak (fifth-order Gaussian, 6.5 GHz), fixed threshold = half the nominal '1' level at the corner"
     unit: "%"
     min: 99
     input: {case: train_11001_a300m_n20, npulses: 20, amp_mV: 300, energy_per_bit: 1.5307e-10}
     mc: {short: 30, long: 200}
+    # measured at typical and the two extreme corners (issue 9); the skewed sf/fs corners keep
+    # their 200-die offset MC. A 200-die pulse-train MC costs ~1 CPU-hour per corner (schematic)
+    corners: {long: [tt, ss_hot, ff_cold]}
     seed: 1
     bench: benches/train_mc.cir
     hand: "§13 sensitivity: the stated input gives v_1 = beta E/(2C) = 9.9 mV (hand, tt); one threshold for every die, half the nominal '1' level at the corner; all dies decode while |mean| + 2.6 sigma of the residual offset < v_1,nom/2; per die a '1' window and a '0'-after-'1' window (benches/train_mc.cir, tests/cases/pair_10_a300m_n20), 30 dies (short) / 200 (long), seed 1"

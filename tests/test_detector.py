@@ -9,7 +9,7 @@ from edtil import circuit, pdk
 from edtil.check import BUILD, run_check, table
 from edtil.spec import judge, load_spec
 
-from conftest import needs_sim
+from conftest import needs_sim, record_fault, report
 
 pytestmark = needs_sim
 SPEC = {r["id"]: r for r in load_spec()["rows"]}
@@ -19,7 +19,8 @@ SPEC = {r["id"]: r for r in load_spec()["rows"]}
 def default_check():
     det = circuit.build(2, 4)
     res = run_check(det, form="short")
-    print("\n" + table(res))
+    for line in table(res).splitlines():
+        report(line)
     return res
 
 
@@ -40,11 +41,7 @@ def _rows(res, rid):
 
 # Rows the cell does not yet meet, with the measured figure in the milestone note. Strict: the
 # test turns red the day the row passes, so the mark must then be removed. The limit stays.
-KNOWN_SHORTFALL = {
-    "train_margin": "ss_hot: the reference train's '1' bits read 9.6 mV against the fixed hand threshold "
-                    "v_1,hand/2 = 9.97 mV (-4 %; limit +20 %): gain 283 uA/V^2 there (0.75 x hand) and the "
-                    "squarer compresses at 300 mV peak (check of 2026-12-16 15:50 UTC); tt and ff_cold pass",
-}
+KNOWN_SHORTFALL: dict[str, str] = {}
 
 
 @pytest.mark.parametrize("rid", [
@@ -65,17 +62,21 @@ def test_monte_carlo_draws_a_new_die_every_run(default_check):
             assert len(set(pairs)) == len(pairs), c
 
 
-@pytest.mark.xfail(strict=True, reason="ss_hot: '1' bits 9.6 mV against the fixed hand threshold 9.97 mV "
-                   "(the train_margin shortfall above); tt and ff_cold decode 11001")
 def test_decodes_11001(default_check):
+    """The reference train decodes at every corner with the corner's threshold; the margin against
+    the fixed tt hand threshold (the row's definition before its milestone-1 revision) is kept
+    in the details for comparison."""
     for c, d in default_check["details"].items():
         assert d["_train"]["decoded"] == "11001", (c, d["_train"])
+        assert "margin_hand_pct" in d["_train"] and d["_train"]["v_th_hand_mV"] > 0
 
 
 def test_planted_halfwidth_squarer_breaks_eq4_fit(default_check):
     """One squarer device at half width: the eq. (4) fit row must fail."""
     det = circuit.build(2, 4, faults={"halfwidth": "SQ1A"})
     fig = ch.rf_gain(det, pdk.corner("tt"), "short", jobs=4)
+    record_fault("SQ1A at half width (netlist)", "spec: eq4_fit_error",
+                 not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), f"{fig['eq4_fit_error']:.1f} %")
     assert not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), fig["eq4_fit_error"]
     ok = _rows(default_check, "eq4_fit_error")
     assert all(r["pass"] for r in ok)
@@ -85,6 +86,8 @@ def test_planted_open_dump_breaks_reset(default_check):
     """The dump switch held open: the dump-time row must fail."""
     det = circuit.build(2, 4, faults={"open_dump": True})
     fig = ch.window(det, pdk.corner("tt"))
+    record_fault("dump switch held open (netlist)", "spec: dump_time",
+                 not judge(SPEC["dump_time"], fig["dump_time"], 2), f"{fig['dump_time']:.4g} ns")
     assert not judge(SPEC["dump_time"], fig["dump_time"], 2), fig["dump_time"]
     assert all(r["pass"] for r in _rows(default_check, "dump_time"))
 

@@ -8,7 +8,7 @@ from edtil import characterise as ch
 from edtil import circuit, faults, pdk, verify
 from edtil.spec import judge, load_spec
 
-from conftest import needs_sim
+from conftest import needs_sim, record_fault
 
 pytestmark = needs_sim
 SPEC = {r["id"]: r for r in load_spec()["rows"]}
@@ -27,8 +27,9 @@ def clean(tmp_path_factory):
     return det, d
 
 
-def _report(fault, check, caught):
+def _report(fault, check, caught, figure=""):
     TABLE.append((fault, check, caught))
+    record_fault(fault, check, caught, figure)
     print(f"\n| {fault} | {check} | {'yes' if caught else 'NO'} |")
 
 
@@ -37,8 +38,23 @@ def test_missized_squarer_fails_spec_check(clean):
     bad = faults.missize(det, "SQ", 0.25)
     fig = ch.rf_gain(bad, pdk.corner("tt"), "short", jobs=4)
     caught = not judge(SPEC["conversion_gain"], fig["conversion_gain"], 2)
-    _report("squarer devices at 1/4 width (netlist)", "spec: conversion_gain", caught)
+    _report("squarer devices at 1/4 width (netlist)", "spec: conversion_gain", caught,
+            f"{fig['conversion_gain']:.0f} uA/V^2")
     assert caught, fig["conversion_gain"]
+
+
+def test_missized_sink_fails_current_row(clean):
+    """The followers' gated sink mirrors MSP/MSN drawn at twice their width: each sink then
+    carries ~2 x 53 uA (hand, docs/hand_analysis.md §11), ~100 uA more supply current, which
+    the integrating-current row must catch."""
+    det, _ = clean
+    bad = faults.missize(faults.missize(det, "MSP", 2.0), "MSN", 2.0)
+    assert {d.name for d in bad.devices if d.params != next(x for x in det.devices if x.name == d.name).params} \
+        == {"MSP", "MSN"}
+    fig = ch.window(bad, pdk.corner("tt"))
+    caught = not judge(SPEC["i_int"], fig["i_int"], 2)
+    _report("follower sinks MSP/MSN at 2x width (netlist)", "spec: i_int", caught, f"{fig['i_int']:.0f} uA")
+    assert caught, fig["i_int"]
 
 
 @pytest.mark.parametrize("kind", ["short", "open"])
@@ -53,9 +69,14 @@ def test_layout_fault_fails_lvs(clean, kind, tmp_path):
 
 
 def test_spacing_fault_fails_drc(clean, tmp_path):
+    """The spacing fault is judged by the kit deck's table that holds the Metal3 rules (its own
+    --table option; the whole deck, 200 CPU-s, shows the unfaulted block clean in test_layout):
+    the faulted copy must fail it naming M3.b, the unfaulted copy must pass the same table."""
     det, d = clean
     info = faults.plant_spacing(d / f"{CELL}.gds", CELL, tmp_path / f"{CELL}.gds")
-    res = verify.drc(tmp_path / f"{CELL}.gds", CELL, tmp_path / "drc", jobs=2)
+    res = verify.drc(tmp_path / f"{CELL}.gds", CELL, tmp_path / "drc", jobs=1, tables=["metaln"])
+    ok = verify.drc(d / f"{CELL}.gds", CELL, tmp_path / "drc_clean", jobs=1, tables=["metaln"])
+    assert ok["errors"] == 0, ok["by_rule"]
     caught = res["errors"] > 0 and "M3.b" in res["by_rule"]
-    _report(f"spacing: {info['fault']}", "kit DRC (M3.b)", caught)
+    _report(f"spacing: {info['fault']}", "kit DRC (M3.b)", caught, str(res["by_rule"]))
     assert caught, res["by_rule"]

@@ -1,6 +1,7 @@
 """Layout compiler: the smallest, the default and the largest size are drawn from kit PCells,
 pass the kit's full DRC deck (density rules off: unfinished block) with zero violations, and
-match their CDL in the kit's LVS deck (deep mode) with the drawn finger counts of the schematic."""
+match their CDL in the kit's LVS deck (deep mode) with the drawn finger counts of the schematic;
+the default size fits the specification's area limit."""
 import json
 import re
 
@@ -67,6 +68,49 @@ def test_finger_check_sees_every_mos(built):
     mos = [d for d in det.devices if d.kind in ("nmos", "pmos")]
     assert all(drawn[d.name] == d.params["ng"] for d in mos)
     assert any(d.params["ng"] > 1 for d in mos)
+
+
+def test_default_size_meets_area_limit(built):
+    """The bounding box of the default size ed_u2_b4 stays within the specification's area limit;
+    every size reports its RF nets' wire lengths."""
+    from edtil.spec import load_spec
+    det, _, root = built
+    lay = json.loads((root / det.name / "results.json").read_text())["layout"]
+    assert set(lay["rf_wire_um"]) >= {"sp", "sn", "gp", "gn", "X", "Y"}
+    assert "rfcore" in lay["row_facts"][0][3]        # the RF path is drawn as one core cell
+    if (det.units, det.bits) == (2, 4):
+        limit = {r["id"]: r for r in load_spec()["rows"]}["area"]["max"]
+        assert lay["area_um2"] <= limit, lay["area_um2"]
+        # the compiler's own margin (11,458 um^2 measured) and the RF core's short emitter
+        # buses (sp/sn 33 um of wire measured, 37 before the core was rearranged)
+        assert lay["area_um2"] <= 11800, lay["area_um2"]
+        assert max(lay["rf_wire_um"]["sp"], lay["rf_wire_um"]["sn"]) <= 36, lay["rf_wire_um"]
+        assert max(v for k, v in lay["rf_wire_um"].items() if re.match(r"^g\d[a-d]$", k)) <= 2.0
+
+
+def test_rf_core_plan():
+    """The RF core holds every squarer device with its two gate switches in one chain: neighbouring
+    switch pairs share a drain (gp/gn) diffusion, neighbouring squarer devices a source/drain
+    diffusion, and with an even number of units every device letter has its centroid at the chain's
+    centre; the coupling caps are drawn in the core, not in the other capacitor array."""
+    from edtil import layout
+    for u in (1, 2, 3, 4):
+        det = circuit.build(u, 4)
+        core = layout.core_plan(det)
+        assert core is not None
+        chain = core["chain"]
+        assert sorted(it["sq"]["name"] for it in chain) == sorted(
+            d.name for d in det.devices if d.group == "squarer" and d.kind == "nmos")
+        for a, b in zip(chain, chain[1:]):
+            assert a["swr"]["nodes"][0] == b["swl"]["nodes"][0]
+            assert a["nr"] == b["nl"]
+        if u % 2 == 0:
+            for t in "ABCD":
+                pos = [i for i, it in enumerate(chain) if it["sq"]["name"].endswith(t)]
+                assert sum(pos) / len(pos) == (len(chain) - 1) / 2
+        lv, _, misc = layout.leaves(det)
+        assert lv[0]["name"] == "rfcore"
+        assert not {"CGP", "CGN"} & {x["name"] for x in misc}
 
 
 def test_bad_sizes_rejected_and_nothing_half_written(tmp_path):

@@ -8,7 +8,7 @@ from edtil import characterise as ch
 from edtil import circuit, pdk, pex
 from edtil.spec import judge, load_spec
 
-from conftest import needs_sim
+from conftest import needs_sim, report
 
 pytestmark = needs_sim
 SPEC = {r["id"]: r for r in load_spec()["rows"]}
@@ -30,7 +30,10 @@ def extracted(tmp_path_factory):
     figs = {}
     figs.update(ch.rf_gain(det, c, "short", 2, netlist=text))
     figs.update(ch.window(det, c, netlist=text))
-    print("\npost-layout, tt:", {k: round(v, 3) for k, v in figs.items() if not k.startswith("_")})
+    figs.update(ch.offset_nominal(det, c, netlist=text))
+    report("post-layout (kpex 2.5D CC), tt: " + ", ".join(
+        f"{k} {v:.4g}" for k, v in figs.items() if not k.startswith("_")))
+    report(f"post-layout clock coupling imbalance (fF): {pex.clock_balance(text, det)}")
     return det, text, figs
 
 
@@ -50,3 +53,24 @@ def test_extracted_view_is_a_block_with_parasitics(extracted):
 def test_post_layout_row_at_tt(extracted, rid):
     det, _, figs = extracted
     assert judge(SPEC[rid], figs[rid], det.units), (rid, figs[rid])
+
+
+def test_post_layout_systematic_offset_within_the_offset_row(extracted):
+    """The nominal extracted detector (no mismatch, zero input) ends its window within the
+    offset_mean limit: the systematic part the layout adds (+1.72 mV at tt before the clock
+    routing rules, -0.25 mV after, docs/layout.md)."""
+    det, _, figs = extracted
+    assert judge(SPEC["offset_mean"], abs(figs["offset_nominal"]), det.units), figs["offset_nominal"]
+    assert abs(figs["offset_nominal"]) < 1.0, figs["offset_nominal"]
+
+
+def test_clocks_couple_alike_into_both_halves(extracted):
+    """Every clock group (a complementary pair counted as one) couples into the halves of the
+    swapped pairs and of the integrating nodes alike within 1 fF (1.5 fC per edge, ~0.5 mV on
+    the default bank): measured 0.51 fF worst with the routing rules, 3.85 fF before."""
+    det, text, _ = extracted
+    bal = pex.clock_balance(text, det)
+    print("clock coupling imbalance (fF):", bal)
+    assert {"ID/IDB", "PH/PHB", "PHO/PHOB"} <= set(bal)
+    for g, v in bal.items():
+        assert abs(v["swapped_fF"]) <= 1.0 and abs(v["integrating_fF"]) <= 1.0, (g, v)

@@ -72,17 +72,22 @@ def test_interrupted_study_loses_no_trial(tmp_path):
     cmd = [sys.executable, "-m", "edtil.cli", "size", "--study", "t_kill", "--storage", url,
            "--trials", "3", "--jobs", "2", "--seed", "5", "--form", "smoke"]
     proc = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    seen_running = False
     try:
-        deadline = time.time() + 120
-        while time.time() < deadline:           # interrupt while trials are running
+        # interrupt while trials are running; on a loaded 2-core CI machine the study can take
+        # minutes to start (a 120 s wait once interrupted it before it existed)
+        deadline = time.time() + 900
+        while time.time() < deadline and proc.poll() is None:
             time.sleep(1)
             try:
                 c = sizing.counts(_study(url, "t_kill"))
             except Exception:                   # study not created yet
                 continue
             if c["running"] >= 1:
+                seen_running = True
                 time.sleep(3)
                 break
+        assert seen_running, "the study ran no trial to interrupt within 900 s"
         proc.send_signal(signal.SIGTERM)
         out, _ = proc.communicate(timeout=60)
     finally:

@@ -44,14 +44,20 @@ openvaf, xschem, openroad (LEF read-back test) and the IHP kit under `$PDK_ROOT/
   Other sizes: `make signoff UNITS=3 BITS=5`.
 * `make test` runs the short schematic benches at tt, ss_hot and ff_cold with the Monte Carlo,
   builds the smallest, the default and the largest size and runs the kit DRC and LVS on them,
-  a short post-layout check of the default size, the fault-planting stage (`make faults`:
-  squarer at 1/4 width -> spec check, half-width squarer device -> eq. (4) fit, opened dump switch
-  -> dump-time row, metal short and removed via -> LVS, spacing cut -> DRC rule M3.b), the
-  views (LEF read back by OpenROAD, symbol netlisted by xschem, Verilog-A compiled by openvaf and
-  compared with the circuit), a short Optuna study, stimuli and device facts.
+  a short post-layout check of the default size (gain, fit, -3 dB, droop, dump, currents, Vce,
+  the systematic offset and the clocks' coupling balance of the extracted view), the
+  fault-planting stage (`make faults`: squarer at 1/4 width -> spec check, follower sinks at 2x
+  width -> integrating-current row, half-width squarer device -> eq. (4) fit, opened dump switch
+  -> dump-time row, metal short and removed via -> LVS, spacing cut -> the kit DRC names M3.b),
+  the views (LEF read back by OpenROAD, symbol netlisted by xschem, Verilog-A compiled by openvaf
+  and compared with the circuit), a short Optuna study, stimuli and device facts. It prints the
+  check table, the post-layout figures and one planted-fault table, and each stage's duration.
+  Measured: 38 min 53 s with the suite pinned to 2 cores (`taskset -c 0,1 .ci/run`, 16 Dec);
+  16 min on 8 cores.
 
 `make help` lists the other targets (`build`, `drc`, `lvs`, `family` (all 20 sizes in parallel,
-one table), `faults`, `check`, `netlist`, `stimuli`, `devices`, `clean`).
+one table), `family-signoff` (every size extracted and checked at tt, `docs/family.md`), `faults`,
+`check`, `netlist`, `stimuli`, `devices`, `clean`).
 
 ## CLI
 
@@ -59,11 +65,14 @@ one table), `faults`, `check`, `netlist`, `stimuli`, `devices`, `clean`).
 edtil build    --units N --bits B [--check] [--no-va]   # every view into build/ed_uN_bB/
 edtil drc      --units N --bits B [--density]          # kit DRC deck
 edtil lvs      --units N --bits B                      # kit LVS deck (deep) + finger check
-edtil family                                           # all 20 sizes: build, DRC, LVS, one table
+edtil family [--signoff]                               # all 20 sizes: build, DRC, LVS, one table
+                                                       # (--signoff: + extraction and the tt benches, docs/family.md)
+edtil postcheck --units N --bits B                     # one size: views, DRC, LVS, kpex, tt benches on the extracted view
 edtil netlist  --units N --bits B     # build/ed_uN_bB/ed_uN_bB.spice
 edtil check    --units N --bits B [--form short|long] [--corners tt,ss_hot] [--jobs J]
 edtil signoff  --units N --bits B [--short]
-edtil model    --units N --bits B     # Verilog-A view: characterise, write, compile (openvaf), validate
+edtil model    --units N --bits B [--corners tt,ss_hot,ff_cold]   # Verilog-A view: characterise, write,
+                                      # compile (openvaf), validate against the circuit per corner
 edtil size     --trials N --seed S [--jobs J] [--storage URL]   # Optuna study (docs/sizing.md)
 edtil stimuli                          # regenerate tests/cases
 edtil devices                          # re-measure docs/devices.md
@@ -123,20 +132,34 @@ Measured figures are printed by `make test` / `make signoff` and written into
 compiler in `docs/layout.md`, the sizing study in `docs/sizing.md`, the offset budget in
 `docs/offset_budget.md`.
 
-Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16): every row passes
-except one. Conversion gain 447 / 283 / 476 uA/V^2, fit error 1.3 / 1.4 / 2.1 %, -3 dB
-frequency 15.4 / 10.8 / 15.8 GHz, droop 3.6 / 6.8 / 4.4 %, dump 4.8 / 6.5 / 2.8 ns, offset
-sigma 0.65 / 0.10 / 0.95 mV (20 dies), integrating current 179 / 173 / 193 uA, idle 34 uA, CMFB
-phase margin 52 / 59 / 56 deg, sensitivity (20 pulses x 300 mV, 30 dies) 100 % at all three.
-The Verilog-A model stays within 4-6 % of the circuit on every stimulus (tt). Known shortfall
-(tests mark it as an expected failure; the limit stays):
+Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 18:30 UTC): every row
+passes. Conversion gain 447 / 292 / 475 uA/V^2, fit error 1.3 / 1.4 / 2.2 %, -3 dB frequency
+15.6 / 13.2 / 15.8 GHz, droop 3.6 / 6.8 / 4.4 %, dump 4.8 / 6.5 / 2.8 ns, offset sigma 0.65 /
+0.10 / 0.95 mV (20 dies), integrating current 179 / 173 / 193 uA, idle 34 uA, CMFB phase margin
+52 / 59 / 56 deg, 11001 decision margin 100 % at each corner's threshold, sensitivity (20 pulses
+x 300 mV, 30 dies) 100 % at all three. The Verilog-A model stays within 4-6 % of the circuit on
+every stimulus (tt).
 
-* At ss_hot the reference train's '1' reads 9.6 mV against the fixed hand threshold 9.97 mV
-  (decision margin -4 % against +20 %): gain 0.75x the hand value there and compression at
-  300 mV peak. With the per-corner threshold of the sensitivity row every die decodes.
-Post-layout (kpex 2.5D with coupling caps, tt, the short check of `make test`): gain 419
-uA/V^2, fit 1.8 %, f3db 10.8 GHz, droop 8.2 %, dump 5.2 ns, currents as schematic; the full
-sign-off at every corner is `make signoff`.
+* The decision row `train_margin` was revised once, at milestone 1: its threshold was half the
+  tt hand level at every corner, which contradicts the conversion-gain row's own range (a
+  detector at that row's lowest admitted gain clears it by at most 16 %, against 20 %); at
+  ss_hot the reference train's '1' read 9.6 mV against 9.97 mV (-4 %, mobility at 125 C). The
+  threshold is now half the nominal '1' at the corner, as in the sensitivity row; the limit
+  stays; the margin against the tt hand threshold is still reported (datasheet, "Decision").
+  Reasoning: `docs/hand_analysis.md` §10, `spec/detector.yaml` `revised`.
+
+Layout of ed_u2_b4 (kit PCells, 80.2 x 143.9 um = 11,534 um^2; all 20 sizes DRC 0 / LVS match
+on the final code, `docs/layout.md`):
+
+![ed_u2_b4 layout](docs/layout_ed_u2_b4.png)
+
+Post-layout: the extraction showed a systematic end-of-window offset the schematic cannot have
+(+1.72 / +1.25 / +1.91 mV at tt / ss_hot / ff_cold, nominal devices): the outer chopper's clock
+PHO ran 27 um beside P and not N, and ID/IDB beside one output. The layout compiler now keeps
+clocks 1.5 um (spines) / two tracks (Metal4) away from signal wires and runs complementary
+clocks side by side: -0.25 / -0.16 / -0.55 mV (`docs/layout.md`, "Clock wires"); `make test`
+holds the clocks' coupling balance and this offset. The full sign-off at every corner with the
+Monte Carlo is `make signoff` (datasheet in `build/ed_u2_b4/`).
 
 Simulation time: the pulse trains are evaluated as the continuous pulse (a B-source of time
 gated by a 20 ps breakpoint grid, `tests/cases/README.md`) instead of a 5 ps PWL: 2.9x fewer
