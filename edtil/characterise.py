@@ -326,6 +326,9 @@ def train(det: Detector, corner: Corner, case: str, netlist: str | None = None,
                        "decoded_hand": decoded_h, "margin_hand_pct": margin_h}, "_wave": wave}
 
 
+TRAIN_MC_RETRIED: dict = {}     # decks of a pulse-train MC re-run with Gear integration, per run
+
+
 def train_mc(det: Detector, corner: Corner, case: str, nmc: int, jobs: int, seed: int = 1,
              netlist: str | None = None, casedir: Path = CASES) -> np.ndarray:
     """End-of-window outputs (V) of every bit of a pulse-train case under mismatch MC:
@@ -349,6 +352,10 @@ def train_mc(det: Detector, corner: Corner, case: str, nmc: int, jobs: int, seed
     v = np.array(rows)
     if len(v) < nmc or np.any(np.isnan(v)):
         raise SimulationError(f"pulse-train Monte Carlo at {corner.name}: {len(v)} of {nmc} samples measured")
+    retried = sum(r.retried is not None for r in res)
+    if retried:
+        log(f"pulse-train Monte Carlo at {corner.name}: {retried} of {len(res)} decks re-run with Gear integration")
+    TRAIN_MC_RETRIED[(det.name, corner.name, case, nmc, seed)] = retried
     return v
 
 
@@ -394,6 +401,7 @@ def sensitivity(det: Detector, corner: Corner, case: str, nmc: int, jobs: int, s
     return {"sensitivity": float(100 * ok.mean()),
             "_sensitivity": {"case": case, "mc_case": pair_case(case), "npulses": cs.npulses,
                              "amp_mV": cs.amp * 1e3, "nmc": nmc, "seed": seed, "v_th_mV": vth * 1e3,
+                             "decks_rerun_gear": TRAIN_MC_RETRIED.get((det.name, corner.name, pair_case(case), nmc, seed), 0),
                              "decoded_ok": int(ok.sum()), "v_nominal_mV": (v_nom * 1e3).tolist(),
                              "worst_margin_pct": float(margin.min()),
                              "yield_hand_threshold_pct": float(100 * ok_h.mean()),

@@ -69,8 +69,11 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
     rows = []
     for row in spec["rows"]:
         lo, hi = limits(row, det.units)
+        only = row.get("corners", {}).get(form)      # a row measured at fewer corners by design
         for c in corners:
             if row["id"] == "area" and c != corners[0]:
+                continue
+            if only is not None and c not in only:
                 continue
             v = figs[c].get(row["id"])
             rows.append({"row": row["id"], "corner": c if row["id"] != "area" else "-",

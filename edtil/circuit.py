@@ -88,6 +88,17 @@ def _mos(name, kind, d, g, s, b, w, l, group, ng=None):
     return Device(name, kind, (d, g, s, b), {"w": round(w, 4), "l": l, "ng": ng}, group)
 
 
+def _mos_stack(name, kind, d, g, s, b, w, l, group, k):
+    """A MOS of width w and length l drawn as k devices of width k*w and length l in series, gates
+    tied: the same W/L, k^2 times the gate area (Pelgrom sigma / k), and every segment keeps the
+    short-channel threshold of a length-l device, so the stack still mirrors a length-l master.
+    For mirror branches too small to match (docs/hand_analysis.md §15)."""
+    if k <= 1:
+        return [_mos(name, kind, d, g, s, b, w, l, group)]
+    nodes = [d] + [f"{name.lower()}_s{i}" for i in range(1, k)] + [s]
+    return [_mos(f"{name}_{i}", kind, nodes[i], g, nodes[i + 1], b, w * k, l, group) for i in range(k)]
+
+
 RES_SEG_MAX = 10.0     # um: longest straight poly-resistor segment drawn (folded resistor blocks)
 RES_HEAD = 0.86        # um: the kit model's contact-head length (lhead in rppd/rhigh)
 
@@ -158,7 +169,11 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     # --- bias reference: IBIAS into an NMOS diode; PMOS bias line pb
     dev.append(mirror_n("MB0", "IBIAS", "IBIAS", ib, "bias"))
     i_br = sz["i_branch"]
-    dev.append(mirror_n("MB1", "pb", "IBIAS", i_br, "bias"))
+    # the 2 uA branches (pb: i_rep and i_gate, so the squarer's overdrive and Vds; pcas) are
+    # drawn as series stacks: a single 0.2/0.5 um mirror let 6.5 % of the dies at ff_cold push
+    # the squarer's current past the CMFB's range (200-die MC, docs/hand_analysis.md §15)
+    ks = sz.get("bias_stack", 1)
+    dev += _mos_stack("MB1", "nmos", "pb", "IBIAS", "VSS", "VSS", bu["w"] * i_br / ib, bu["l"], "bias", ks)
     pbd = sz["pbias_diode"]
     dev.append(_mos("MPB", "pmos", "pb", "pb", "VDD", "VDD", pbd["w"], pbd["l"], "bias"))
 
@@ -263,7 +278,7 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     ld, lc, rp = sz["load"], sz["load_cascode"], sz["pcas_res"]
     dev.append(_mos("MLR", "pmos", "plr", "plr", "VDD", "VDD", ld["w"] * i_br / (2 * i_dev), ld["l"], "bias"))
     dev += _res("RPC", "res", "plr", "pcas", rp, "bias")
-    dev.append(mirror_n("MBPC", "pcas", "IBIAS", i_br, "bias"))
+    dev += _mos_stack("MBPC", "nmos", "pcas", "IBIAS", "VSS", "VSS", bu["w"] * i_br / ib, bu["l"], "bias", ks)
     # idle (EN low): the loads' gate line pg is pulled to VDD (loads off). The cascode gates stay
     # on pcas: pcas is a slow node (~2 uA into the cascode gates through R_pcas), and releasing
     # it at every wake-up took ~100 ns at ss_hot; pg is the CMFB's diode node and recovers in ns

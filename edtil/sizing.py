@@ -1,11 +1,14 @@
 """`edtil size`: an Optuna study over the leaf-cell sizes of cells/sizes.yaml.
 
 Each trial builds the detector from a copy of cells/sizes.yaml with the trial's parameters,
-runs the short schematic benches of edtil.characterise (rf_gain at tt: conversion gain,
-eq. (4) fit error over 3-10 GHz, -3 dB frequency; window at tt, ss_hot and ff_cold: droop,
-dump time, currents, npn13G2 Vce) and the area estimate, and reports
+runs the short schematic benches of edtil.characterise (rf_gain at tt, ss_hot, ff_cold: conversion
+gain, eq. (4) fit error over 3-10 GHz, -3 dB frequency; window at tt, ss_hot and ff_cold: droop,
+dump time, currents, npn13G2 Vce; the CMFB loop's phase margin at the same three corners) and
+the area estimate, and reports
 
-    objectives  minimise eq. (4) fit error (tt), maximise f3db (tt), minimise i_int (tt)
+    objectives  minimise eq. (4) fit error (tt), maximise the estimated post-layout f3db of
+                the corner where it is lowest (schematic f3db x LAYOUT_RETENTION, over tt,
+                ss_hot, ff_cold), minimise i_int (tt)
     constraints every spec row those benches measure, at every corner they run at,
                 normalised as (value - limit)/|limit| (<= 0 is feasible), set with
                 Optuna's Trial.set_constraint, which the samplers read (Optuna 5 deprecates
@@ -54,15 +57,18 @@ PARAMS = [
     ("i_dev", ("i_dev",), 4.0, 10.0, 0.5, 1e-6),                 # uA (§4, §11)
     ("cg_w", ("cg", "w"), 4.0, 16.0, 0.5, 1.0),                  # um, l = 1 (§5 eta, §8)
     ("cg_cascode_w", ("cg_cascode", "w"), 2.0, 8.0, 0.5, 1.0),   # um (§8)
-    ("load_w", ("load", "w"), 8.0, 32.0, 1.0, 1.0),              # um (§8)
-    ("load_cascode_w", ("load_cascode", "w"), 4.0, 16.0, 0.5, 1.0),  # um (§8)
+    ("load_w", ("load", "w"), 4.0, 16.0, 0.5, 1.0),              # um, l = 0.5: R_o (§8), CMFB pole at pg (§14)
+    ("load_cascode_w", ("load_cascode", "w"), 4.0, 16.0, 0.5, 1.0),  # um, l = 0.5 (§8)
     ("cap_unit", ("cap_unit",), 9.0, 13.0, 0.1, 1.0),            # um, square w = l (§8, §9, §12)
 ]
 
-OBJECTIVES = [("eq4_fit_error", "tt", "minimize"), ("f3db", "tt", "maximize"), ("i_int", "tt", "minimize")]
+# f3db "worst": the lowest over the RF corners of the schematic f3db times LAYOUT_RETENTION, i.e.
+# the estimated post-layout bandwidth of the corner where it is tightest
+OBJECTIVES = [("eq4_fit_error", "tt", "minimize"), ("f3db", "worst", "maximize"), ("i_int", "tt", "minimize")]
 WINDOW_ROWS = ("droop", "dump_time", "i_int", "i_idle", "hbt_vce_max", "hbt_vce_min")
 RF_ROWS = ("conversion_gain", "eq4_fit_error", "f3db")
 CORNERS = ("tt", "ss_hot", "ff_cold")
+RF_CORNERS = ("tt", "ss_hot", "ff_cold")
 # "smoke": a reduced trial for the test suite (rf at 3 GHz and the 0.5 GHz reference only,
 # window at tt only): exercises the study's machinery, not the design
 SMOKE_SWEEP = {"fit_f": [3e9], "amps": [0.0, 0.1], "bw_f": [0.5e9], "mc": 0}
@@ -120,26 +126,41 @@ def evaluate(sizes: dict, units: int, bits: int, form: str = "short", sim_jobs: 
     det = build(units, bits, sizes=sizes)
     if form == "smoke":
         ch.SWEEPS.setdefault("sizing_smoke", SMOKE_SWEEP)
-        rf_form, wcorners = "sizing_smoke", ("tt",)
+        rf_form, rcorners, wcorners, cm = "sizing_smoke", RF_CORNERS, ("tt",), False
     elif form == "short":
-        rf_form, wcorners = "short", CORNERS
+        rf_form, rcorners, wcorners, cm = "short", RF_CORNERS, CORNERS, True
     else:
         raise EdtilError(f"unknown trial form '{form}': short or smoke")
     figs = {}
-    rf = ch.rf_gain(det, corner("tt"), rf_form, sim_jobs)
-    for k in RF_ROWS:
-        figs[f"{k}@tt"] = float(rf[k])
+    for c in rcorners:
+        rf = ch.rf_gain(det, corner(c), rf_form, sim_jobs)
+        for k in RF_ROWS:
+            figs[f"{k}@{c}"] = float(rf[k])
     for c in wcorners:
         w = ch.window(det, corner(c))
         for k in WINDOW_ROWS:
             figs[f"{k}@{c}"] = float(w[k])
+        if cm:
+            figs[f"cmfb_pm@{c}"] = float(ch.cm_loop(det, corner(c))["cmfb_pm"])
     figs["area"] = float(area_estimate(det))
     return figs
 
 
+# What the layout keeps of a schematic figure, measured on the extracted ed_u2_b4 (kpex 2.5D CC,
+# 16 Dec, layout with the clock routing rules; short RF bench): f3db 12.77 / 15.58 GHz at tt,
+# 10.03 / 13.15 at ss_hot, 12.42 / 15.77 at ff_cold; conversion gain 434 / 447, 281 / 292 and
+# 458 / 475 uA/V^2. A trial is held
+# to the spec limit with its schematic figure scaled by this, so the sized cell keeps its
+# margin after extraction (the emitter wiring costs most: docs/sizing.md).
+LAYOUT_RETENTION = {"f3db@tt": 0.82, "f3db@ss_hot": 0.763, "f3db@ff_cold": 0.787,
+                    "conversion_gain@tt": 0.97, "conversion_gain@ss_hot": 0.96,
+                    "conversion_gain@ff_cold": 0.964}
+
+
 def constraints(figs: dict, units: int) -> dict[str, float]:
     """{'<row>@<corner>:max|min': (value - limit)/|limit|} per limit of the spec rows the trial
-    measures; <= 0 is feasible."""
+    measures, the schematic figure scaled by LAYOUT_RETENTION where the layout is known to cost
+    it; <= 0 is feasible."""
     from .spec import limits, load_spec
     out = {}
     for row in load_spec()["rows"]:
@@ -147,6 +168,8 @@ def constraints(figs: dict, units: int) -> dict[str, float]:
         keys = ["area"] if row["id"] == "area" else [k for k in figs if k.split("@")[0] == row["id"]]
         for k in keys:
             v = figs[k]
+            if v is not None and math.isfinite(v):
+                v = v * LAYOUT_RETENTION.get(k, 1.0)
             if v is None or not math.isfinite(v):
                 v = 1e9 if hi is not None else -1e9
             if hi is not None:
@@ -163,7 +186,11 @@ def constraints(figs: dict, units: int) -> dict[str, float]:
 def objectives(figs: dict) -> list[float]:
     vals = []
     for row, c, _ in OBJECTIVES:
-        v = figs.get(f"{row}@{c}")
+        if c == "worst":
+            got = [figs[k] * LAYOUT_RETENTION.get(k, 1.0) for k in figs if k.split("@")[0] == row]
+            v = min(got) if got else None
+        else:
+            v = figs.get(f"{row}@{c}")
         if v is None or not math.isfinite(v):
             raise EdtilError(f"objective {row} at {c} not measured ({v})")
         vals.append(float(v))
@@ -447,7 +474,7 @@ def pareto_plot(study, path: Path) -> None:
         ax.scatter([ref[0].values[1]], [ref[0].values[0]], marker="x", s=40, c="k",
                    label=f"cells/sizes.yaml before (#{ref[0].number})")
     fig.colorbar(sc, ax=ax, label="i_int tt (uA)")
-    ax.set_xlabel("f3db tt (GHz)")
+    ax.set_xlabel("f3db, worst corner, estimated after layout (GHz)")
     ax.set_ylabel("eq. (4) fit error tt (%)")
     ax.legend(fontsize=6, loc="best")
     ax.set_title(f"study {study.study_name}: {len(done)} complete trials", fontsize=8)

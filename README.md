@@ -132,14 +132,19 @@ Measured figures are printed by `make test` / `make signoff` and written into
 compiler in `docs/layout.md`, the sizing study in `docs/sizing.md`, the offset budget in
 `docs/offset_budget.md`.
 
-Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 18:30 UTC): every row
-passes. Conversion gain 447 / 292 / 475 uA/V^2, fit error 1.3 / 1.4 / 2.2 %, -3 dB frequency
-15.6 / 13.2 / 15.8 GHz, droop 3.6 / 6.8 / 4.4 %, dump 4.8 / 6.5 / 2.8 ns, offset sigma 0.65 /
-0.10 / 0.95 mV (20 dies), integrating current 179 / 173 / 193 uA, idle 34 uA, CMFB phase margin
-52 / 59 / 56 deg, 11001 decision margin 100 % at each corner's threshold, sensitivity (20 pulses
-x 300 mV, 30 dies) 100 % at all three. The Verilog-A model stays within 4-6 % of the circuit on
-every stimulus (tt).
+Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 20:10 UTC): every row
+passes. Conversion gain 449 / 293 / 544 uA/V^2, fit error 1.4 / 1.5 / 1.9 %, -3 dB frequency
+14.2 / 13.1 / 12.3 GHz, droop 2.7 / 5.7 / 2.6 %, dump 4.8 / 6.5 / 2.8 ns, offset sigma 1.06 /
+0.12 / 1.03 mV (20 dies), integrating current 167 / 170 / 164 uA, idle 32-33 uA, CMFB phase
+margin 52 / 57 / 47 deg, 11001 decision margin 100 % at each corner's threshold, sensitivity
+(20 pulses x 300 mV, 30 dies) 100 % at all three; 200 dies at ff_cold: 200 / 200.
 
+* The first long-form sign-off (200 dies) failed the sensitivity row at ff_cold: 187 / 200
+  dies, the '1' collapsing on 13 of them. Cause: the 0.2/0.5 um mirror MB1 that sets the
+  squarer's bias branch (its narrow-width threshold put the branch 62 % high at ff_cold, and its
+  mismatch pushed the squarer's current past the CMFB's range). MB1 and MBPC are now drawn as
+  four series segments of 0.8/0.5 um (same W/L, sigma(Vt)/4, within 2.5 % of the design current
+  at every corner): 200 / 200 (`docs/hand_analysis.md` §15).
 * The decision row `train_margin` was revised once, at milestone 1: its threshold was half the
   tt hand level at every corner, which contradicts the conversion-gain row's own range (a
   detector at that row's lowest admitted gain clears it by at most 16 %, against 20 %); at

@@ -409,3 +409,53 @@ loads span 0 .. 2.5x their nominal current, against 0.6x (ss_hot) .. 1.6x (ff_co
 the squarer stack plus ~+-25 % on mismatched dies. A tail of 2 x IBIAS with a 4/0.5 um pair
 gave 60-67 deg but cost 10 uA more while integrating (i_int at ff_cold 205 uA > 200 with the
 tracking sinks); the row limit is 45 deg (`cmfb_pm`).
+
+## 15. Bias branches: a mirror too small to match (found by the 200-die sign-off MC)
+
+The long-form sign-off (200 dies per corner, seed 1) failed the sensitivity row at ff_cold:
+187 / 200 dies decoded (93.5 %), where the short form's 30 dies had all decoded. On the 13
+failing dies the '1' all but vanished (-0.2 .. 1.0 mV against 8.7 nominal) while their '0' and
+offset were normal: a gain collapse, not an offset. Operating point of a failing die at 600 ns
+(ff_cold): outputs at 0.43 V instead of 0.95 (target vcm ~1.0 V), cmx 0.65 V below vcm (the
+CMFB pair fully steered), P/N 0.02 V above the cascode sources (NMOS cascodes and CG in triode):
+the NMOS stack drew more than the loads can give at the CMFB's full range (2.5x nominal, §14).
+The squarer's gate bias vgb - q = Vgs(MG) read 0.71 V against 0.56 V on passing dies, ~5 sigma
+of MG's own Vt, so MG's current i_gate was off too.
+
+The kit's per-instance mismatch switch, replaying one failing die (ff_cold, seed 1023):
+mismatch on every group but `bias` decodes (8.41 mV); every group but `replica` still fails;
+every device but MB1 decodes (7.96 mV), every device but MB0 decodes (8.40 mV). MB1 is the
+mirror that sets the 2 uA branch into pb, and pb sets i_gate (MPG) and i_rep (RPS), i.e. the
+squarer's overdrive (§4) and its Vds: W/L = 0.2/0.5 um, 0.1 um^2 of gate, sigma(Vt) ~12 mV on
+an overdrive of ~0.18 V, ~13 % of current per sigma.
+
+It was also wrong without mismatch. Mirror ratio 0.2 against the 1.0 um master at L = 0.5 um,
+measured (one NMOS slave at 1.0 V drain, 10 uA into the master):
+
+| slave | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| one device 0.2/0.5 um (was) | 2.57 uA | 2.20 uA | 3.23 uA |
+| 2 in series, 0.4/0.5 um each | 2.10 | 1.99 | 2.31 |
+| 4 in series, 0.8/0.5 um each (now) | 1.95 | 1.96 | 1.98 |
+| design value | 2.00 | 2.00 | 2.00 |
+
+The 0.2 um-wide device's threshold differs from the 1 um master's (narrow-width effect), by an
+amount that moves with the corner: at ff_cold the whole pb branch ran 62 % high, which raised
+the squarer's current (and so the load current the CMFB must supply) by far more than the
+0.6x .. 1.6x of §11 assumed; mismatch then pushed 6.5 % of the dies past the CMFB's range.
+
+Fix (`circuit._mos_stack`, `cells/sizes.yaml` bias_stack: 4): MB1 and MBPC (the same 2 uA
+branch for pcas) are drawn as four series segments of 0.8/0.5 um, gates tied: the same W/L,
+16 times the gate area (sigma(Vt) / 4), and each segment keeps a 0.5 um device's threshold, so
+the stack mirrors the 0.5 um master within 2.5 % at all three corners. No current is added; the
+sinks keep their small drains on the emitter nodes (§7). Measured after the fix (nominal):
+integrating current 167 / 170 / 164 uA (tt / ss_hot / ff_cold; was 179 / 173 / 193), droop
+2.7 / 5.7 / 2.6 %, CMFB phase margin 51.6 / 57.2 / 46.9 deg (the loads carry less at ff_cold,
+so the pg pole is lower). Sensitivity at ff_cold, 200 dies: **200 / 200** decode, '1' 8.98 +-
+0.81 mV (was 8.01 +- 2.07), lowest die 6.83 mV against the 4.66 mV threshold. One of the 100
+decks of that MC stalled in the npn13G2 model on a switching edge ("timestep too small") and
+was run again with Gear integration (`sim.run_deck`; reported as `decks_rerun_gear`).
+
+Lesson kept for the compiler: a mirror branch is sized for matching, not for current alone;
+the smallest mirror of the block (MTD, 0.325/0.5 um, the tracking copy of §11) is the next one
+to look at.

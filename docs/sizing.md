@@ -14,27 +14,36 @@ edtil size --trials 40 --seed 7 [--jobs N] [--study NAME] [--storage URL] [--sam
 The trial's sizes are the reviewed `cells/sizes.yaml` with the ten parameters replaced. Each trial
 runs, in a child process of its own (killed with its ngspice runs after `--timeout`, 900 s):
 
-* `characterise.rf_gain` at tt (short form, 16 decks): conversion gain, eq. (4) fit error over
-  3-10 GHz, f3db;
+* `characterise.rf_gain` at tt and ss_hot (short form, 16 decks each): conversion gain, eq. (4)
+  fit error over 3-10 GHz, f3db;
 * `characterise.window` at tt, ss_hot and ff_cold: droop, dump time, integrating and idle
   current, npn13G2 Vce max/min;
+* `characterise.cm_loop` at the same three corners: the CMFB loop's phase margin (the loads'
+  size sets its second pole, hand analysis §14);
 * `circuit.area_estimate`.
 
-**Objectives** (at tt): minimise the eq. (4) fit error, maximise f3db, minimise i_int (TPE
-multi-objective sampler by default, `--sampler nsga2` for NSGA-II).
+**Objectives**: minimise the eq. (4) fit error (tt), maximise f3db at ss_hot (the corner where
+the bandwidth is tightest), minimise i_int (tt) (TPE multi-objective sampler by default,
+`--sampler nsga2` for NSGA-II).
 
 **Constraints**: every limit of `spec/detector.yaml` that those benches measure, at every corner
-they run at (conversion gain min/max, fit error, f3db, droop, dump time, i_int, i_idle, Vce
-max/min at three corners, area): 27 named values (value - limit)/|limit|, feasible when <= 0,
-set with Optuna's `Trial.set_constraint`, which the samplers read. (Optuna 5.0 deprecates the
-samplers' `constraints_func` argument in favour of it; same mechanism, no penalty terms.)
-One addition: droop is also held as |droop| <= 10 %. The study found points with droop of
--20 % to -56 % at ss_hot (the output speeding up over the window), which pass the row's
-`max: 10` literally but are not integrators within 10 %.
+they run at (conversion gain min/max and fit error and f3db at tt and ss_hot, droop, dump time,
+i_int, i_idle, Vce max/min and CMFB phase margin at three corners, area): 33 named values
+(value - limit)/|limit|, feasible when <= 0, set with Optuna's `Trial.set_constraint`, which
+the samplers read. Droop is also held as |droop| <= 10 % (an earlier study found points with
+droop of -20 % to -56 % at ss_hot, the output speeding up over the window, which pass the row's
+`max: 10` literally but are not integrators within 10 %).
 
-The offset Monte Carlo and the 11001 pulse train are not in a trial (the train bench alone
-takes 10-15 minutes per corner on the shared machine); the chosen point is held against the
-whole table afterwards.
+**Layout margin** (`sizing.LAYOUT_RETENTION`): the extracted ed_u2_b4 keeps 82 % of the
+schematic f3db at tt and 76 % at ss_hot (12.77 / 15.58 and 10.03 / 13.15 GHz, kpex 2.5D CC),
+and 96-97 % of the conversion gain. A trial's schematic f3db and gain are scaled by these
+factors before they are held to the limits, so a sized cell keeps its margin after extraction.
+Deleting extracted capacitors net by net at ss_hot (10 GHz / 0.5 GHz current ratio, 0.708 with
+all of them) shows where the loss is: the emitter nodes sp/sn (0.791 without theirs, ~6 fF of
+wiring each), then the gate nodes and the squarer drains (0.725, 0.724).
+
+The offset Monte Carlo and the 11001 pulse train are not in a trial (minutes per corner); the
+chosen point is held against the whole table afterwards.
 
 ## Parameters and bounds (from docs/hand_analysis.md)
 
@@ -47,8 +56,8 @@ whole table afterwards.
 | i_dev | i_dev | 4-10 uA (0.5) | 6.5 | squarer current: sizes sinks, loads, replica CG (§4, §11) |
 | cg_w | cg.w (l = 1) | 4-16 um (0.5) | 8 | CG input conductance: current division eta (§5), R_o (§8) |
 | cg_cascode_w | cg_cascode.w | 2-8 um (0.5) | 4 | NMOS-side R_o (§8), headroom (§2) |
-| load_w | load.w | 8-32 um (1) | 16 | PMOS-side R_o (§8), headroom (§2) |
-| load_cascode_w | load_cascode.w | 4-16 um (0.5) | 8 | PMOS-side R_o (§8) |
+| load_w | load.w (l = 0.5) | 4-16 um (0.5) | 8 | PMOS-side R_o (§8), headroom (§2), CMFB second pole at pg (§14) |
+| load_cascode_w | load_cascode.w (l = 0.5) | 4-16 um (0.5) | 8 | PMOS-side R_o (§8) |
 | cap_unit | cap_unit.w = l | 9-13 um (0.1) | 11 | droop ~ T/(4 R_o C) (§8), dump tau (§9), area (§12) |
 
 ## Storage, parallel workers, resume, failures
