@@ -88,6 +88,10 @@ def _mos(name, kind, d, g, s, b, w, l, group, ng=None):
     return Device(name, kind, (d, g, s, b), {"w": round(w, 4), "l": l, "ng": ng}, group)
 
 
+def _listed(x) -> list:
+    return x if isinstance(x, list) else [x]
+
+
 def _mos_stack(name, kind, d, g, s, b, w, l, group, k):
     """A MOS of width w and length l drawn as k devices of width k*w and length l in series, gates
     tied: the same W/L, k^2 times the gate area (Pelgrom sigma / k), and every segment keeps the
@@ -149,8 +153,16 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     bu = sz["bias_unit"]
     dev: list[Device] = []
 
+    # a mirror branch is sized for matching: one narrower than mirror_min_w is drawn as series
+    # segments at least that wide (same W/L; a narrow device's threshold drifts with the corner
+    # and matches poorly: MB1 at 0.2 um ran 62 % high at ff_cold, docs/hand_analysis.md §15)
+    wmin = sz.get("mirror_min_w", 0.0)
+
     def mirror_n(name, d, g, current, group):
-        return _mos(name, "nmos", d, g, "VSS", "VSS", bu["w"] * current / ib, bu["l"], group)
+        w = bu["w"] * current / ib
+        k = max(1, math.ceil(wmin / w - 1e-9)) if wmin else 1
+        devs = _mos_stack(name, "nmos", d, g, "VSS", "VSS", w, bu["l"], group, k)
+        return devs[0] if len(devs) == 1 else devs
 
     # --- logic: complements of the control inputs, and the squarer's modulation
     # phm = PH xor PHO (transmission-gate XOR, buffered by two inverters): nested chopping, see
@@ -167,13 +179,12 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
         dev += _inv(f"IB{k}", f"B{k}", f"BB{k}", sz)
 
     # --- bias reference: IBIAS into an NMOS diode; PMOS bias line pb
-    dev.append(mirror_n("MB0", "IBIAS", "IBIAS", ib, "bias"))
+    dev += _listed(mirror_n("MB0", "IBIAS", "IBIAS", ib, "bias"))
     i_br = sz["i_branch"]
-    # the 2 uA branches (pb: i_rep and i_gate, so the squarer's overdrive and Vds; pcas) are
-    # drawn as series stacks: a single 0.2/0.5 um mirror let 6.5 % of the dies at ff_cold push
-    # the squarer's current past the CMFB's range (200-die MC, docs/hand_analysis.md §15)
-    ks = sz.get("bias_stack", 1)
-    dev += _mos_stack("MB1", "nmos", "pb", "IBIAS", "VSS", "VSS", bu["w"] * i_br / ib, bu["l"], "bias", ks)
+    # the 2 uA branches (pb: i_rep and i_gate, so the squarer's overdrive and Vds; pcas) come out
+    # as series stacks: a single 0.2/0.5 um mirror let 6.5 % of the dies at ff_cold push the
+    # squarer's current past the CMFB's range (200-die MC, docs/hand_analysis.md §15)
+    dev += _listed(mirror_n("MB1", "pb", "IBIAS", i_br, "bias"))
     pbd = sz["pbias_diode"]
     dev.append(_mos("MPB", "pmos", "pb", "pb", "VDD", "VDD", pbd["w"], pbd["l"], "bias"))
 
@@ -193,17 +204,17 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     i_tr = k_tr * i_load_side
     dev += [_mos("MSGON", "nmos", "IBIAS", "EN", "ngs", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors"),
             _mos("MSGOFF", "nmos", "ngs", "ENB", "VSS", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors")]
-    dev.append(mirror_n("MSP", "sp", "ngs", i_sink - i_keep - i_tr, "mirrors"))
-    dev.append(mirror_n("MSN", "sn", "ngs", i_sink - i_keep - i_tr, "mirrors"))
+    dev += _listed(mirror_n("MSP", "sp", "ngs", i_sink - i_keep - i_tr, "mirrors"))
+    dev += _listed(mirror_n("MSN", "sn", "ngs", i_sink - i_keep - i_tr, "mirrors"))
     ldm = sz["load"]
     dev.append(_mos("MTR", "pmos", "ntk", "pg", "VDD", "VDD", ldm["w"] * N / n_tr, ldm["l"], "mirrors"))
-    dev.append(mirror_n("MTD", "ntk", "ntk", i_load_side / n_tr, "mirrors"))
-    dev.append(mirror_n("MTP", "sp", "ntk", i_tr, "mirrors"))
-    dev.append(mirror_n("MTN", "sn", "ntk", i_tr, "mirrors"))
+    dev += _listed(mirror_n("MTD", "ntk", "ntk", i_load_side / n_tr, "mirrors"))
+    dev += _listed(mirror_n("MTP", "sp", "ntk", i_tr, "mirrors"))
+    dev += _listed(mirror_n("MTN", "sn", "ntk", i_tr, "mirrors"))
     # keepers: always-on part of the sinks, so the emitters and the bias nodes riding on
     # them stay alive in idle and the window starts without a slow wake-up
-    dev.append(mirror_n("MKP", "sp", "IBIAS", i_keep, "mirrors"))
-    dev.append(mirror_n("MKN", "sn", "IBIAS", i_keep, "mirrors"))
+    dev += _listed(mirror_n("MKP", "sp", "IBIAS", i_keep, "mirrors"))
+    dev += _listed(mirror_n("MKN", "sn", "IBIAS", i_keep, "mirrors"))
     cd = sz["coll_diode"]
     dev.append(_mos("MPC", "pmos", "vc", "vc", "VDD", "VDD", cd["w"] * N, cd["l"], "followers"))
     dev.append(Device("QP", "npn", ("vc", "VIP", "sp", "VSS"), {"Nx": sz["npn_nx"]}, "followers"))
@@ -278,7 +289,7 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     ld, lc, rp = sz["load"], sz["load_cascode"], sz["pcas_res"]
     dev.append(_mos("MLR", "pmos", "plr", "plr", "VDD", "VDD", ld["w"] * i_br / (2 * i_dev), ld["l"], "bias"))
     dev += _res("RPC", "res", "plr", "pcas", rp, "bias")
-    dev += _mos_stack("MBPC", "nmos", "pcas", "IBIAS", "VSS", "VSS", bu["w"] * i_br / ib, bu["l"], "bias", ks)
+    dev += _listed(mirror_n("MBPC", "pcas", "IBIAS", i_br, "bias"))
     # idle (EN low): the loads' gate line pg is pulled to VDD (loads off). The cascode gates stay
     # on pcas: pcas is a slow node (~2 uA into the cascode gates through R_pcas), and releasing
     # it at every wake-up took ~100 ns at ss_hot; pg is the CMFB's diode node and recovers in ns
@@ -311,7 +322,7 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     dev += _tg("TCM", "cmx", "vcm", "ENB", "EN", sz, "cmfb")
     dev.append(Device("CCOP", "cap", ("OP", "VSS"), {"w": co["w"], "l": co["l"], "m": 1}, "cmfb"))
     dev.append(Device("CCON", "cap", ("ON", "VSS"), {"w": co["w"], "l": co["l"], "m": 1}, "cmfb"))
-    dev.append(mirror_n("MCT", "tl", "ngs", i_tail, "cmfb"))
+    dev += _listed(mirror_n("MCT", "tl", "ngs", i_tail, "cmfb"))
     dev.append(_mos("MCS", "nmos", "ca", "cmx", "tl", "VSS", se["w"], se["l"], "cmfb"))
     dev.append(_mos("MCR", "nmos", "pg", "vcm", "tl", "VSS", se["w"], se["l"], "cmfb"))
     w_mcg = ld["w"] * N * (sz["cmfb_share"] * i_tail) / i_load
