@@ -155,12 +155,15 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
 
     # a mirror branch is sized for matching: one narrower than mirror_min_w is drawn as series
     # segments at least that wide (same W/L; a narrow device's threshold drifts with the corner
-    # and matches poorly: MB1 at 0.2 um ran 62 % high at ff_cold, docs/hand_analysis.md §15)
+    # and matches poorly: MB1 at 0.2 um ran 62 % high at ff_cold, docs/hand_analysis.md §15).
+    # Not the follower sinks (drain on the emitter nodes sp/sn): a stack's top segment would add
+    # drain capacitance on the RF emitter node (§7), and their current only shares the followers'
+    # bias, not the squarer's
     wmin = sz.get("mirror_min_w", 0.0)
 
-    def mirror_n(name, d, g, current, group):
+    def mirror_n(name, d, g, current, group, stack=True):
         w = bu["w"] * current / ib
-        k = max(1, math.ceil(wmin / w - 1e-9)) if wmin else 1
+        k = max(1, math.ceil(wmin / w - 1e-9)) if wmin and stack else 1
         devs = _mos_stack(name, "nmos", d, g, "VSS", "VSS", w, bu["l"], group, k)
         return devs[0] if len(devs) == 1 else devs
 
@@ -204,17 +207,17 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     i_tr = k_tr * i_load_side
     dev += [_mos("MSGON", "nmos", "IBIAS", "EN", "ngs", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors"),
             _mos("MSGOFF", "nmos", "ngs", "ENB", "VSS", "VSS", sz["switch_n"]["w"], sz["switch_n"]["l"], "mirrors")]
-    dev += _listed(mirror_n("MSP", "sp", "ngs", i_sink - i_keep - i_tr, "mirrors"))
-    dev += _listed(mirror_n("MSN", "sn", "ngs", i_sink - i_keep - i_tr, "mirrors"))
+    dev += _listed(mirror_n("MSP", "sp", "ngs", i_sink - i_keep - i_tr, "mirrors", stack=False))
+    dev += _listed(mirror_n("MSN", "sn", "ngs", i_sink - i_keep - i_tr, "mirrors", stack=False))
     ldm = sz["load"]
     dev.append(_mos("MTR", "pmos", "ntk", "pg", "VDD", "VDD", ldm["w"] * N / n_tr, ldm["l"], "mirrors"))
     dev += _listed(mirror_n("MTD", "ntk", "ntk", i_load_side / n_tr, "mirrors"))
-    dev += _listed(mirror_n("MTP", "sp", "ntk", i_tr, "mirrors"))
-    dev += _listed(mirror_n("MTN", "sn", "ntk", i_tr, "mirrors"))
+    dev += _listed(mirror_n("MTP", "sp", "ntk", i_tr, "mirrors", stack=False))
+    dev += _listed(mirror_n("MTN", "sn", "ntk", i_tr, "mirrors", stack=False))
     # keepers: always-on part of the sinks, so the emitters and the bias nodes riding on
     # them stay alive in idle and the window starts without a slow wake-up
-    dev += _listed(mirror_n("MKP", "sp", "IBIAS", i_keep, "mirrors"))
-    dev += _listed(mirror_n("MKN", "sn", "IBIAS", i_keep, "mirrors"))
+    dev += _listed(mirror_n("MKP", "sp", "IBIAS", i_keep, "mirrors", stack=False))
+    dev += _listed(mirror_n("MKN", "sn", "IBIAS", i_keep, "mirrors", stack=False))
     cd = sz["coll_diode"]
     dev.append(_mos("MPC", "pmos", "vc", "vc", "VDD", "VDD", cd["w"] * N, cd["l"], "followers"))
     dev.append(Device("QP", "npn", ("vc", "VIP", "sp", "VSS"), {"Nx": sz["npn_nx"]}, "followers"))

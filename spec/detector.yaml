@@ -120,8 +120,9 @@ rows:
     seed: 1
     bench: benches/train_mc.cir
     hand: "§13 sensitivity: the stated input gives v_1 = beta E/(2C) = 9.9 mV (hand, tt); one threshold for every die, half the nominal '1' level at the corner; all dies decode while |mean| + 2.6 sigma of the residual offset < v_1,nom/2; per die a '1' window and a '0'-after-'1' window (benches/train_mc.cir, tests/cases/pair_10_a300m_n20), 30 dies (short) / 200 (long), seed 1"
-# Constants of the hand model (docs/hand_analysis.md §5), used for the eq. (4) prediction
-# and the fixed decision threshold. beta_d: one squarer device, mu*Cox*W/L from
+# Constants of the hand model (docs/hand_analysis.md §5) of the milestone-1 hand cell (squarer
+# 0.15/0.13 um), from which the limits above were derived; since train_margin's revision they
+# give only the comparison figures (the tt hand threshold, v1_hand) printed beside the rows. beta_d: one squarer device, mu*Cox*W/L from
 # docs/devices.md at the squarer's bias; k_g, k_s: gate (MIM divider) and source (follower)
 # transfer; eta: current division Vds/(Vds + n U_T).
 hand_model:

@@ -34,13 +34,20 @@ def _report(fault, check, caught, figure=""):
 
 
 def test_missized_squarer_fails_spec_check(clean):
+    """All squarer devices drawn at twice their width (0.42 instead of 0.21 um): the gain rises
+    ~1.4x, inside the conversion-gain window at tt (580 uA/V^2 measured) but past its 620 uA/V^2
+    ceiling at ff_cold (710): the specification check (the RF rows at its three corners) fails."""
+    from concurrent.futures import ThreadPoolExecutor
     det, _ = clean
-    bad = faults.missize(det, "SQ", 0.25)
-    fig = ch.rf_gain(bad, pdk.corner("tt"), "short", jobs=4)
-    caught = not judge(SPEC["conversion_gain"], fig["conversion_gain"], 2)
-    _report("squarer devices at 1/4 width (netlist)", "spec: conversion_gain", caught,
-            f"{fig['conversion_gain']:.0f} uA/V^2")
-    assert caught, fig["conversion_gain"]
+    bad = faults.missize(det, "SQ", 2.0)
+    corners = ("tt", "ss_hot", "ff_cold")
+    with ThreadPoolExecutor(3) as pool:
+        figs = dict(zip(corners, pool.map(lambda c: ch.rf_gain(bad, pdk.corner(c), "short", 2), corners)))
+    failing = [(c, rid, round(f[rid], 1)) for c, f in figs.items()
+               for rid in ("conversion_gain", "eq4_fit_error", "f3db") if not judge(SPEC[rid], f[rid], 2)]
+    _report("squarer devices at 2x width (netlist)", "spec: RF rows at tt/ss_hot/ff_cold", bool(failing),
+            "; ".join(f"{r} {v} at {c}" for c, r, v in failing))
+    assert failing, figs
 
 
 def test_missized_sink_fails_current_row(clean):

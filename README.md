@@ -46,7 +46,7 @@ openvaf, xschem, openroad (LEF read-back test) and the IHP kit under `$PDK_ROOT/
   builds the smallest, the default and the largest size and runs the kit DRC and LVS on them,
   a short post-layout check of the default size (gain, fit, -3 dB, droop, dump, currents, Vce,
   the systematic offset and the clocks' coupling balance of the extracted view), the
-  fault-planting stage (`make faults`: squarer at 1/4 width -> spec check, follower sinks at 2x
+  fault-planting stage (`make faults`: squarer at 2x width -> spec check (ff_cold gain), follower sinks at 2x
   width -> integrating-current row, half-width squarer device -> eq. (4) fit, opened dump switch
   -> dump-time row, metal short and removed via -> LVS, spacing cut -> the kit DRC names M3.b),
   the views (LEF read back by OpenROAD, symbol netlisted by xschem, Verilog-A compiled by openvaf
@@ -132,12 +132,16 @@ Measured figures are printed by `make test` / `make signoff` and written into
 compiler in `docs/layout.md`, the sizing study in `docs/sizing.md`, the offset budget in
 `docs/offset_budget.md`.
 
-Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 20:10 UTC): every row
-passes. Conversion gain 449 / 293 / 544 uA/V^2, fit error 1.4 / 1.5 / 1.9 %, -3 dB frequency
-14.2 / 13.1 / 12.3 GHz, droop 2.7 / 5.7 / 2.6 %, dump 4.8 / 6.5 / 2.8 ns, offset sigma 1.06 /
-0.12 / 1.03 mV (20 dies), integrating current 167 / 170 / 164 uA, idle 32-33 uA, CMFB phase
-margin 52 / 57 / 47 deg, 11001 decision margin 100 % at each corner's threshold, sensitivity
-(20 pulses x 300 mV, 30 dies) 100 % at all three; 200 dies at ff_cold: 200 / 200.
+Leaf-cell sizes: the Optuna study `ed_u2_b4_s12` (seed 12, trial 25, `docs/sizing.md`), held to
+the limits with the layout's measured bandwidth loss.
+
+Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 21:00 UTC): every row
+passes. Conversion gain 415 / 279 / 504 uA/V^2, fit error 1.3 / 1.2 / 1.8 %, -3 dB frequency
+15.6 / 14.5 / 14.6 GHz, droop 3.6 / 4.4 / 3.7 %, dump 3.9 / 5.7 / 2.2 ns, offset sigma 0.45 /
+0.15 / 0.70 mV (20 dies), integrating current 174 / 179 / 170 uA, idle 32-33 uA, CMFB phase
+margin 65 / 69 / 62 deg, 11001 decision margin 100 % at each corner's threshold, sensitivity
+(20 pulses x 300 mV, 30 dies) 100 % at all three; 200 dies at ff_cold: 200 / 200. Extracted
+(short RF bench): f3db 13.3 / 10.9 / 12.8 GHz, gain 405 / 269 / 492 uA/V^2.
 
 * The first long-form sign-off (200 dies) failed the sensitivity row at ff_cold: 187 / 200
   dies, the '1' collapsing on 13 of them. Cause: the 0.2/0.5 um mirror MB1 that sets the
@@ -153,8 +157,8 @@ margin 52 / 57 / 47 deg, 11001 decision margin 100 % at each corner's threshold,
   stays; the margin against the tt hand threshold is still reported (datasheet, "Decision").
   Reasoning: `docs/hand_analysis.md` §10, `spec/detector.yaml` `revised`.
 
-Layout of ed_u2_b4 (kit PCells, 80.2 x 143.9 um = 11,534 um^2; all 20 sizes DRC 0 / LVS match
-on the final code, `docs/layout.md`):
+Layout of ed_u2_b4 (kit PCells, 82.5 x 132.3 um = 10,915 um^2; all 20 sizes DRC 0 / LVS match,
+`docs/layout.md`):
 
 ![ed_u2_b4 layout](docs/layout_ed_u2_b4.png)
 

@@ -8,6 +8,15 @@ eq. (4) is i_o = beta (v_i+ - v_i-)^2.
 
 Default detector `ed_u2_b4`: N = 2 squarer units, 4-bit bank, operating code 15 (all bits on).
 
+**Which sizes.** §1-§14 derive the limits and were worked for the hand sizing of milestone 1
+(squarer 0.15/0.13 um, i_dev 6.5 uA, i_hbt 20 uA, CG 8 um, loads 8/0.5 um, unit cap 11 x 11 um);
+their "measured" figures are of that sizing. Since 16 Dec the ten leaf-cell parameters of
+`cells/sizes.yaml` come from the Optuna study `ed_u2_b4_s12`, trial 25 (`docs/sizing.md`: squarer
+0.21 um, gate switch 2 um, i_dev 4.5 uA, i_hbt 27 uA, CG 13 um, cascode 7 um, loads 6.5/0.5 um,
+load cascodes 11.5 um, unit cap 9.6 um), and every NMOS mirror narrower than 0.8 um is drawn as
+series segments (§15). The limits do not depend on the sizing; the figures of the current sizes
+are those of `edtil check` / `edtil signoff` (README, the datasheet).
+
 ## 1. Topology as drawn (edtil/circuit.py)
 
 Signal path, bottom to top, all on one current per side:

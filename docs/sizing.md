@@ -84,134 +84,100 @@ chosen point is held against the whole table afterwards.
   `provenance` (study, sampler, seed, trial number, date) change; every other key and comment
   stays.
 
-## The study
+## The studies
 
-Run: `edtil size --study ed_u2_b4_s7 --trials 60 --jobs 4 --seed 7` (TPE, 12 random start-up
-trials), started 05:00 UTC on 2026-12-16 and stopped with SIGTERM at 05:42 to leave time for
-the checks: **20 trials complete, 0 failed**, 4 left RUNNING (those workers ran code from before
-the graceful re-queue was added, so they are the hard-kill case: stale after 40 s, re-queued by
-the next run of the study). The machine was shared: load average 11-34 on 8 cores during the
-study, so a trial took 98-736 s of wall time.
+### ed_u2_b4_s12: the sizes in `cells/sizes.yaml` (16 Dec 2026)
 
-Feasible trials (all 27 constraints + |droop|), objectives at tt:
+Run: `edtil size --study ed_u2_b4_s12 --trials 36 --jobs 6 --seed 12` on the circuit of commit
+785f4c4 (bias mirrors stacked, §15), cores 2-7 of the 8-core machine; 36 trials complete, 0
+failed, in 2323 s (0.93 trials/min; a trial is 3 x 16 RF decks + 3 window + 3 CMFB-loop runs,
+358-424 s each). The first trial is the reviewed point of the time (the hand sizes).
 
-| trial | fit error tt % | f3db tt GHz | i_int tt uA | Pareto |
-|---|---|---|---|---|
-| 0 (before = cells/sizes.yaml) | 1.63 | 12.87 | 158.9 | yes |
-| 1 | 1.98 | 14.02 | 123.9 | yes |
-| 13 | 1.91 | 11.28 | 140.5 | yes |
-| 14 | 1.35 | 12.05 | 172.5 | yes |
-| 15 | 1.97 | 11.30 | 133.8 | yes |
-| 17 | 1.63 | 12.48 | 149.0 | yes |
+Feasible trials (all 33 constraints with the layout margin, + |droop|): 10 of 36. The hand
+sizes (trial 0) are **not** feasible once the layout's bandwidth loss is applied: schematic
+f3db 14.2 / 13.1 / 12.3 GHz (tt / ss_hot / ff_cold) gives an estimated 9.7 GHz after layout at
+ff_cold. Infeasible trials failed on f3db at ss_hot or ff_cold, i_int at ss_hot, the conversion
+gain's upper limit at ff_cold, the CMFB phase margin at ff_cold, or the area estimate.
 
-Infeasible trials failed on i_int at ss_hot (> 200 uA), f3db < 10 GHz, droop > 10 % at tt, Vce
-min < 0.4 V at ss_hot, or |droop| > 10 % at ss_hot (trials 5, 8, 18: -56, -20, -50 %).
+Feasible Pareto front (objectives: fit error at tt, worst-corner estimated post-layout f3db,
+i_int at tt; schematic f3db and CMFB phase margin at tt / ss_hot / ff_cold beside):
 
-**Chosen: trial 17**, the knee of the feasible front (nearest to the best value of every
-objective after scaling each to the front's range, `sizing.choose`): the same fit error as the
-hand sizing (1.63 %), 10 uA (6 %) less integrating current, 0.4 GHz less bandwidth (12.5 GHz,
-still 25 % above the 10 GHz limit), and every window figure inside its limit at three corners
-with margin (droop 6.7 / 7.2 / 4.4 %, dump 11.8 / 25.6 / 6.2 ns, Vce 0.44-1.06 V). Trial 1
-(14.0 GHz, 124 uA) is better on two objectives but sits at 9.6 % droop at ss_hot.
+| trial | fit % | f3db est. after layout, worst (GHz) | i_int tt (uA) | f3db schematic (GHz) | CMFB PM (deg) | area est. (um^2) |
+|---|---|---|---|---|---|---|
+| 3 | 1.29 | 10.89 | 166.4 | 15.3 / 14.3 / 14.2 | 73 / 75 / 70 | 10,921 |
+| 23 | 1.22 | 11.06 | 187.9 | 15.6 / 15.0 / 14.1 | 65 / 68 / 61 | 10,802 |
+| **25 (chosen)** | 1.26 | 11.08 | 174.4 | 15.6 / 14.5 / 14.6 | 65 / 69 / 62 | 10,948 |
+| 28 | 1.21 | 11.06 | 192.5 | 15.6 / 15.1 / 14.1 | 65 / 68 / 61 | 10,855 |
+| 30 | 1.40 | 10.18 | 163.7 | 15.1 / 13.4 / 14.1 | 65 / 68 / 61 | 10,960 |
+| 32 | 1.30 | 10.97 | 166.6 | 15.5 / 14.4 / 14.5 | 69 / 71 / 65 | 10,955 |
 
-| parameter | before | trial 17 |
-|---|---|---|
-| squarer.w | 0.15 | 0.19 |
-| gate_switch.w | 1.0 | 0.8 |
-| npn_nx | 1 | 1 |
-| i_hbt | 20 uA | 19 uA |
-| i_dev | 6.5 uA | 4.5 uA |
-| cg.w | 8 | 9 |
-| cg_cascode.w | 4 | 5.5 |
-| load.w | 16 | 8 |
-| load_cascode.w | 8 | 5.5 |
-| cap_unit | 11 x 11 | 10.2 x 10.2 |
+**Chosen: trial 25**, the knee of the front (`sizing.choose`: nearest the ideal after scaling
+each objective to the front's range), reached 1,947 s after the study started. Written into
+`cells/sizes.yaml` by `edtil size --study ed_u2_b4_s12 --trials 36 --write` (provenance line).
 
-### Trial 17 against the whole table (schematic, short form, tt / ss_hot / ff_cold)
+| parameter | hand sizes (trial 0) | trial 25 | what it buys |
+|---|---|---|---|
+| squarer.w | 0.15 | 0.21 um | beta_d (gain) against the gate load |
+| gate_switch.w | 1.0 | 2.0 um | half the gate switch's R_on: the gate pole (§7) at ff_cold |
+| i_hbt | 20 | 27 uA per unit | follower gm: the emitter pole, the post-layout limit (sp/sn wiring) |
+| i_dev | 6.5 | 4.5 uA | less squarer current; pays for the followers |
+| cg.w | 8 | 13 um | current division eta (§5) |
+| cg_cascode.w | 4 | 7 um | NMOS-side R_o (§8) |
+| load.w | 8 | 6.5 um | smaller load gates: the CMFB's second pole (§14), PM 47 -> 62 deg at ff_cold |
+| load_cascode.w | 8 | 11.5 um | PMOS-side R_o (§8) |
+| cap_unit | 11 x 11 | 9.6 x 9.6 um | area; gain beta/2C up 1.3x; droop 2.7 -> 3.6 % (tt) |
+| npn_nx | 1 | 1 | |
 
-The `edtil check` short-form figures (rf_gain, window, 11001 train, 20-sample mismatch MC per
-corner; same `characterise` functions, run on one pool of 4 ngspice runs by a helper), for the
-sizes in `cells/sizes.yaml` on 2026-12-16 05:53 UTC and for trial 17, measured side by side
-(05:53-06:44 UTC). The `sensitivity` row (added to the spec table by another change while this
-ran) was not measured and is left out.
+**Held against the whole table afterwards** (`edtil check`, short form, tt / ss_hot /
+ff_cold, 16 Dec 21:00 UTC): 43 / 43 rows pass. Conversion gain 415 / 279 / 504 uA/V^2, fit
+1.26 / 1.18 / 1.80 %, f3db 15.6 / 14.5 / 14.6 GHz, droop 3.6 / 4.4 / 3.7 %, dump 3.9 / 5.7 /
+2.2 ns, offset sigma 0.45 / 0.15 / 0.70 mV (20 dies), i_int 174 / 179 / 170 uA, idle 32-33
+uA, CMFB PM 65 / 69 / 62 deg, sensitivity 100 % (30 dies) at all three and 200 / 200 dies at
+ff_cold ('1' 10.98 +- 0.87 mV, lowest die 8.09 against the 5.65 mV threshold).
+**After layout** (kpex 2.5D CC, short RF bench): f3db 13.34 / 10.94 / 12.80 GHz (the study
+estimated 11.08 for the worst corner; the hand sizes gave 10.03 at ss_hot), gain 405 / 269 /
+492 uA/V^2. With i_dev = 4.5 uA the tracking diode MTD came out 0.225 um wide and did not pass
+LVS; every NMOS mirror branch below 0.8 um is now drawn as series segments (`mirror_min_w`),
+which the sign-off then runs with.
 
-| row | corner | limit | before (cells/sizes.yaml) | trial 17 |
-|---|---|---|---|---|
-| conversion_gain | tt | >= 220 <= 620 uA/V^2 | 330.8 PASS | 297.3 PASS |
-| conversion_gain | ss_hot | >= 220 <= 620 uA/V^2 | 194.7 FAIL | 172.1 FAIL |
-| conversion_gain | ff_cold | >= 220 <= 620 uA/V^2 | 416.1 PASS | 380.1 PASS |
-| eq4_fit_error | tt | <= 10 % | 1.627 PASS | 1.63 PASS |
-| eq4_fit_error | ss_hot | <= 10 % | 1.178 PASS | 1.197 PASS |
-| eq4_fit_error | ff_cold | <= 10 % | 2.341 PASS | 2.411 PASS |
-| f3db | tt | >= 10 GHz | 12.87 PASS | 12.48 PASS |
-| f3db | ss_hot | >= 10 GHz | 8.215 FAIL | 7.757 FAIL |
-| f3db | ff_cold | >= 10 GHz | 13.26 PASS | 13.42 PASS |
-| droop | tt | <= 10 % | 10.1 FAIL | 9.899 PASS |
-| droop | ss_hot | <= 10 % | 0.2746 PASS | 10.12 FAIL |
-| droop | ff_cold | <= 10 % | 7.546 PASS | 7.776 PASS |
-| dump_time | tt | <= 40 ns | 14.53 PASS | 11.78 PASS |
-| dump_time | ss_hot | <= 40 ns | 28.01 PASS | 25.57 PASS |
-| dump_time | ff_cold | <= 40 ns | 7.3 PASS | 6.19 PASS |
-| offset_mean | tt | <= 3 mV | 0.05657 PASS | 0.1512 PASS |
-| offset_mean | ss_hot | <= 3 mV | 0.3564 PASS | 0.09972 PASS |
-| offset_mean | ff_cold | <= 3 mV | 0.07261 PASS | 0.09854 PASS |
-| offset_sigma | tt | <= 3.8 mV | 2.393 PASS | 0.9583 PASS |
-| offset_sigma | ss_hot | <= 3.8 mV | 1.012 PASS | 0.7775 PASS |
-| offset_sigma | ff_cold | <= 3.8 mV | 4.115 FAIL | 1.547 PASS |
-| i_int | tt | <= 200 uA | 158.9 PASS | 149 PASS |
-| i_int | ss_hot | <= 200 uA | 164.2 PASS | 152.2 PASS |
-| i_int | ff_cold | <= 200 uA | 153.9 PASS | 145.3 PASS |
-| i_idle | tt | <= 50 uA | 39.44 PASS | 39.35 PASS |
-| i_idle | ss_hot | <= 50 uA | 39.25 PASS | 39.16 PASS |
-| i_idle | ff_cold | <= 50 uA | 40.91 PASS | 40.82 PASS |
-| area | - | <= 12000 um^2 | 7096 PASS | 6352 PASS |
-| hbt_vce_max | tt | <= 1.2 V | 0.8403 PASS | 0.8364 PASS |
-| hbt_vce_max | ss_hot | <= 1.2 V | 0.5617 PASS | 0.5644 PASS |
-| hbt_vce_max | ff_cold | <= 1.2 V | 1.053 PASS | 1.056 PASS |
-| hbt_vce_min | tt | >= 0.4 V | 0.7085 PASS | 0.7127 PASS |
-| hbt_vce_min | ss_hot | >= 0.4 V | 0.4393 PASS | 0.4443 PASS |
-| hbt_vce_min | ff_cold | >= 0.4 V | 0.9666 PASS | 0.9675 PASS |
-| train_margin | tt | >= 20 % | 23.01 PASS | 9.149 FAIL |
-| train_margin | ss_hot | >= 20 % | -26.7 FAIL | -35.59 FAIL |
-| train_margin | ff_cold | >= 20 % | 65.32 PASS | 49.77 PASS |
-| passed | | | 32/40 | 32/40 |
+Reproducing: `edtil size --study NEW --trials 36 --jobs 6 --seed 12` seeds worker k's TPE
+sampler with 12 + k; with several workers the order in which trials finish (and so what each
+new trial is sampled from) depends on timing, so the study is not replayed trial by trial; with
+`--jobs 1` it is. A trial's figures do reproduce: `sizing.evaluate` of trial 25's parameters is
+the same set of deterministic ngspice runs (the 21:00 check above reproduced the study's f3db
+15.6 / 14.52 / 14.61 GHz, fit 1.255 %, i_int 174.4 uA to the digits printed).
 
-Both points pass 32 of 39 measured rows. Trial 17 fixes droop at tt and the offset sigma at
-ff_cold (4.1 -> 1.5 mV) but fails droop at ss_hot (10.1 %, 7.2 % in its study trial: the window
-figures moved between the study and this run, by 2-3 points on droop for both points) and the
-decision margin at tt (9 % against 23 %: its conversion gain is 10 % lower, and the threshold
-is fixed from the hand beta). **It is not as good as the current sizes on every row, so
-cells/sizes.yaml is left as it is**; `edtil size --study ed_u2_b4_s7 --write` would write it.
-Rows failing for both: conversion gain and f3db at ss_hot (the trials measure them at tt only),
-train margin at ss_hot.
+### ed_u2_b4_s11 (superseded)
 
+`--trials 40 --jobs 2 --seed 11` on the circuit before the bias-mirror fix (§15), 81 min on 2
+cores (0.49 trials/min, the machine running the sign-off beside it). Its front, judged with the
+layout margin, held trials 0, 19, 24, 32 (best f3db 13.7 GHz at ss_hot, schematic); the fix
+moved the nominal bias by up to 60 % at ff_cold, so its figures no longer describe the circuit
+and no point of it was adopted.
+
+### ed_u2_b4_s7 (milestone 3's first study, superseded)
+
+20 trials on the circuit of the 16 Dec morning (before nested chopping and the CMFB redesign);
+its chosen trial 17 was not better than the hand sizes on the whole table and was not adopted.
 
 ![Pareto front](sizing_pareto.png)
 
 ## Benchmark
 
-Wall time of fresh studies of full (short-form) trials, `edtil size --study bench_jN --trials T
---jobs N --seed 1`, 2026-12-16 on the 8-core machine shared with other sessions' ngspice runs
-(load average in brackets). "All cores" (8 workers) was not run: the machine's other users
-limit this work to 4 ngspice runs at a time.
+Measured 16 Dec 2026 on this 8-core machine (each study pinned to its cores with `taskset`; other
+work ran on the remaining cores):
 
-| workers | trials | wall | trials/min | note |
-|---|---|---|---|---|
-| 1 | 1 | 89 s | 0.67 | 06:44, load ~25, tests running beside it |
-| 2 | 2 | 130 s | 0.92 | 06:46, load ~10, tests running beside it |
-| 4 | 4 | 82 s | 2.91 | 06:49, load ~6-9 |
-| 4 | 20 | 38 min | 0.52 | the study above, load 11-34 |
+| study | workers (cores) | trial | trials | wall | trials/min | time to the chosen point |
+|---|---|---|---|---|---|---|
+| ed_u2_b4_s12 | 6 (6) | RF at 3 corners + 3 window + 3 CMFB loop (358-424 s per trial) | 36 | 2323 s | 0.93 | 1947 s (trial 25) |
+| ed_u2_b4_s11 | 2 (2) | RF at 2 corners + 3 window + 3 CMFB loop (200-260 s per trial) | 40 | 4881 s | 0.49 | - (not adopted) |
 
-A trial is 16 rf decks + 3 window runs + area, one ngspice run at a time: 77-89 s on a lightly
-loaded machine, up to 12 min at load 30. The study reached its chosen point (trial 17) 38 min
-after it started (05:00:31 -> 05:38:17).
-Reproducing: `--jobs 1 --seed S` gives the same sequence of trials; with 4 workers each
-worker's sampler is seeded (7+k) but which worker takes which trial number depends on timing,
-so the study is not replayed trial by trial (not tested). The figures of trial 17's parameters
-reproduce only if the circuit, benches and `cells/sizes.yaml` are the same as on 2026-12-16
-05:00, because other changes went in that day (see the check table above, where the window
-figures moved).
+A trial runs its ngspice decks one at a time in its worker, so the rate grows with the workers
+until the cores are used: ~0.16 trials/min per worker for the three-corner trial. (The first
+study's benchmark, one-corner trials on a machine shared with other sessions: 0.67 trials/min
+with 1 worker, 0.92 with 2, 2.91 with 4.)
 
-Test (`tests/test_sizing.py`, "smoke" trials: rf at 3 GHz and the 0.5 GHz reference only,
-window at tt): 3 tests, 150 s wall with 2 workers at load ~8-10 (115 s in an earlier run).
+Test (`tests/test_sizing.py`, "smoke" trials: rf at 3 GHz and the 0.5 GHz reference at the three
+RF corners, window at tt): a study resumed after SIGTERM loses no trial, a trial whose ngspice
+fails is recorded FAIL with its reason and the study goes on; 3 tests, ~150 s on 2 cores.
 
