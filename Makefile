@@ -75,7 +75,7 @@ faults: venv pex-venv  ## the fault-planting stage alone
 	$(PY) -m pytest -v tests/test_faults.py tests/test_detector.py -k "fault or planted"
 	@$(FAULT_TABLE)
 
-SIM_TESTS := tests/test_detector.py
+SIM_TESTS := tests/test_detector.py tests/test_signoff.py
 test: venv pex-venv  ## the test suite: the long simulation stage and the layout/extraction stage run side by side
 	@mkdir -p build; rm -f build/faults.jsonl
 	@start=$$(date +%s); \

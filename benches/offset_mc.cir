@@ -17,7 +17,9 @@ VPH ph 0 PWL(@phpwl@)
 VPHO pho 0 PWL(@phopwl@)
 @bitsrc@
 XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
-.nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
+* start value of every npn13G2 self-heating node t (edtil finds the npns by model, on the
+* schematic and the extracted netlist alike)
+@nodesets@
 .option rshunt=1e12
 .control
 * fixed seed, then a fresh mismatch draw (die) at every reset. No `.option seed`: with it

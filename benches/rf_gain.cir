@@ -18,8 +18,9 @@ VPHO pho 0 {@pho@*vdd}
 VOP op 0 @vout@
 VON on 0 @vout@
 XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
-* start value for the npn self-heating nodes (the model divides by zero without it)
-.nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
+* start value of every npn13G2 self-heating node t (edtil finds the npns by model, on the
+* schematic and the extracted netlist alike)
+@nodesets@
 * 1 TOhm from every node to ground: lets the operating point converge (floating
 * CMFB sense node while integrating); negligible against the 10 MOhm-class output resistance
 .option rshunt=1e12

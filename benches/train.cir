@@ -18,15 +18,16 @@ BIN vin 0 V={vicm} - v(vid)/2
 IB vdd ibias @ibias@
 @bitsrc@
 XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
-.nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
+* start value of every npn13G2 self-heating node t (edtil finds the npns by model, on the
+* schematic and the extracted netlist alike)
+@nodesets@
 .option rshunt=1e12
 .control
 tran 5p @tstop@ 0 3n
 let vo = v(op) - v(on)
 @reads@
-let vce = max(v(xdut.vc) - v(xdut.sp), v(xdut.vc) - v(xdut.sn))
-meas tran vcemax max vce
-echo "RESULT vcemax $&vcemax"
+* every npn13G2's collector-emitter voltage (vce<k>), max over the run
+@vce@
 let idd = -i(VDD)
 meas tran iavg avg idd
 echo "RESULT iavg $&iavg"

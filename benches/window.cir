@@ -22,7 +22,9 @@ VPHO pho 0 PWL(@phopwl@)
 ITP 0 op PWL(0 0 @ton@ 0 {@ton@+0.1n} @itest@ @toff@ @itest@ {@toff@+0.1n} 0)
 ITN on 0 PWL(0 0 @ton@ 0 {@ton@+0.1n} @itest@ @toff@ @itest@ {@toff@+0.1n} 0)
 XDUT vdd vss vip vin op on id en ph pho ibias @bitnodes@ @dutname@
-.nodeset v(xdut.xqqp.t)=0 v(xdut.xqqn.t)=0
+* start value of every npn13G2 self-heating node t (edtil finds the npns by model, on the
+* schematic and the extracted netlist alike)
+@nodesets@
 * 1 TOhm from every node to ground: operating-point aid, negligible against R_o
 .option rshunt=1e12
 .control
@@ -48,12 +50,9 @@ meas tran iint avg idd from=400n to=1000n
 meas tran iidle avg idd from=1200n to=1300n
 echo "RESULT iint $&iint"
 echo "RESULT iidle $&iidle"
-* followers' collector-emitter voltage, max over the run
-let vce = max(v(xdut.vc) - v(xdut.sp), v(xdut.vc) - v(xdut.sn))
-meas tran vcemax max vce
-meas tran vcemin min vce from=400n to=1000n
-echo "RESULT vcemax $&vcemax"
-echo "RESULT vcemin $&vcemin"
+* every npn13G2's collector-emitter voltage (vce<k> = v(collector) - v(emitter), the
+* npns found by connectivity): max over the run, min while integrating (400-1000 ns)
+@vce@
 wrdata window.txt vo
 .endc
 .end

@@ -112,13 +112,22 @@ def rf_gain(det: Detector, corner: Corner, form: str, jobs: int, netlist: str | 
 
 
 # ---- integrator: droop, dump, currents, HBT Vce -------------------------------------------------
+def _extreme(values: dict, prefix: str, pick) -> float:
+    """max/min over the per-npn results <prefix><k> of a bench (benches measure every npn13G2);
+    NaN if one is missing."""
+    v = [x for k, x in values.items() if k[len(prefix):].isdigit() and k.startswith(prefix)]
+    return float(pick(v)) if v and not any(math.isnan(x) for x in v) else float("nan")
+
+
 def window(det: Detector, corner: Corner, netlist: str | None = None, code: int | None = None,
            itest: float | None = None) -> dict:
     code = operating_code(det) if code is None else code
     c = det.c_int(code)
     # test current for ~150 mV at the end of the window
     itest = itest if itest is not None else 2 * 0.15 * c / WINDOW_TW
-    r = bench.run("window", det, corner, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
+    dut = netlist if netlist is not None else bench.spice(det)
+    r = bench.run("window", det, corner, netlist=dut, code=code, bitsrc=bitsrc(det, code),
+                  vce=bench.vce_meas(det, dut, min_window=("400n", "1000n")),
                   itest=f"{itest:.4g}", ton="150n", toff="1050n",
                   phpwl=ph_window(), phopwl=ph_window(n=stimuli.N_CHOP_OUT),
                   chop=f"{stimuli.N_CHOP} centred phases")
@@ -127,38 +136,32 @@ def window(det: Detector, corner: Corner, netlist: str | None = None, code: int 
     droop = (1 - (v["vend"] - v["v200"]) / (s0 * (1049e-9 - 200e-9))) * 100 if s0 > 0 else float("inf")
     tdump = (v["tdump"] - 1050e-9) * 1e9 if not math.isnan(v.get("tdump", float("nan"))) else float("inf")
     return {"droop": droop, "dump_time": tdump, "i_int": v["iint"] * 1e6, "i_idle": v["iidle"] * 1e6,
-            "hbt_vce_max": v["vcemax"], "hbt_vce_min": v["vcemin"],
+            "hbt_vce_max": _extreme(v, "vcemax", max), "hbt_vce_min": _extreme(v, "vcemin", min),
             "_window": {"vend": v["vend"], "vpost": v["vpost"], "itest": itest, "code": code}}
 
 
 # ---- common-mode feedback loop ------------------------------------------------------------------
-def cm_loop_netlist(det: Detector, netlist: str | None = None) -> str:
-    """The detector's netlist with the CMFB loop broken at the gate of its sense transistor MCS
-    (gate moved from cmx to cmxin) and the bench-only break elements of benches/cm_loop.cir
-    added inside the subcircuit. Works on the schematic netlist and on the extracted one (whose
-    MCS instance keeps its name and its gate on net cmx)."""
-    import re
-    from .netlist import spice
-    text = netlist if netlist is not None else spice(det)
-    text, n = re.subn(r"^(X?MMCS\s+\S+\s+)cmx(\s)", r"\1cmxin\2", text, count=1, flags=re.M | re.I)
-    if n != 1:
-        raise SimulationError(f"{det.name}: CMFB sense transistor MCS with its gate on cmx not found")
-    brk = ("RBRKP OP cmx 1G\nRBRKN ON cmx 1G\nLBRK cmx cmxin 1e6\nCINJ cmxin cminj 10\n"
+def cm_loop_netlist(det: Detector, netlist: str | None = None) -> tuple[str, "netquery.CmfbSense"]:
+    """The detector's netlist with the CMFB loop broken at the gate of its sense transistor (gate
+    moved from the sensed net to cmxin) and the bench-only break elements of benches/cm_loop.cir
+    added inside the block. The sense transistor and its net are found by connectivity
+    (edtil.netquery.cmfb_sense), so the same code works on the schematic netlist and on the
+    extracted one, whose instances kpex names X$n."""
+    from . import netquery
+    text = netlist if netlist is not None else bench.spice(det)
+    s = netquery.cmfb_sense(text, det.name)
+    text = netquery.break_gate(text, det.name, s.sense, "cmxin")
+    brk = (f"RBRKP OP {s.net} 1G\nRBRKN ON {s.net} 1G\nLBRK {s.net} cmxin 1e6\nCINJ cmxin cminj 10\n"
            "VINJ cminj 0 dc 0 ac 1\n")
-    ends = re.compile(rf"^\.ends\s+{det.name}\s*$", re.M | re.I)
-    if not ends.search(text):
-        raise SimulationError(f"{det.name}: no .ends {det.name} in the netlist")
-    # the break goes into the subcircuit that holds MCS (the inner one of an extracted view)
-    m = re.search(r"^X?MMCS\s", text, re.M | re.I)
-    end = re.compile(r"^\.ends\b.*$", re.M | re.I).search(text, m.end())
-    return text[:end.start()] + brk + text[end.start():]
+    return netquery.insert_in_block(text, det.name, brk), s
 
 
 def cm_loop(det: Detector, corner: Corner, netlist: str | None = None) -> dict:
     """CMFB loop gain T(f) while integrating (benches/cm_loop.cir): unity-gain frequency and phase
-    margin, and the output common mode against its target vcm."""
+    margin, and the output common mode against its target (the reference device's gate)."""
     code = operating_code(det)
-    r = bench.run("cm_loop", det, corner, netlist=cm_loop_netlist(det, netlist), code=code,
+    text, s = cm_loop_netlist(det, netlist)
+    r = bench.run("cm_loop", det, corner, netlist=text, code=code, cmx=s.net, vcmref=s.ref,
                   bitsrc=bitsrc(det, code))
     v = r.values
     pm = 180.0 - abs(v["ph_ugf"] - v["ph_lf"]) if not math.isnan(v.get("ugf", float("nan"))) else float("nan")
@@ -297,8 +300,9 @@ def train(det: Detector, corner: Corner, case: str, netlist: str | None = None,
     code = operating_code(det)
     cs = stimuli.get_case(case)
     nb = len(cs.bits)
-    r = bench.run("train", det, corner, netlist=netlist, code=code, bitsrc=bitsrc(det, code),
-                  case=case, casedir=str(casedir), tread=f"{stimuli.T_READ * 1e9:g} ns",
+    dut = netlist if netlist is not None else bench.spice(det)
+    r = bench.run("train", det, corner, netlist=dut, code=code, bitsrc=bitsrc(det, code),
+                  vce=bench.vce_meas(det, dut), case=case, casedir=str(casedir), tread=f"{stimuli.T_READ * 1e9:g} ns",
                   tstop=f"{nb * stimuli.T_BIT:.6g}", reads=bit_reads(nb), timeout=1800, workdir=workdir)
     vb = np.array([r.values[f"vbit{k}"] for k in range(nb)])
     e = stimuli.bit_energy(cs.amp, cs.npulses, cs.fc)
@@ -319,7 +323,7 @@ def train(det: Detector, corner: Corner, case: str, netlist: str | None = None,
     wave = None
     if workdir is not None:
         wave = np.loadtxt(r.workdir / "train.txt", ndmin=2)[:, :2]
-    return {"train_margin": margin, "hbt_vce_max_train": r.values["vcemax"],
+    return {"train_margin": margin, "hbt_vce_max_train": _extreme(r.values, "vcemax", max),
             "_train": {"case": case, "v_bits_mV": (vb * 1e3).tolist(), "decoded": decoded,
                        "v_th_mV": vth * 1e3, "margin_pct": margin, "v1_hand_mV": v1 * 1e3,
                        "v_th_hand_mV": v1 / 2 * 1e3,

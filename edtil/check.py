@@ -63,7 +63,8 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
     work = Path(tempfile.mkdtemp(prefix="work_", dir=out_dir))
     # corners side by side: each corner's pulse-train transient is a long single-process run
     per = max(2, jobs // len(corners))
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+    with sim.progress(f"{det.name} {view} {form} form", corners), \
+            ThreadPoolExecutor(max_workers=len(corners)) as pool:
         futs = {c: pool.submit(measure_corner, det, c, form, per, spec, netlist, work) for c in corners}
         figs = {c: f.result() for c, f in futs.items()}
     rows = []

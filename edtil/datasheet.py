@@ -84,6 +84,14 @@ def _decision(sch: dict, post: dict) -> list[str]:
     return L
 
 
+def _verdict_line(data: dict) -> str:
+    v = data.get("verdict")
+    if not v:
+        return "- Verdict: not signed off (no `edtil signoff` run in this folder)"
+    parts = ", ".join(f"{k} {'pass' if ok else 'FAIL'}" for k, ok in v["parts"].items())
+    return f"- **Verdict: {'PASS' if v['pass'] else 'FAIL'}** ({parts})"
+
+
 def write_datasheet(det: Detector, d: Path) -> Path:
     data = json.loads((d / "results.json").read_text())
     spec = {r["id"]: r for r in load_spec()["rows"]}
@@ -101,6 +109,7 @@ def write_datasheet(det: Detector, d: Path) -> Path:
          "",
          "## Sign-off status",
          "",
+         _verdict_line(data),
          f"- DRC (kit deck, {'with' if drc.get('density') else 'without'} density/fill rules): "
          f"**{drc.get('errors', 'not run')}** violation(s)",
          f"- LVS (kit deck, deep): **{'match' if lvs.get('match') else 'NOT CLEAN'}**; "
@@ -112,20 +121,23 @@ def write_datasheet(det: Detector, d: Path) -> Path:
          "",
          "## Specification table",
          "",
-         "Schematic and post-layout (extracted) figures; `pass` is the post-layout verdict where it "
-         "exists. The paper's figure is printed for comparison only.",
+         "Schematic and post-layout (extracted) figures, each with its own verdict: a row passes only "
+         "where both do. The paper's figure is printed for comparison only.",
          "",
-         "| row | corner | schematic | post-layout | change | limit | unit | paper | pass |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         "| row | corner | schematic | pass | post-layout | pass | change | limit | unit | paper |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+
+    def verdict(r):
+        return "not measured" if r is None else "PASS" if r["pass"] else "**FAIL**"
+
     for k in keys:
         s, p = sch.get(k), post.get(k)
         r = p or s
         sv = s["value"] if s else None
         pv = p["value"] if p else None
         ch = f"{(pv - sv) / abs(sv) * 100:+.0f} %" if sv not in (None, 0) and pv is not None else ""
-        ok = (p or s)["pass"]
-        L.append(f"| {k[0]} | {k[1]} | {fmt(sv)} | {fmt(pv)} | {ch} | {_limit(r)} | {r['unit']} | "
-                 f"{spec.get(k[0], {}).get('paper') or ''} | {'PASS' if ok else '**FAIL**'} |")
+        L.append(f"| {k[0]} | {k[1]} | {fmt(sv)} | {verdict(s)} | {fmt(pv)} | {verdict(p)} | {ch} | "
+                 f"{_limit(r)} | {r['unit']} | {spec.get(k[0], {}).get('paper') or ''} |")
     L += _decision(data.get("details", {}), _read(d / "pex_check" / "results.json").get("details", {}))
     px = data.get("pex", {})
     if px.get("clock_balance_fF"):

@@ -59,16 +59,17 @@ def run_family(jobs: int | None = None, va: bool = False) -> int:
 
 # ---- family sign-off: the post-layout check of every size --------------------------------------
 POST_ROWS = ("conversion_gain", "eq4_fit_error", "f3db", "droop", "dump_time", "i_int", "i_idle",
-             "hbt_vce_max", "hbt_vce_min", "area")
+             "hbt_vce_max", "hbt_vce_min", "cmfb_pm", "train_margin", "area")
 
 
 def post_check(units: int, bits: int, out_root: Path = BUILD, jobs: int = 1) -> dict:
     """The family's post-layout check of one size: the views (all but the characterised
-    Verilog-A), the kit DRC and LVS, kpex, then at tt on the extracted view the conversion-gain /
-    eq. (4) fit / -3 dB bench, the window bench (droop, dump, currents, Vce) and the nominal
-    end-of-window offset, held against spec/detector.yaml (limits scaled by units where a row
-    says so). No Monte Carlo and one corner: the full table at every corner with the Monte Carlo
-    is `edtil signoff`."""
+    Verilog-A), the kit DRC and LVS, kpex, then at tt on the extracted view every bench of the
+    table but the Monte Carlo ones: the conversion-gain / eq. (4) fit / -3 dB bench, the window
+    bench (droop, dump, currents, Vce), the CMFB loop, the reference pulse train and the nominal
+    end-of-window offset (the offset bench without mismatch), held against spec/detector.yaml
+    (limits scaled by units where a row says so). The full table at every corner with the Monte
+    Carlo is `edtil signoff`."""
     from . import characterise as ch
     from . import pex
     from .build import build_views, check_layout, merge_results
@@ -86,6 +87,9 @@ def post_check(units: int, bits: int, out_root: Path = BUILD, jobs: int = 1) -> 
     figs = {}
     figs.update(ch.rf_gain(det, c, "short", jobs, netlist=text))
     figs.update(ch.window(det, c, netlist=text))
+    figs.update(ch.cm_loop(det, c, netlist=text))
+    figs.update(ch.train(det, c, load_spec()["reference_input"]["case"], netlist=text))
+    figs["hbt_vce_max"] = max(figs["hbt_vce_max"], figs.pop("hbt_vce_max_train"))
     figs.update(ch.offset_nominal(det, c, netlist=text))
     figs["area"] = facts["area_um2"]
     spec = {r["id"]: r for r in load_spec()["rows"]}
@@ -134,7 +138,8 @@ def run_family_signoff(jobs: int | None = None, out: Path = ROOT / "docs" / "fam
          "view but the characterised Verilog-A, the kit's DRC (full deck, density rules off) and LVS (deep, "
          "with the finger check), kpex (2.5D, coupling capacitances), then at **tt on the extracted "
          "view**: conversion gain, eq. (4) fit error and -3 dB frequency (short RF bench), droop, dump "
-         "time, currents, npn13G2 Vce (window bench at the operating code, all bank bits on) and the "
+         "time, currents, npn13G2 Vce (window bench at the operating code, all bank bits on), the CMFB "
+         "phase margin, the 11001 reference train's decision margin, and the "
          "nominal end-of-window offset (no mismatch, zero input; held against the offset_mean limit). "
          "Limits from spec/detector.yaml, scaled by units/2 where the row says so. No Monte Carlo and "
          "one corner here: the full table at five corners with the Monte Carlo is `edtil signoff` "
@@ -142,14 +147,15 @@ def run_family_signoff(jobs: int | None = None, out: Path = ROOT / "docs" / "fam
          "beta/2C is the integrator constant v_o = beta/(2C) * integral(v_i^2 dt) at the operating code "
          "(V^-1 us^-1), from the extracted conversion gain and the nominal bank capacitance.", "",
          "| size | area (um^2) | DRC | LVS | C (pF) | gain (uA/V^2) | beta/2C | f3db (GHz) | fit (%) | "
-         "droop (%) | dump (ns) | i_int (uA) | i_idle (uA) | offset (mV) | failing rows |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "droop (%) | dump (ns) | i_int (uA) | i_idle (uA) | CMFB PM (deg) | 11001 margin (%) | "
+         "offset (mV) | failing rows |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     bad = 0
     for r in rows:
         f = r["family"]
         if r["rc"] not in (0, 1) or not f:
             bad += 1
-            L.append(f"| {r['cell']} | - | - | - | - | - | - | - | - | - | - | - | - | - | run failed (rc {r['rc']}) |")
+            L.append(f"| {r['cell']} | " + "- | " * 15 + f"run failed (rc {r['rc']}) |")
             continue
         v = {x["row"]: x["value"] for x in f["rows"]}
         fails = [x["row"] for x in f["rows"] if not x["pass"]] + ([] if f["drc"] == 0 else ["DRC"]) \
@@ -158,12 +164,12 @@ def run_family_signoff(jobs: int | None = None, out: Path = ROOT / "docs" / "fam
         L.append(f"| {r['cell']} | {v['area']:.0f} | {f['drc']} | {'match' if f['lvs'] else 'FAIL'} | "
                  f"{f['c_int_pF']:.2f} | {v['conversion_gain']:.0f} | {f['beta_over_2c_per_V_us']:.1f} | "
                  f"{v['f3db']:.1f} | {v['eq4_fit_error']:.1f} | {v['droop']:.1f} | {v['dump_time']:.1f} | "
-                 f"{v['i_int']:.0f} | {v['i_idle']:.0f} | {f['offset_nominal_mV']:+.2f} | "
+                 f"{v['i_int']:.0f} | {v['i_idle']:.0f} | {v['cmfb_pm']:.0f} | {v['train_margin']:.0f} | "
+                 f"{f['offset_nominal_mV']:+.2f} | "
                  f"{', '.join(fails) or 'none'} |")
     L += ["", f"{len(rows) - bad} of {len(rows)} sizes pass every row checked here."]
     tmp = out.with_suffix(".md.tmp")
     tmp.write_text("\n".join(L) + "\n")
     tmp.replace(out)
-    print("\n".join(L[L.index("| size | area (um^2) | DRC | LVS | C (pF) | gain (uA/V^2) | beta/2C | f3db (GHz) | fit (%) | "
-                              "droop (%) | dump (ns) | i_int (uA) | i_idle (uA) | offset (mV) | failing rows |"):]))
+    print("\n".join(L[next(k for k, x in enumerate(L) if x.startswith("| size |")):]))
     return 0 if bad == 0 else 1

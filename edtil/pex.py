@@ -89,7 +89,12 @@ def wrap(kpex_text: str, det: Detector) -> str:
         m = re.match(r"^\\\$\d+\.(\w+)$", p)
         if m and m.group(1) not in plain and m.group(1) not in rename.values():
             rename[p] = m.group(1)
+    # kpex names its instances X$n: '$' starts a variable in ngspice's control language, so a
+    # bench could not name a node inside one (v(xdut.x$286.t)); they become XE<n>
     text = "\n".join(body)
+    if re.search(r"^XE\d+\b", text, re.M):
+        raise EdtilError("kpex netlist already holds instances named XE<n>: cannot rename X$n")
+    text = re.sub(r"^X\$(\d+)\b", r"XE\1", text, flags=re.M)
     for old, new in rename.items():
         text = re.sub(rf"(?<=\s){re.escape(old)}(?=\s|$)", new, text, flags=re.M)
     return "\n".join([f"* {det.name} extracted view: {CONTENT}",

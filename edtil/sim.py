@@ -10,8 +10,11 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import threading
+import time
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -50,6 +53,79 @@ def set_slots(n: int) -> None:
     _SLOTS = threading.BoundedSemaphore(max(1, int(n)))
 
 
+# ---- progress: decks done / total per corner of the running stage, printed every PERIOD s -------
+PROGRESS_PERIOD = 30.0
+
+
+class Progress:
+    """Counts the decks of one stage (e.g. "ed_u2_b4 schematic long") per corner as they are
+    queued and finished, and prints one line every PROGRESS_PERIOD seconds while the stage runs:
+    decks done / queued per corner, elapsed time and an estimate of the time left (from the
+    stage's throughput so far). A deck's corner is read from its name (every bench names its
+    decks with the corner); decks of no known corner count under "-"."""
+
+    def __init__(self, label: str, corners: list[str] | None = None, out=None):
+        self.label, self.corners = label, list(corners or [])
+        self.counts: dict[str, list[int]] = {c: [0, 0] for c in self.corners}
+        self.t0 = time.time()
+        self.lock = threading.Lock()
+        self.out = out or sys.stderr
+        self.stop = threading.Event()
+
+    def corner_of(self, name: str) -> str:
+        for c in sorted(self.corners, key=len, reverse=True):
+            if f"_{c}_" in f"_{name}_":
+                return c
+        return "-"
+
+    def add(self, name: str, done: bool) -> None:
+        with self.lock:
+            self.counts.setdefault(self.corner_of(name), [0, 0])[1 if not done else 0] += 1
+
+    def line(self) -> str:
+        with self.lock:
+            done = sum(d for d, _ in self.counts.values())
+            total = sum(t for _, t in self.counts.values())
+            per = ", ".join(f"{c} {d}/{t}" for c, (d, t) in self.counts.items() if t)
+        el = time.time() - self.t0
+        left = (f"~{el / done * (total - done) / 60:.0f} min left (estimate)" if done and total > done
+                else "waiting for the first deck" if total else "running")
+        return (f"[edtil {time.strftime('%H:%M:%S')}] {self.label}: "
+                + (f"{per}; decks {done}/{total}, " if total else "")
+                + f"{el / 60:.1f} min elapsed, {left}")
+
+    def _loop(self) -> None:
+        while not self.stop.wait(PROGRESS_PERIOD):
+            print(self.line(), file=self.out, flush=True)
+
+
+_PROGRESS: list[Progress] = []
+
+
+@contextmanager
+def progress(label: str, corners: list[str] | None = None):
+    """Within the block, every deck run counts in a Progress printed every PROGRESS_PERIOD s
+    (stages may nest: the innermost counts)."""
+    p = Progress(label, corners)
+    _PROGRESS.append(p)
+    th = threading.Thread(target=p._loop, daemon=True)
+    th.start()
+    try:
+        yield p
+    finally:
+        p.stop.set()
+        _PROGRESS.remove(p)
+        with p.lock:
+            n = sum(d for d, _ in p.counts.values())
+        print(f"[edtil {time.strftime('%H:%M:%S')}] {label}: {n} decks in "
+              f"{(time.time() - p.t0) / 60:.1f} min", file=p.out, flush=True)
+
+
+def _count(name: str, done: bool) -> None:
+    if _PROGRESS:
+        _PROGRESS[-1].add(name, done)
+
+
 def _env() -> dict[str, str]:
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())
@@ -73,12 +149,15 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
     # edtil runs decks side by side instead
     (wd / ".spiceinit").write_text(Path(spiceinit()).read_text() + "\nset num_threads=1\n")
     (wd / f"{name}.cir").write_text(deck)
+    _count(name, done=False)
     try:
         with _SLOTS:
             proc = subprocess.run([ngspice, "-b", f"{name}.cir"], cwd=wd, env=_env(),
                                   capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice timed out after {timeout:.0f} s on bench '{name}' ({wd})") from None
+    finally:
+        _count(name, done=True)
     log = proc.stdout + proc.stderr
     (wd / f"{name}.log").write_text(log)
     values: dict[str, float] = {}

@@ -36,6 +36,22 @@ def record_fault(fault: str, check: str, caught: bool, figure: str = "") -> None
                             "time": time.strftime("%H:%M:%S")}) + "\n")
 
 
+@pytest.fixture(scope="session")
+def signoff_short():
+    """The sign-off flow of the default size in short form, as `make signoff` runs it in long form:
+    the schematic table at the short-form corners, every view, the kit DRC and LVS, kpex, every
+    bench of the table on the extracted netlist at tt, the Verilog-A model against both views,
+    the datasheet and the verdict. Shared by the detector benches (test_detector) and the
+    sign-off tests (test_signoff) of the simulation stage; every stage is simulated (no reuse)."""
+    from edtil.signoff import signoff
+    from edtil.spec import load_spec
+    corners = load_spec()["corners"]["short"]
+    res = signoff(2, 4, form="short", corners=corners, pex_corners=["tt"], out_root=BUILD,
+                  summary=BUILD / "ed_u2_b4" / "signoff_summary.md", reuse=False)
+    data = json.loads((BUILD / "ed_u2_b4" / "results.json").read_text())
+    return res, data
+
+
 def pytest_terminal_summary(terminalreporter):
     if REPORT:
         terminalreporter.section("edtil: measured in this run")

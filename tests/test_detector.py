@@ -6,7 +6,7 @@ import pytest
 
 from edtil import characterise as ch
 from edtil import circuit, pdk
-from edtil.check import BUILD, run_check, table
+from edtil.check import BUILD, table
 from edtil.spec import judge, load_spec
 
 from conftest import needs_sim, record_fault, report
@@ -16,9 +16,9 @@ SPEC = {r["id"]: r for r in load_spec()["rows"]}
 
 
 @pytest.fixture(scope="module")
-def default_check():
-    det = circuit.build(2, 4)
-    res = run_check(det, form="short")
+def default_check(signoff_short):
+    """The schematic table of the short sign-off (conftest.signoff_short) at the short corners."""
+    res = signoff_short[0]["schematic"]
     for line in table(res).splitlines():
         report(line)
     return res
