@@ -431,18 +431,26 @@ def _compressed_energy(amp: float, vk: float, npulses: int, fc: float) -> float:
     return npulses * float(np.trapezoid(y, tt))
 
 
-def integrator_gain(det: Detector, corner: Corner, netlist: str | None = None) -> dict:
-    """Integrator of the Verilog-A model, characterised from two single-window pulse trains
-    (tests/cases/calib_1_a100m_n20, calib_1_a300m_n20) at the operating code:
+ZERO_CASE = "quiet_5bit"      # zero input: the end-of-window offset the model carries
 
-        v_o = K * integral( v_i^2 / (1 + v_i^2/Vk^2) dt ),   K = beta/(2C)
 
-    K and the compression voltage Vk are solved from the two end-of-window outputs."""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        outs = list(pool.map(lambda k: train(det, corner, k, netlist), CALIB_CASES))
-    v = [o["_train"]["v_bits_mV"][0] * 1e-3 for o in outs]
+def integrator_fit(det: Detector, corner_name: str, v_calib: list[float], v_zero: float) -> dict:
+    """The integrator of the Verilog-A model from the end-of-window outputs (V) of the two
+    calibration windows (CALIB_CASES) and of a zero-input window (ZERO_CASE, first window):
+
+        v_o = K * integral( v_i^2 / (1 + v_i^2/Vk^2) dt ) + v_zero,   K = beta/(2C)
+
+    The zero-input output v_zero (the systematic end-of-window offset: ~0 on the symmetric
+    schematic, the clocks' coupling imbalance on an extracted view) is taken off both
+    calibration outputs before K and Vk are solved, and becomes the model's static offset
+    current ioff = 2 C v_zero / t_int (t_int: ID rise to the read instant), integrated like the
+    signal. Without it a -0.37 mV offset of the extracted ed_u2_b4 read as compression and put
+    the model 35-59 % of full scale off the circuit."""
+    v = [x - v_zero for x in v_calib]
     cs = [stimuli.get_case(k) for k in CALIB_CASES]
+    if min(v) <= 0:
+        raise SimulationError(f"{det.name} {corner_name}: calibration windows read {v_calib} V against "
+                              f"{v_zero} V at zero input: no integrator gain to characterise")
 
     def ratio(vk):
         e = [_compressed_energy(c.amp, vk, c.npulses, c.fc) for c in cs]
@@ -458,5 +466,19 @@ def integrator_gain(det: Detector, corner: Corner, netlist: str | None = None) -
             lo, hi = (mid, hi) if ratio(mid) < target else (lo, mid)
         vk = (lo * hi) ** 0.5
     k = v[0] / _compressed_energy(cs[0].amp, vk, cs[0].npulses, cs[0].fc)
-    return {"K": k, "vk": vk, "code": operating_code(det), "corner": corner.name,
-            "cases": list(CALIB_CASES), "v_calib_mV": [x * 1e3 for x in v]}
+    code = operating_code(det)
+    t_int = stimuli.T_READ - stimuli.T_INT_START
+    return {"K": k, "vk": vk, "code": code, "corner": corner_name,
+            "cases": list(CALIB_CASES) + [ZERO_CASE], "v_calib_mV": [x * 1e3 for x in v_calib],
+            "v_zero_mV": v_zero * 1e3, "ioff": 2 * det.c_int(code) * v_zero / t_int}
+
+
+def integrator_gain(det: Detector, corner: Corner, netlist: str | None = None) -> dict:
+    """Integrator of the Verilog-A model (integrator_fit), characterised from two single-window
+    pulse trains (tests/cases/calib_1_a100m_n20, calib_1_a300m_n20) and the zero-input train
+    (quiet_5bit) at the operating code."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        outs = list(pool.map(lambda k: train(det, corner, k, netlist), CALIB_CASES + (ZERO_CASE,)))
+    v = [o["_train"]["v_bits_mV"][0] * 1e-3 for o in outs]
+    return integrator_fit(det, corner.name, v[:2], v[2])

@@ -52,12 +52,14 @@ def validate(det: Detector, out_dir: Path, cases=VALIDATION_CASES, corner: str =
     from .views import verilog_a
     c = get_corner(corner)
     out_dir.mkdir(parents=True, exist_ok=True)
+    # every case once: the calibration windows, the zero-input train and the validation cases
+    todo = list(dict.fromkeys(list(ch.CALIB_CASES) + [ch.ZERO_CASE] + list(cases)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        fg = pool.submit(ch.integrator_gain, det, c, netlist)
-        fc = {k: pool.submit(ch.train, det, c, k, netlist) for k in cases}
-        gain = fg.result()
-        circ = {k: np.array(f.result()["_train"]["v_bits_mV"]) * 1e-3 for k, f in fc.items()}
-    va = verilog_a.write(det, out_dir, gain)
+        fc = dict(zip(todo, pool.map(lambda k: ch.train(det, c, k, netlist), todo)))
+    first = {k: fc[k]["_train"]["v_bits_mV"][0] * 1e-3 for k in todo}
+    gain = ch.integrator_fit(det, corner, [first[k] for k in ch.CALIB_CASES], first[ch.ZERO_CASE])
+    circ = {k: np.array(fc[k]["_train"]["v_bits_mV"]) * 1e-3 for k in cases}
+    va = verilog_a.write(det, out_dir, gain, view="extracted" if netlist else "schematic")
     osdi = compile_va(va)
     beta = verilog_a.characterised_beta(det, gain)
     cap = det.c_int(gain["code"])
@@ -69,7 +71,7 @@ def validate(det: Detector, out_dir: Path, cases=VALIDATION_CASES, corner: str =
         vc = circ[k]
         ones = np.array([b == "1" for b in cs.bits])
         e = stimuli.bit_energy(cs.amp, cs.npulses, cs.fc) if cs.amp else 0.0
-        v1 = beta * e / (2 * cap)
+        v1 = beta * e / (2 * cap)          # the signal's full scale (offset not included)
         rows.append({"case": k, "v_circuit_mV": (vc * 1e3).tolist(), "v_model_mV": (vm * 1e3).tolist(),
                      "ones": ones.tolist(), "v1_model": v1})
         if ones.any() and (ref_one is None or v1 > ref_one):
@@ -85,7 +87,8 @@ def validate(det: Detector, out_dir: Path, cases=VALIDATION_CASES, corner: str =
         r["decoded_model"] = "".join("1" if v > vth else "0" for v in vm)
         r["pattern"] = bits
     result = {"cell": det.name, "corner": corner, "view": "pex" if netlist else "schematic",
-              "K": gain["K"], "beta_model": beta,
+              "K": gain["K"], "beta_model": beta, "vk": gain["vk"], "ioff": gain["ioff"],
+              "v_zero_mV": gain["v_zero_mV"],
               "c_nominal": cap, "va": str(va), "rows": rows}
     import json
     (out_dir / "model.json").write_text(json.dumps(result, indent=1))

@@ -171,6 +171,19 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
                         r"could not find|unknown subckt|Error on line|fatal", l, re.I)]
     if proc.returncode != 0 or bad:
         first = bad[0].strip() if bad else f"exit status {proc.returncode}"
+        if re.search(r"op failed", first, re.I) and not re.search(r"^\.option noopiter", deck, re.M):
+            # the initial operating point diverged (NaN) from ngspice's direct Newton start and
+            # its gmin stepping (seen on the extracted ed_u4_b6 with every block on at t = 0,
+            # where `op` alone converged): find it by source stepping instead. The operating
+            # point it finds is the circuit's; only the way to it differs. Said in `retried`.
+            src = re.sub(r"^\.end\s*$", ".option noopiter gminsteps=0\n.end", deck, count=1, flags=re.M)
+            res = run_deck(src, name=name + "_srcstep", workdir=None if own else wd / "srcstep",
+                           timeout=timeout, keep=keep)
+            res.retried = f"source stepping for the operating point after: {first}" + (
+                f"; then {res.retried}" if res.retried else "")
+            if own and not keep:
+                shutil.rmtree(wd, ignore_errors=True)
+            return res
         if re.search(r"timestep too small", first, re.I) and not re.search(r"^\.option method=gear", deck, re.M):
             # the npn13G2 (VBIC, self-heating) can stall the trapezoidal rule on a switching edge
             # of a mismatched die (kit notes): run the deck once more with Gear integration

@@ -71,25 +71,27 @@ def test_decodes_11001(default_check):
         assert "margin_hand_pct" in d["_train"] and d["_train"]["v_th_hand_mV"] > 0
 
 
-def test_planted_halfwidth_squarer_breaks_eq4_fit(default_check):
-    """One squarer device at half width: the eq. (4) fit row must fail."""
-    det = circuit.build(2, 4, faults={"halfwidth": "SQ1A"})
-    fig = ch.rf_gain(det, pdk.corner("tt"), "short", jobs=4)
+def test_planted_halfwidth_squarer_breaks_eq4_fit():
+    """One squarer device at half width: the eq. (4) fit row must fail where the same bench on
+    the unfaulted detector passes."""
+    tt = pdk.corner("tt")
+    fig = ch.rf_gain(circuit.build(2, 4, faults={"halfwidth": "SQ1A"}), tt, "short", jobs=4)
+    clean = ch.rf_gain(circuit.build(2, 4), tt, "short", jobs=4)
     record_fault("SQ1A at half width (netlist)", "spec: eq4_fit_error",
                  not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), f"{fig['eq4_fit_error']:.1f} %")
     assert not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), fig["eq4_fit_error"]
-    ok = _rows(default_check, "eq4_fit_error")
-    assert all(r["pass"] for r in ok)
+    assert judge(SPEC["eq4_fit_error"], clean["eq4_fit_error"], 2), clean["eq4_fit_error"]
 
 
-def test_planted_open_dump_breaks_reset(default_check):
-    """The dump switch held open: the dump-time row must fail."""
-    det = circuit.build(2, 4, faults={"open_dump": True})
-    fig = ch.window(det, pdk.corner("tt"))
+def test_planted_open_dump_breaks_reset():
+    """The dump switch held open: the dump-time row must fail where the unfaulted one passes."""
+    tt = pdk.corner("tt")
+    fig = ch.window(circuit.build(2, 4, faults={"open_dump": True}), tt)
+    clean = ch.window(circuit.build(2, 4), tt)
     record_fault("dump switch held open (netlist)", "spec: dump_time",
                  not judge(SPEC["dump_time"], fig["dump_time"], 2), f"{fig['dump_time']:.4g} ns")
     assert not judge(SPEC["dump_time"], fig["dump_time"], 2), fig["dump_time"]
-    assert all(r["pass"] for r in _rows(default_check, "dump_time"))
+    assert judge(SPEC["dump_time"], clean["dump_time"], 2), clean["dump_time"]
 
 
 def test_mismatch_switch_only_on_one_group():

@@ -25,7 +25,7 @@ def characterised_beta(det: Detector, gain: dict) -> float:
 
 
 def verilog_a(det: Detector, beta: float, source: str, vk: float = 0.0, vcm: float = 0.88,
-              date: str | None = None) -> str:
+              date: str | None = None, ioff: float = 0.0) -> str:
     date = date or datetime.date.today().isoformat()
     cu = det.cap_unit_f()
     ports = ", ".join(det.ports)
@@ -40,6 +40,7 @@ def verilog_a(det: Detector, beta: float, source: str, vk: float = 0.0, vcm: flo
 //   vk      : squarer compression, v_i^2 -> v_i^2/(1 + v_i^2/vk^2) (characterised: {vk:.4g} V)
 //   ro      : output resistance per side (Ohm), droop with tau = 2*ro*C
 //   ioff    : static differential offset current (A), integrated like the signal
+//             (characterised: {ioff:.4g} A, the zero-input end-of-window offset)
 //   vsat    : |v_o| saturation (V)
 // EN (stack enable), PH and PHO (chopper phases) and IBIAS are accepted and ignored: the model
 // is the ideal chopped result of an enabled detector.
@@ -54,7 +55,7 @@ module {det.name}({ports});
     parameter real vcm = {vcm:g};
     parameter real vk = {vk:.6g};
     parameter real ro = 0;
-    parameter real ioff = 0;
+    parameter real ioff = {ioff:.6g};
     parameter real vsat = 0;
     parameter real rout = 1e3;
     real code, c, vi, sq, vo, reset, leak;
@@ -80,7 +81,7 @@ def write(det: Detector, out_dir: Path, gain: dict, view: str = "schematic") -> 
     """Write <cell>.va from the measured integrator gain (edtil.characterise.integrator_gain)."""
     beta = characterised_beta(det, gain)
     src = f"{view} view, {gain['corner']} corner, calibration trains {' '.join(gain['cases'])}"
-    text = verilog_a(det, beta, src, vk=gain["vk"])
+    text = verilog_a(det, beta, src, vk=gain["vk"], ioff=gain.get("ioff", 0.0))
     path = out_dir / f"{det.name}.va"
     tmp = path.with_suffix(".va.tmp")
     tmp.write_text(text)

@@ -34,29 +34,39 @@ Python that runs the kit's DRC/LVS scripts (`PYTHON_EXE`, default `/opt/eda/bin/
 openvaf, xschem, openroad (LEF read-back test) and the IHP kit under `$PDK_ROOT/ihp-sg13g2`
 (default `PDK_ROOT=/opt/pdk`). A missing kit or tool stops with a one-line error naming it.
 
-* `make signoff` signs off `ed_u2_b4`: the long-form schematic benches at the corners tt,
-  ss_hot, ff_cold, sf, fs with the mismatch Monte Carlo; every view (`build/ed_u2_b4/`:
-  `.spice`, `.cdl`, `.gds`, `.lef`, `.sym`, `.va`); the kit's DRC (density rules off for the
-  unfinished block) and LVS (deep) with the finger check; extraction with kpex (2.5D, CC); the
-  same benches on the extracted netlist; and `build/ed_u2_b4/datasheet.md` with the table
-  `| row | corner | schematic | post-layout | change | limit | unit | paper | pass |`, the
-  DRC/LVS status, the area, the layout picture and the plots. Exits non-zero if any row fails.
-  Other sizes: `make signoff UNITS=3 BITS=5`.
-* `make test` runs the short schematic benches at tt, ss_hot and ff_cold with the Monte Carlo,
-  builds the smallest, the default and the largest size and runs the kit DRC and LVS on them,
-  a short post-layout check of the default size (gain, fit, -3 dB, droop, dump, currents, Vce,
-  the systematic offset and the clocks' coupling balance of the extracted view), the
-  fault-planting stage (`make faults`: squarer at 2x width -> spec check (ff_cold gain), follower sinks at 2x
-  width -> integrating-current row, half-width squarer device -> eq. (4) fit, opened dump switch
-  -> dump-time row, metal short and removed via -> LVS, spacing cut -> the kit DRC names M3.b),
-  the views (LEF read back by OpenROAD, symbol netlisted by xschem, Verilog-A compiled by openvaf
-  and compared with the circuit), a short Optuna study, stimuli and device facts. It prints the
-  check table, the post-layout figures and one planted-fault table, and each stage's duration.
-  Measured: 38 min 53 s with the suite pinned to 2 cores (`taskset -c 0,1 .ci/run`, 16 Dec);
-  16 min on 8 cores.
+* `make signoff` signs off `ed_u2_b4` in seven stages: (1) the long-form specification table on
+  the schematic at the corners tt, ss_hot, ff_cold, sf, fs with the mismatch Monte Carlo (200
+  dies); (2) every view (`build/ed_u2_b4/`: `.spice`, `.cdl`, `.gds`, `.lef`, `.sym`, `.va`);
+  (3) the kit's DRC (density rules off for the unfinished block) and LVS (deep) with the finger
+  check; (4) extraction with kpex (2.5D, CC); (5) the same long-form table on the extracted
+  netlist at the same corners, and the extracted view's systematic offset; (6) the Verilog-A
+  model against the circuit at tt, ss_hot, ff_cold and against the extracted view at tt; (7)
+  `build/ed_u2_b4/datasheet.md` (both views side by side, each row with its own verdict) and the
+  committed summary `docs/signoff/ed_u2_b4.md` (+ `.json`: every row x view x corner, Monte Carlo
+  counts and seeds, date, wall time, cores, inputs digest). One verdict counts every row of both
+  views, the model check, DRC and LVS; the command exits non-zero if any part fails. Every stage
+  prints decks done / queued per corner, the elapsed time and an estimate of the time left every
+  30 s. Each simulated table leaves a record tied to the digest of its inputs
+  (`edtil/evidence.py`: sizes, spec, benches, stimuli, and the netlist, layout, extraction and
+  measurement code) and of the netlist it simulated: a re-run whose inputs did not change reuses
+  it and says so (a clean clone simulates everything). Other sizes:
+  `make signoff UNITS=3 BITS=5`. Measured wall time: see "Where the detector stands".
+* `make test` runs, in two stages side by side: (a) the sign-off flow of ed_u2_b4 in short form
+  (`tests/test_signoff.py`, `tests/test_detector.py`): the schematic table at tt, ss_hot and
+  ff_cold with the Monte Carlo (20 dies offset, 30 dies sensitivity), every view, DRC, LVS, kpex,
+  **every bench of the table on the extracted netlist at tt** (Monte Carlo included), the
+  Verilog-A model against both views at tt, the datasheet writer and the verdict, plus the
+  planted faults on the schematic; (b) the layouts of the smallest and largest size with the kit
+  DRC and LVS, the layout fault-planting stage (`make faults`: squarer at 2x width -> spec check
+  (ff_cold gain), follower sinks at 2x width -> integrating-current row, metal short and removed
+  via -> LVS, spacing cut -> the kit DRC names M3.b), the views (LEF read back by OpenROAD,
+  symbol netlisted by xschem), device finding by connectivity, a short Optuna study, stimuli and
+  device facts. It prints the check tables, the post-layout figures, one planted-fault table and
+  each stage's duration.
 
 `make help` lists the other targets (`build`, `drc`, `lvs`, `family` (all 20 sizes in parallel,
-one table), `family-signoff` (every size extracted and checked at tt, `docs/family.md`), `faults`,
+one table), `family-signoff` (every size extracted, and every bench but the Monte Carlo ones run
+on its extracted view at tt, `docs/family.md`), `faults`,
 `check`, `netlist`, `stimuli`, `devices`, `clean`).
 
 ## CLI
