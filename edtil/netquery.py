@@ -91,6 +91,9 @@ def node(b: Block, net: str, outer: list[str], inst: str = "xdut") -> str:
     (`outer`, in port order), an internal net `inst.net`."""
     if net in b.ports:
         return outer[b.ports.index(net)]
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
+        # e.g. an unlabelled extracted net (\$I8): ngspice's control language cannot name it
+        raise EdtilError(f"{b.name}: net '{net}' cannot be probed by name in ngspice: label it in the layout")
     return f"{inst}.{net}".lower()
 
 

@@ -63,6 +63,8 @@ def test_port_nets_map_to_the_bench_nodes():
     outer = bench.outer_nodes(det)
     assert netquery.node(b, "OP", outer) == "op" and netquery.node(b, "B3", outer) == "vb3"
     assert netquery.node(b, "vc", outer) == "xdut.vc"
+    with pytest.raises(EdtilError, match="cannot be probed"):
+        netquery.node(b, "\\$I8", outer)
 
 
 def test_missing_devices_are_one_line_errors():
