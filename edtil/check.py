@@ -102,13 +102,17 @@ def fmt(v, unit=""):
     return f"{v:.4g}"
 
 
+def limit_text(r: dict) -> str:
+    """A row's limits as `>= min <= max` (the sides it has)."""
+    return " ".join(s for s in (f">= {fmt(r['min'])}" if r["min"] is not None else "",
+                                f"<= {fmt(r['max'])}" if r["max"] is not None else "") if s)
+
+
 def table(result: dict) -> str:
-    spec = {r["id"]: r for r in load_spec()["rows"]}
     lines = [f"{result['cell']} ({result['view']}, {result['form']} form)",
              "| row | corner | measured | limit | unit | paper | pass |", "|---|---|---|---|---|---|---|"]
     for r in result["rows"]:
-        lim = " ".join(s for s in (f">= {fmt(r['min'])}" if r["min"] is not None else "",
-                                     f"<= {fmt(r['max'])}" if r["max"] is not None else "") if s)
+        lim = limit_text(r)
         lines.append(f"| {r['row']} | {r['corner']} | {fmt(r['value'])} | {lim} | {r['unit']} | "
                      f"{r.get('paper') or ''} | {'PASS' if r['pass'] else 'FAIL'} |")
     n_fail = sum(not r["pass"] for r in result["rows"])

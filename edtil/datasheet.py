@@ -9,7 +9,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .check import fmt
+from .check import fmt, limit_text
 from .circuit import Detector
 from .spec import load_spec
 
@@ -39,11 +39,6 @@ def layout_png(gds: Path, cell: str, png: Path) -> Path | None:
     finally:
         os.unlink(f.name)
     return png if png.is_file() else None
-
-
-def _limit(r):
-    return " ".join(s for s in (f">= {fmt(r['min'])}" if r["min"] is not None else "",
-                                f"<= {fmt(r['max'])}" if r["max"] is not None else "") if s)
 
 
 def _read(path: Path) -> dict:
@@ -137,7 +132,7 @@ def write_datasheet(det: Detector, d: Path) -> Path:
         pv = p["value"] if p else None
         ch = f"{(pv - sv) / abs(sv) * 100:+.0f} %" if sv not in (None, 0) and pv is not None else ""
         L.append(f"| {k[0]} | {k[1]} | {fmt(sv)} | {verdict(s)} | {fmt(pv)} | {verdict(p)} | {ch} | "
-                 f"{_limit(r)} | {r['unit']} | {spec.get(k[0], {}).get('paper') or ''} |")
+                 f"{limit_text(r)} | {r['unit']} | {spec.get(k[0], {}).get('paper') or ''} |")
     L += _decision(data.get("details", {}), _read(d / "pex_check" / "results.json").get("details", {}))
     px = data.get("pex", {})
     if px.get("clock_balance_fF"):

@@ -10,7 +10,6 @@ writers only, resumes where the evidence stops.
 from __future__ import annotations
 
 import json
-import math
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +18,7 @@ from pathlib import Path
 from . import characterise as ch
 from . import evidence, pex, sim
 from .build import BUILD, build_views, check_layout, log, merge_results
-from .check import run_check, table
+from .check import fmt, limit_text, run_check, table
 from .circuit import Detector, build
 from .datasheet import layout_png, write_datasheet
 from .netlist import spice
@@ -113,7 +112,8 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
 
     # 1. the specification table on the schematic (results.json starts afresh from it)
     log(f"{det.name}: stage 1/{n_stages}: schematic table")
-    sch = _table_stage(det, "schematic", spice(det), form, corners, jobs, d, d / "signoff" / f"schematic_{form}.json", reuse)
+    sch = _table_stage(det, "schematic", spice(det), form, corners, jobs, d,
+                       d / "signoff" / f"schematic_{form}.json", reuse)
     print(table(sch), flush=True)
     stages["schematic"] = round(time.time() - t0)
 
@@ -193,14 +193,6 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
             "model": full}
 
 
-def _fmt(v) -> str:
-    if v is None:
-        return "-"
-    if isinstance(v, float) and (math.isnan(v) or math.isinf(v)):
-        return str(v)
-    return f"{v:.4g}"
-
-
 def write_summary(det: Detector, data: dict, path: Path) -> Path:
     """The committed summary of a sign-off (docs/signoff/<cell>.md, and .json beside it): every
     row x view x corner with its verdict, the Monte Carlo counts and seeds, DRC, LVS, the model
@@ -231,12 +223,10 @@ def write_summary(det: Detector, data: dict, path: Path) -> Path:
     for k in dict.fromkeys(list(sch) + list(post)):
         s, p = sch.get(k), post.get(k)
         r = s or p
-        lim = " ".join(x for x in (f">= {_fmt(r['min'])}" if r["min"] is not None else "",
-                                    f"<= {_fmt(r['max'])}" if r["max"] is not None else "") if x)
-        L.append(f"| {k[0]} | {k[1]} | {_fmt(s['value']) if s else 'not measured'} | "
+        L.append(f"| {k[0]} | {k[1]} | {fmt(s['value']) if s else 'not measured'} | "
                  f"{('PASS' if s['pass'] else '**FAIL**') if s else '-'} | "
-                 f"{_fmt(p['value']) if p else 'not measured'} | {('PASS' if p['pass'] else '**FAIL**') if p else '-'} | "
-                 f"{lim} | {r['unit']} |")
+                 f"{fmt(p['value']) if p else 'not measured'} | {('PASS' if p['pass'] else '**FAIL**') if p else '-'} | "
+                 f"{limit_text(r)} | {r['unit']} |")
     if v.get("failing_rows"):
         L += ["", "Failing: " + "; ".join(v["failing_rows"]) + ". The limits stay (spec/detector.yaml)."]
     path.parent.mkdir(parents=True, exist_ok=True)
