@@ -171,11 +171,20 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
                         r"could not find|unknown subckt|Error on line|fatal", l, re.I)]
     if proc.returncode != 0 or bad:
         first = bad[0].strip() if bad else f"exit status {proc.returncode}"
+        if re.search(r"op failed", first, re.I) and OP_NODESET not in deck:
+            # the transient's initial operating point diverged (NaN) where the plain `op` of the
+            # same deck converges (seen on extracted views, every block on at t = 0): run that
+            # `op` and start the transient from its node voltages as .nodeset (a start guess
+            # only: the operating point found is the circuit's). Said in `retried`.
+            res = run_deck(_with_op_nodesets(deck, name, wd, timeout), name=name + "_opns",
+                           workdir=None if own else wd / "opns", timeout=timeout, keep=keep)
+            res.retried = f"nodesets from a DC operating point after: {first}" + (
+                f"; then {res.retried}" if res.retried else "")
+            if own and not keep:
+                shutil.rmtree(wd, ignore_errors=True)
+            return res
         if re.search(r"op failed", first, re.I) and not re.search(r"^\.option noopiter", deck, re.M):
-            # the initial operating point diverged (NaN) from ngspice's direct Newton start and
-            # its gmin stepping (seen on the extracted ed_u4_b6 with every block on at t = 0,
-            # where `op` alone converged): find it by source stepping instead. The operating
-            # point it finds is the circuit's; only the way to it differs. Said in `retried`.
+            # still no operating point: find it by source stepping instead
             src = re.sub(r"^\.end\s*$", ".option noopiter gminsteps=0\n.end", deck, count=1, flags=re.M)
             res = run_deck(src, name=name + "_srcstep", workdir=None if own else wd / "srcstep",
                            timeout=timeout, keep=keep)
@@ -202,6 +211,27 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
     if own and not keep:
         shutil.rmtree(wd, ignore_errors=True)
     return res
+
+
+OP_NODESET = "* edtil: node voltages of the DC operating point as start values"
+
+
+def _with_op_nodesets(deck: str, name: str, wd: Path, timeout: float) -> str:
+    """The deck with `.nodeset` lines holding every named node's voltage from an `op` of the same
+    circuit (its control block replaced by `op`); the deck unchanged if that op fails too."""
+    # (the marker keeps a failing op from being retried this way in turn)
+    op = re.sub(r"^\.control\b.*?^\.endc\b", OP_NODESET + " (this op)\n.control\nop\nprint all\n.endc",
+                deck, flags=re.S | re.M)
+    try:
+        r = run_deck(op, name=name + "_op", workdir=wd / "op", timeout=timeout)
+    except SimulationError:
+        return deck + "\n" + OP_NODESET + " (op failed)\n"
+    nodes = [(n, v) for n, v in re.findall(r"^(\S+) = (\S+)$", r.log, re.M)
+             if re.fullmatch(r"[a-z_][\w.]*", n)]
+    lines = [".nodeset " + " ".join(f"v({n})={float(v):.6g}" for n, v in nodes[k:k + 40])
+             for k in range(0, len(nodes), 40)]
+    return re.sub(r"^\.control\b", lambda m: "\n".join([OP_NODESET] + lines + [m.group(0)]), deck,
+                  count=1, flags=re.M)
 
 
 def run_many(decks: list[tuple[str, str]], jobs: int | None = None, timeout: float = 600.0,
