@@ -176,3 +176,20 @@ def test_progress_prints_while_decks_run(monkeypatch):
     lines = buf.getvalue().splitlines()
     assert len(lines) >= 3 and all("stage: tt 0/1" in ln for ln in lines[:-1])
     assert "stage: 0 decks in" in lines[-1]
+
+
+# ---- operating-point start values (sim._with_op_nodesets) --------------------------------------
+def test_op_nodesets_carry_the_dc_solution(tmp_path):
+    """A transient whose initial operating point diverges is re-run from the node voltages of a
+    plain `op` of the same deck: the .nodeset lines hold that op's solution, the control block
+    stays as it was."""
+    deck = ("* divider\nV1 a 0 1.5\nR1 a mid 1k\nR2 mid 0 2k\nXsub mid 0 halfdiv\n"
+            ".subckt halfdiv p m\nR3 p inner 1k\nR4 inner m 1k\n.ends halfdiv\n"
+            ".control\ntran 1n 10n\n.endc\n.end\n")
+    new = sim._with_op_nodesets(deck, "div", tmp_path, 60)
+    assert sim.OP_NODESET in new and new.endswith(".control\ntran 1n 10n\n.endc\n.end\n")
+    ns = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", new))
+    # mid = 1.5 * (2k || 2k) / (1k + 1k) = 0.75 V; the subcircuit's inner node half of it
+    assert float(ns["mid"]) == pytest.approx(0.75, rel=1e-6)
+    assert float(ns["xsub.inner"]) == pytest.approx(0.375, rel=1e-6)
+    assert float(ns["a"]) == pytest.approx(1.5, rel=1e-9)
