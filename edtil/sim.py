@@ -171,36 +171,12 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
                         r"could not find|unknown subckt|Error on line|fatal", l, re.I)]
     if proc.returncode != 0 or bad:
         first = bad[0].strip() if bad else f"exit status {proc.returncode}"
-        if re.search(r"op failed", first, re.I) and OP_NODESET not in deck:
-            # the transient's initial operating point diverged (NaN) where the plain `op` of the
-            # same deck converges (seen on extracted views, every block on at t = 0): run that
-            # `op` and start the transient from its node voltages as .nodeset (a start guess
-            # only: the operating point found is the circuit's). Said in `retried`.
-            res = run_deck(_with_op_nodesets(deck, name, wd, timeout), name=name + "_opns",
-                           workdir=None if own else wd / "opns", timeout=timeout, keep=keep)
-            res.retried = f"nodesets from a DC operating point after: {first}" + (
-                f"; then {res.retried}" if res.retried else "")
-            if own and not keep:
-                shutil.rmtree(wd, ignore_errors=True)
-            return res
-        if re.search(r"op failed", first, re.I) and not re.search(r"^\.option noopiter", deck, re.M):
-            # still no operating point: find it by source stepping instead
-            src = re.sub(r"^\.end\s*$", ".option noopiter gminsteps=0\n.end", deck, count=1, flags=re.M)
-            res = run_deck(src, name=name + "_srcstep", workdir=None if own else wd / "srcstep",
+        retry = _retry_plan(deck, first, name, wd, timeout)
+        if retry is not None:
+            suffix, variant, why = retry
+            res = run_deck(variant, name=name + suffix, workdir=None if own else wd / suffix.strip("_"),
                            timeout=timeout, keep=keep)
-            res.retried = f"source stepping for the operating point after: {first}" + (
-                f"; then {res.retried}" if res.retried else "")
-            if own and not keep:
-                shutil.rmtree(wd, ignore_errors=True)
-            return res
-        if re.search(r"timestep too small", first, re.I) and not re.search(r"^\.option method=gear", deck, re.M):
-            # the npn13G2 (VBIC, self-heating) can stall the trapezoidal rule on a switching edge
-            # of a mismatched die (kit notes): run the deck once more with Gear integration
-            # (pulse-train '1' level within 0.25 % of the trapezoidal run, measured), and say so
-            gear = re.sub(r"^\.end\s*$", ".option method=gear\n.end", deck, count=1, flags=re.M)
-            res = run_deck(gear, name=name + "_gear", workdir=None if own else wd / "gear",
-                           timeout=timeout, keep=keep)
-            res.retried = f"Gear integration after: {first}"
+            res.retried = f"{why} after: {first}" + (f"; then {res.retried}" if res.retried else "")
             if own and not keep:
                 shutil.rmtree(wd, ignore_errors=True)
             return res
@@ -214,6 +190,33 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
 
 
 OP_NODESET = "* edtil: node voltages of the DC operating point as start values"
+
+
+def _before_end(deck: str, line: str) -> str:
+    return re.sub(r"^\.end\s*$", line + "\n.end", deck, count=1, flags=re.M)
+
+
+def _retry_plan(deck: str, first: str, name: str, wd: Path, timeout: float):
+    """How a failed deck is run once more, as (name suffix, deck, why), or None. Each way is
+    taken at most once per deck; what a retry changes is said in SimResult.retried.
+
+    - the transient's initial operating point diverged (NaN) where the plain `op` of the same
+      deck converges (seen on extracted views, every block on at t = 0): start the transient
+      from that op's node voltages as .nodeset (a start guess only: the operating point found
+      is the circuit's);
+    - still no operating point: find it by source stepping;
+    - the npn13G2 (VBIC, self-heating) can stall the trapezoidal rule on a switching edge of a
+      mismatched die (kit notes): Gear integration (pulse-train '1' level within 0.25 % of the
+      trapezoidal run, measured)."""
+    if re.search(r"op failed", first, re.I):
+        if OP_NODESET not in deck:
+            return "_opns", _with_op_nodesets(deck, name, wd, timeout), "nodesets from a DC operating point"
+        if not re.search(r"^\.option noopiter", deck, re.M):
+            return ("_srcstep", _before_end(deck, ".option noopiter gminsteps=0"),
+                    "source stepping for the operating point")
+    if re.search(r"timestep too small", first, re.I) and not re.search(r"^\.option method=gear", deck, re.M):
+        return "_gear", _before_end(deck, ".option method=gear"), "Gear integration"
+    return None
 
 
 def _with_op_nodesets(deck: str, name: str, wd: Path, timeout: float) -> str:
