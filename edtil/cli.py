@@ -163,7 +163,7 @@ def cmd_lvs(a) -> int:
 def cmd_family(a) -> int:
     from .family import run_family, run_family_signoff
     if a.signoff:
-        return run_family_signoff(jobs=a.jobs)
+        return run_family_signoff(jobs=a.jobs, reuse=not a.rerun)
     return run_family(jobs=a.jobs, va=not a.no_va)
 
 
@@ -193,6 +193,8 @@ def main(argv=None) -> int:
     p.add_argument("--no-va", action="store_true"); p.add_argument("--jobs", type=int, default=None)
     p.add_argument("--signoff", action="store_true",
                    help="the post-layout check of every size (extraction, tt benches) into docs/family.md")
+    p.add_argument("--rerun", action="store_true",
+                   help="with --signoff: check every size again, even where its record holds")
     p.set_defaults(fn=cmd_family)
     p = sub.add_parser("postcheck", help="one size: views, DRC, LVS, extraction and the tt benches on "
                                          "the extracted view (what `family --signoff` runs per size)")
