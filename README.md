@@ -145,13 +145,31 @@ compiler in `docs/layout.md`, the sizing study in `docs/sizing.md`, the offset b
 Leaf-cell sizes: the Optuna study `ed_u2_b4_s12` (seed 12, trial 25, `docs/sizing.md`), held to
 the limits with the layout's measured bandwidth loss.
 
+**Sign-off (`make signoff`, long form, run on a clean clone on 17 Dec 2026, inputs digest
+`9c0a62541693dbeb`): PASS** — all 69 rows x corners of the table pass in both views (schematic
+and kpex-extracted) at tt, ss_hot, ff_cold, sf and fs with 200-die Monte Carlo (sensitivity at tt,
+ss_hot, ff_cold), DRC 0, LVS match, Verilog-A within 6.9 % of full scale (schematic at tt, ss_hot,
+ff_cold; extracted at tt). Table: `docs/signoff/ed_u2_b4.md` (+ `.json`). Wall time **113 min on 6
+cores** (`taskset -c 2-7`, the other two cores busy with CI): schematic table 42 min, views 0.6,
+DRC+LVS 1.8, extraction 3.5, post-layout table 60, Verilog-A check 5. Post-layout at tt / ss_hot /
+ff_cold: gain 406 / 269 / 492 uA/V^2, f3db 13.5 / 11.0 / 13.0 GHz, droop 8.3 / 9.0 / 8.6 % (limit
+10), offset sigma 0.22 / 0.15 / 0.64 mV, systematic offset of the nominal extracted cell -0.30 /
+-0.18 / -0.64 mV, Vce 0.44 .. 1.09 V. This verdict holds the checks as they stand; what they do
+not yet hold (antenna rules, LVS warnings, the decision row's fixed threshold, Vce with input,
+one beta over the band) is open in the issues.
+
 Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 21:00 UTC): every row
 passes. Conversion gain 415 / 279 / 504 uA/V^2, fit error 1.3 / 1.2 / 1.8 %, -3 dB frequency
 15.6 / 14.5 / 14.6 GHz, droop 3.6 / 4.4 / 3.7 %, dump 3.9 / 5.7 / 2.2 ns, offset sigma 0.45 /
 0.15 / 0.70 mV (20 dies), integrating current 174 / 179 / 170 uA, idle 32-33 uA, CMFB phase
 margin 65 / 69 / 62 deg, 11001 decision margin 100 % at each corner's threshold, sensitivity
-(20 pulses x 300 mV, 30 dies) 100 % at all three; 200 dies at ff_cold: 200 / 200. Extracted
-(short RF bench): f3db 13.3 / 10.9 / 12.8 GHz, gain 405 / 269 / 492 uA/V^2.
+(20 pulses x 300 mV, 30 dies) 100 % at all three.
+
+CI (`make test`, `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with
+`taskset -c 0,1` while the sign-off ran on the other six, 17 Dec): **43 min** (2571 s); stage
+(a) the short sign-off + schematic faults 42 min (sign-off stages, s: schematic 1338, views 38,
+DRC+LVS 90, extraction 184, post-layout table at tt 509, Verilog-A 265), stage (b) the rest
+17 min, side by side.
 
 * The first long-form sign-off (200 dies) failed the sensitivity row at ff_cold: 187 / 200
   dies, the '1' collapsing on 13 of them. Cause: the 0.2/0.5 um mirror MB1 that sets the
@@ -176,9 +194,21 @@ Post-layout: the extraction showed a systematic end-of-window offset the schemat
 (+1.72 / +1.25 / +1.91 mV at tt / ss_hot / ff_cold, nominal devices): the outer chopper's clock
 PHO ran 27 um beside P and not N, and ID/IDB beside one output. The layout compiler now keeps
 clocks 1.5 um (spines) / two tracks (Metal4) away from signal wires and runs complementary
-clocks side by side: -0.25 / -0.16 / -0.55 mV (`docs/layout.md`, "Clock wires"); `make test`
-holds the clocks' coupling balance and this offset. The full sign-off at every corner with the
-Monte Carlo is `make signoff` (datasheet in `build/ed_u2_b4/`).
+clocks side by side: -0.30 / -0.18 / -0.64 mV in the sign-off above (`docs/layout.md`, "Clock
+wires"); `make test` holds the clocks' coupling balance and this offset. The Verilog-A model of
+each view carries its zero-input offset as a static offset current (`ioff`), fitted with K and
+Vk on the offset-free calibration windows.
+
+Post-layout path: kpex names its devices `X$n` (renamed `XE<n>`: `$` is a variable in ngspice's
+control language), so the benches find what they name by connectivity (`edtil/netquery.py`): the
+npn13G2 self-heating nodes for the `.nodeset`, the followers' collector and emitter nets for the
+Vce rows, the CMFB sense transistor (the MOS whose gate is on the net with a MIM cap to each
+output) where the loop is broken, and its reference (the pair's other gate). A transient whose
+initial operating point diverges (extracted ed_u2_b2, ed_u4_b6 with every block on at t = 0)
+is re-run from the node voltages of a plain `op` of the same deck as `.nodeset`, then with
+source stepping (both change only the way to the operating point), and on a stalled step with
+Gear integration; `SimResult.retried` says which a deck took. The family's
+post-layout table at tt is `docs/family.md` (`edtil family --signoff`).
 
 Simulation time: the pulse trains are evaluated as the continuous pulse (a B-source of time
 gated by a 20 ps breakpoint grid, `tests/cases/README.md`) instead of a 5 ps PWL: 2.9x fewer
