@@ -169,7 +169,7 @@ CI (`make test`, `.ci/run` on a clean clone with an empty HOME, pinned to 2 core
 `taskset -c 0,1` while the sign-off ran on the other six, 17 Dec): **43 min** (2571 s); stage
 (a) the short sign-off + schematic faults 42 min (sign-off stages, s: schematic 1338, views 38,
 DRC+LVS 90, extraction 184, post-layout table at tt 509, Verilog-A 265), stage (b) the rest
-17 min, side by side.
+17 min, side by side. On all 8 cores of this machine, a clean clone: 16.5 min (991 s).
 
 * The first long-form sign-off (200 dies) failed the sensitivity row at ff_cold: 187 / 200
   dies, the '1' collapsing on 13 of them. Cause: the 0.2/0.5 um mirror MB1 that sets the
@@ -208,7 +208,13 @@ initial operating point diverges (extracted ed_u2_b2, ed_u4_b6 with every block 
 is re-run from the node voltages of a plain `op` of the same deck as `.nodeset`, then with
 source stepping (both change only the way to the operating point), and on a stalled step with
 Gear integration; `SimResult.retried` says which a deck took. The family's
-post-layout table at tt is `docs/family.md` (`edtil family --signoff`).
+post-layout table at tt is `docs/family.md` (`edtil family --signoff`, 17 Dec): all 20 extracted
+views simulate every bench but the Monte Carlo ones; 2 of 20 (ed_u2_b3, ed_u2_b4) pass every row
+checked there. Failing as measured (limits unchanged): i_int on the 1-unit sizes (106 uA against
+100), droop on the small banks of 2-4 units (12.9-24.9 %), area from 5 bits up, the CMFB phase
+margin of most 3- and 4-unit sizes (-25 to -47 deg; the schematic of ed_u4_b6 reads -37 deg
+too, while its pulse train decodes: the loop measurement is to be cross-checked), and the
+nominal offset of ed_u3_b3 (+3.28 mV).
 
 Simulation time: the pulse trains are evaluated as the continuous pulse (a B-source of time
 gated by a 20 ps breakpoint grid, `tests/cases/README.md`) instead of a 5 ps PWL: 2.9x fewer
