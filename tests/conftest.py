@@ -1,12 +1,9 @@
 import json
-import os
-import shutil
 import time
 from pathlib import Path
 
 import pytest
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 BUILD = Path(__file__).resolve().parent.parent / "build"
 FAULTS = BUILD / "faults.jsonl"
 
@@ -15,11 +12,18 @@ FAULTS = BUILD / "faults.jsonl"
 REPORT: list[str] = []
 
 
-def have_tools():
-    return shutil.which("ngspice") is not None and os.path.isdir(KIT)
+@pytest.fixture(scope="session")
+def sim_tools():
+    """ngspice and the IHP kit, or the test fails naming what is missing (nothing is skipped)."""
+    from edtil.pdk import EdtilError, pdk_root, tool
+    try:
+        tool("ngspice")
+        pdk_root()
+    except EdtilError as exc:
+        pytest.fail(f"edtil: error: {exc}", pytrace=False)
 
 
-needs_sim = pytest.mark.skipif(not have_tools(), reason="ngspice or the IHP kit is missing")
+needs_sim = pytest.mark.usefixtures("sim_tools")
 
 
 def report(line: str) -> None:

@@ -1,19 +1,11 @@
-"""Quick device-fact checks with the kit models (skipped without ngspice or the IHP kit)."""
+"""Quick device-fact checks with the kit models (ngspice and the IHP kit: a missing one fails)."""
 from __future__ import annotations
-
-import shutil
 
 import pytest
 
-from edtil.pdk import EdtilError, pdk_root
+from conftest import needs_sim
 
-try:
-    pdk_root()
-    HAVE_KIT = shutil.which("ngspice") is not None
-except EdtilError:
-    HAVE_KIT = False
-
-pytestmark = pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the IHP SG13G2 kit")
+pytestmark = needs_sim
 
 
 @pytest.fixture(scope="module")
@@ -78,10 +70,13 @@ def test_report(tt, tmp_path):
         assert (tmp_path / png).stat().st_size < 60_000
 
 
-@pytest.mark.skipif(shutil.which("pdftotext") is None, reason="needs pdftotext (poppler-utils)")
 def test_spec_quotes():
+    """Quoted from the kit's process specification with pdftotext (poppler-utils, which .ci/run
+    installs): a missing pdftotext fails here with the message naming it."""
     from edtil.devices import spec_facts
-    rows = spec_facts()["rows"]
+    facts = spec_facts()
+    assert "error" not in facts, facts.get("error")
+    rows = facts["rows"]
     bv = rows["NPN13G2_BVCEO"]
     assert (bv["min"], bv["typ"], bv["unit"]) == (1.4, 1.6, "V")
     assert rows["CMIMA"]["typ"] == pytest.approx(1.5)

@@ -7,13 +7,12 @@ import sys
 import time
 from pathlib import Path
 
+import optuna
 import pytest
 from conftest import needs_sim
 
-optuna = pytest.importorskip("optuna")
-
-from edtil import sizing  # noqa: E402
-from edtil.circuit import load_sizes  # noqa: E402
+from edtil import sizing
+from edtil.circuit import load_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 

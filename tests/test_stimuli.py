@@ -4,6 +4,8 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
+from conftest import needs_sim
+
 from edtil import stimuli as st
 
 
@@ -186,13 +188,9 @@ def test_spectral_peak(fc):
 
 
 @pytest.mark.parametrize("name", ["train_11001_a100m_n20", "train_11001_a300m_n40", "quiet_5bit"])
+@needs_sim
 def test_ngspice_reads(gen, name):
-    sim = pytest.importorskip("edtil.sim")
-    try:
-        sim.tool("ngspice")
-        sim.pdk_root()
-    except Exception as exc:  # noqa: BLE001
-        pytest.skip(str(exc))
+    from edtil import sim
     out, _ = gen
     case = st.get_case(name)
     c = st.pulse_centres(case.npulses)

@@ -32,7 +32,9 @@ interpreter) and `.venv-pex` from `requirements-pex.txt` (klayout-pex needs Pyth
 They need the tools that are already on the machine: ngspice (45), KLayout (0.30) with the EDA
 Python that runs the kit's DRC/LVS scripts (`PYTHON_EXE`, default `/opt/eda/bin/python`),
 openvaf, xschem, openroad (LEF read-back test) and the IHP kit under `$PDK_ROOT/ihp-sg13g2`
-(default `PDK_ROOT=/opt/pdk`). A missing kit or tool stops with a one-line error naming it.
+(default `PDK_ROOT=/opt/pdk`). A missing kit or tool stops with a one-line error naming it; in
+`make test` a test that needs it fails with that line (no test is skipped). `.ci/run` installs
+the system package the suite adds (`poppler-utils`, for `pdftotext`; `apt-get update` first).
 
 * `make signoff` signs off `ed_u2_b4` in seven stages: (1) the long-form specification table on
   the schematic at the corners tt, ss_hot, ff_cold, sf, fs with the mismatch Monte Carlo (200
