@@ -18,6 +18,21 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 VIEWS = ("spice", "cdl", "gds", "lef", "sym", "va")
+# the views a size must have (the datasheet is written by the sign-off), by name and file suffix
+VIEW_FILES = {"netlist": ".spice", "CDL": ".cdl", "GDS": ".gds", "LEF": ".lef", "symbol": ".sym",
+              "Verilog-A": ".va", "datasheet": "/datasheet.md"}
+
+
+def view_record(cell_dir: Path, cell: str, names=VIEW_FILES) -> dict:
+    """{view: sha256[:16] of its file} for each of `names` whose file exists in cell_dir."""
+    import hashlib
+    out = {}
+    for name in names:
+        suffix = VIEW_FILES[name]
+        f = cell_dir / (suffix[1:] if suffix.startswith("/") else cell + suffix)
+        if f.is_file() and f.stat().st_size > 0:
+            out[name] = hashlib.sha256(f.read_bytes()).hexdigest()[:16]
+    return out
 
 
 def log(msg: str) -> None:
@@ -62,9 +77,13 @@ def build_views(det: Detector, out_root: Path = BUILD, va: bool = True) -> dict:
             for f in tmp.glob("*.osdi"):
                 f.unlink()
         final.mkdir(parents=True, exist_ok=True)
+        written = sorted(f.name for f in tmp.iterdir())
         for f in sorted(tmp.iterdir()):
             os.replace(f, final / f.name)
         facts["seconds"] = round(time.time() - t0, 1)
+        # the views this build wrote (a Verilog-A file left by an earlier build is not among them)
+        facts["views"] = view_record(final, det.name, [n for n, suf in VIEW_FILES.items()
+                                                       if det.name + suf in written])
         merge_results(final, layout=facts)
         log(f"{det.name}: views in {final} ({facts['bbox'][2] - facts['bbox'][0]:.1f} x "
             f"{facts['bbox'][3] - facts['bbox'][1]:.1f} um)")

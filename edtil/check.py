@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import characterise as ch
-from . import sim
+from . import evidence, sim
 from .circuit import Detector
 from .pdk import cores, corner as get_corner
 from .spec import judge, limits, load_spec
@@ -55,6 +55,7 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
               jobs: int | None = None, view: str = "schematic", netlist: str | None = None,
               out_dir: Path | None = None, plots: bool = True) -> dict:
     spec = load_spec()
+    inputs = evidence.inputs_hash()          # at the start: what the figures are made from
     corners = corners or spec["corners"][form]
     jobs = jobs or int(os.environ.get("EDTIL_JOBS", "0") or 0) or cores()
     sim.set_slots(jobs)
@@ -77,11 +78,14 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
             if only is not None and c not in only:
                 continue
             v = figs[c].get(row["id"])
-            rows.append({"row": row["id"], "corner": c if row["id"] != "area" else "-",
-                         "value": None if v is None else float(v), "unit": row["unit"],
-                         "min": lo, "max": hi, "pass": v is not None and judge(row, float(v), det.units),
-                         "paper": row.get("paper")})
-    result = {"cell": det.name, "view": view, "form": form, "corners": corners, "rows": rows,
+            r = {"row": row["id"], "corner": c if row["id"] != "area" else "-",
+                 "value": None if v is None else float(v), "unit": row["unit"],
+                 "min": lo, "max": hi, "pass": v is not None and judge(row, float(v), det.units),
+                 "paper": row.get("paper")}
+            if "mc" in row:                  # the dies and seed this figure was measured with
+                r.update(mc_dies(figs[c], row["id"]))
+            rows.append(r)
+    result = {"cell": det.name, "view": view, "form": form, "corners": corners, "inputs": inputs, "rows": rows,
               "details": {c: {k: v for k, v in f.items() if k.startswith("_") and k != "_wave"}
                           for c, f in figs.items()}}
     tmp = out_dir / "results.json.tmp"
@@ -92,6 +96,15 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
         write_plots(det, figs, out_dir)
     shutil.rmtree(work, ignore_errors=True)
     return result
+
+
+def mc_dies(fig: dict, rid: str) -> dict:
+    """Dies and seed of a Monte Carlo row as simulated (from the bench's own per-die output)."""
+    if rid == "sensitivity":
+        d = fig.get("_sensitivity", {})
+        return {"dies": len(d.get("v_pair_mV", [])), "seed": d.get("seed")}
+    d = fig.get("_mc", {})
+    return {"dies": len(d.get("vend_mV", [])), "seed": d.get("seed")}
 
 
 def fmt(v, unit=""):

@@ -1,9 +1,9 @@
 """Records of measured evidence tied to the inputs they were made from.
 
 A figure is only as good as the sources that produced it. `inputs_hash` is a digest of every
-file that decides a figure of the specification table: the sizes, the specification, the
-benches and stimuli, and the code that writes the netlists, draws the layout, extracts it and
-turns bench output into figures. A record (`save`) stores that digest and the digest of the
+file that decides a figure or a verdict of a sign-off report (SOURCES below). A committed
+report (docs/signoff/) carries the digest it was made from; while the tree's digest differs,
+the report is stale and the unmet list (edtil.unmet) counts its rows as not measured. A record (`save`) stores that digest and the digest of the
 netlist it simulated; `load` returns it only while both still hold, so a stage of `edtil
 signoff` whose inputs did not change is not simulated twice and a stale one never counts.
 """
@@ -15,16 +15,29 @@ import os
 import time
 from pathlib import Path
 
+from .pdk import EdtilError
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# the files that decide a measured figure (the runner, the CLI and the report writers do not)
-SOURCES = ("cells/sizes.yaml", "spec", "benches", "tests/cases", "edtil/circuit.py", "edtil/netlist.py",
-           "edtil/bench.py", "edtil/netquery.py", "edtil/characterise.py", "edtil/stimuli.py",
-           "edtil/spec.py", "edtil/pex.py", "edtil/layout", "requirements.txt", "requirements-pex.txt")
+# The files that decide a figure or a verdict of a sign-off report: the sizes, the specification,
+# the benches and stimuli, the pinned packages, and the code that writes the netlists, draws the
+# layout, runs the kit's DRC/LVS and the extraction, names the corners (temperature, supply, model
+# sections), runs ngspice, turns its output into figures and judges them. Left out, because they
+# only print or write what was decided: the CLI, the report and datasheet writers, the plots, the
+# unmet list, the planted faults (re-run by every `make test`), the sizer and the device facts.
+SOURCES = ("cells/sizes.yaml", "spec", "benches", "tests/cases", "requirements.txt", "requirements-pex.txt",
+           "edtil/circuit.py", "edtil/netlist.py", "edtil/bench.py", "edtil/netquery.py",
+           "edtil/characterise.py", "edtil/stimuli.py", "edtil/spec.py", "edtil/pdk.py", "edtil/sim.py",
+           "edtil/check.py", "edtil/build.py", "edtil/verify.py", "edtil/pex.py", "edtil/layout",
+           "edtil/views", "edtil/model_check.py", "edtil/signoff.py", "edtil/family.py",
+           "edtil/evidence.py")
 
 
 def _files(root: Path):
     for s in SOURCES:
+        if not (root / s).exists():
+            raise EdtilError(f"{root / s} not found: it is a source of the inputs digest "
+                             f"(edtil.evidence.SOURCES); restore it from git")
         p = root / s
         if p.is_file():
             yield p

@@ -17,6 +17,10 @@ from .pdk import EdtilError, kit
 ROOT = Path(__file__).resolve().parent.parent
 KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
 
+# what the extracted view is made with, recorded in every sign-off report (the unmet list holds
+# a view with wire resistance as not built while `wire_resistance` is False)
+MODE = {"tool": "kpex", "dimension": "2.5D", "mode": "CC", "wire_resistance": False}
+
 CONTENT = ("devices as drawn (kit LVS extraction: MOS W/L/AS/AD/PS/PD, npn13G2, cap_cmim, rppd, "
            "rhigh) + wiring capacitance to ground and net-to-net coupling (kpex 2.5D, CC mode); "
            "no wire resistance (kpex RC mode aborts on npn13G2)")
@@ -44,7 +48,7 @@ def extract(det: Detector, cell_dir: Path, threads: int = 2) -> Path:
     env["PDK"] = "ihp-sg13g2"
     env["KLAYOUT_PATH"] = str(kit() / "libs.tech" / "klayout")
     cmd = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
-           "--cell", det.name, "--2.5D", "--mode", "CC", "--blackbox", "true",
+           "--cell", det.name, f"--{MODE['dimension']}", "--mode", MODE["mode"], "--blackbox", "true",
            "--threads", str(threads), "--out-dir", str(out)]
     t0 = time.time()
     r = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=3600)

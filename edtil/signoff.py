@@ -17,8 +17,8 @@ from pathlib import Path
 
 from . import characterise as ch
 from . import evidence, pex, sim
-from .build import BUILD, build_views, check_layout, log, merge_results
-from .check import fmt, limit_text, run_check, table
+from .build import BUILD, build_views, check_layout, log, merge_results, view_record
+from .check import run_check, table
 from .circuit import Detector, build
 from .datasheet import layout_png, write_datasheet
 from .netlist import spice
@@ -96,6 +96,7 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
     receives the committed summary of the table; `reuse=False` simulates every stage even where
     its record still holds."""
     spec = load_spec()
+    inputs = evidence.inputs_hash()          # at the start: what every figure is made from
     corners = corners or spec["corners"][form]
     pex_corners = pex_corners or corners
     for c in set(corners) | set(pex_corners):
@@ -153,7 +154,7 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
         sysoff = dict(zip(pex_corners, pool.map(
             lambda c: ch.offset_nominal(det, get_corner(c), netlist=text)["offset_nominal"], pex_corners)))
     merge_results(d, pex={"rows": post["rows"], "corners": post["corners"], "form": form,
-                          "content": pex.CONTENT, "netlist": str(nl),
+                          "content": pex.CONTENT, "mode": pex.MODE, "netlist": str(nl),
                           "clock_balance_fF": pex.clock_balance(text, det),
                           "offset_nominal_mV": sysoff})
     stages["pex_table"] = round(time.time() - t1)
@@ -174,16 +175,18 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
     log(f"{det.name}: stage 7/{n_stages}: datasheet")
     stages["total"] = round(time.time() - t0)
     merge_results(d, stages=stages, signoff={"form": form, "corners": corners, "pex_corners": pex_corners,
-                                             "cores": jobs, "inputs": evidence.inputs_hash(),
+                                             "cores": jobs, "inputs": inputs,
                                              "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())})
     data = json.loads((d / "results.json").read_text())
     v = verdict(data)
     merge_results(d, verdict=v)
     layout_png(d / f"{det.name}.gds", det.name, d / "layout.png")
     ds = write_datasheet(det, d)
+    merge_results(d, views=view_record(d, det.name))      # every view and the datasheet as written
     if summary is None and form == "long":
         summary = DOCS / f"{det.name}.md"
     if summary is not None:
+        from .report import write_summary
         write_summary(det, json.loads((d / "results.json").read_text()), summary)
     log(f"{det.name}: sign-off {'PASS' if v['pass'] else 'FAIL'} "
         f"({', '.join(k for k, ok_ in v['parts'].items() if not ok_) or 'every part passes'}); "
@@ -191,53 +194,3 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
     return {"ok": v["pass"], "verdict": v, "datasheet": str(ds), "stages": stages, "layout": res,
             "summary": str(summary) if summary else None, "schematic": sch, "post": post,
             "model": full}
-
-
-def write_summary(det: Detector, data: dict, path: Path) -> Path:
-    """The committed summary of a sign-off (docs/signoff/<cell>.md, and .json beside it): every
-    row x view x corner with its verdict, the Monte Carlo counts and seeds, DRC, LVS, the model
-    check, date, wall time, cores and the inputs digest."""
-    spec = load_spec()
-    so, st = data.get("signoff", {}), data.get("stages", {})
-    sch = {(r["row"], r["corner"]): r for r in data.get("rows", [])}
-    post = {(r["row"], r["corner"]): r for r in data.get("pex", {}).get("rows", [])}
-    v = data.get("verdict", {})
-    form = so.get("form", "long")
-    mc = [f"{r['id']} {r['mc'][form]} dies (seed {r.get('seed', 1)})" for r in spec["rows"] if "mc" in r]
-    L = [f"# Sign-off of {det.name} ({form} form)", "",
-         f"Written by `edtil signoff` (`make signoff UNITS={det.units} BITS={det.bits}`) on {so.get('date')}; "
-         f"do not edit. Inputs digest `{so.get('inputs')}` (edtil.evidence.SOURCES: sizes, spec, benches, "
-         f"stimuli, netlist/layout/extraction/measurement code). Wall time {st.get('total', 0) / 60:.0f} min "
-         f"on {so.get('cores')} cores (stages, s: "
-         + ", ".join(f"{k} {x}" for k, x in st.items() if k != "total") + ").", "",
-         f"**Verdict: {'PASS' if v.get('pass') else 'FAIL'}** — "
-         + ", ".join(f"{k} {'pass' if ok else 'FAIL'}" for k, ok in v.get("parts", {}).items()) + ".", "",
-         f"Corners: schematic {', '.join(so.get('corners', []))}; post-layout {', '.join(so.get('pex_corners', []))} "
-         f"(conditions per corner in edtil/pdk.py). Monte Carlo: " + "; ".join(mc)
-         + f" (sensitivity at {', '.join(next(r for r in spec['rows'] if r['id'] == 'sensitivity').get('corners', {}).get(form, so.get('corners', [])))}).",
-         "", f"DRC (kit deck, density off): {data.get('drc', {}).get('errors')} violation(s); "
-         f"LVS (kit deck, deep): {'match' if data.get('lvs', {}).get('pass') else 'NOT CLEAN'}; "
-         f"Verilog-A: worst error {data.get('model', {}).get('worst_error_pct', float('nan')):.1f} % of full scale "
-         f"(limit 10 %), {'pass' if data.get('model', {}).get('pass') else 'FAIL'}.", "",
-         "| row | corner | schematic | pass | post-layout | pass | limit | unit |", "|---|---|---|---|---|---|---|---|"]
-    for k in dict.fromkeys(list(sch) + list(post)):
-        s, p = sch.get(k), post.get(k)
-        r = s or p
-        L.append(f"| {k[0]} | {k[1]} | {fmt(s['value']) if s else 'not measured'} | "
-                 f"{('PASS' if s['pass'] else '**FAIL**') if s else '-'} | "
-                 f"{fmt(p['value']) if p else 'not measured'} | {('PASS' if p['pass'] else '**FAIL**') if p else '-'} | "
-                 f"{limit_text(r)} | {r['unit']} |")
-    if v.get("failing_rows"):
-        L += ["", "Failing: " + "; ".join(v["failing_rows"]) + ". The limits stay (spec/detector.yaml)."]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".md.tmp")
-    tmp.write_text("\n".join(L) + "\n")
-    tmp.replace(path)
-    keep = {k: data.get(k) for k in ("cell", "signoff", "stages", "verdict", "drc", "model")}
-    keep["lvs"] = {k: data.get("lvs", {}).get(k) for k in ("match", "pass", "fingers")}
-    keep["rows"] = {"schematic": data.get("rows", []), "pex": data.get("pex", {}).get("rows", [])}
-    keep["mc"] = {r["id"]: {"dies": r["mc"][form], "seed": r.get("seed", 1)} for r in spec["rows"] if "mc" in r}
-    jtmp = path.with_suffix(".json.tmp")
-    jtmp.write_text(json.dumps(keep, indent=1, default=float))
-    jtmp.replace(path.with_suffix(".json"))
-    return path

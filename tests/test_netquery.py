@@ -4,6 +4,7 @@ import io
 import json
 import random
 import re
+from pathlib import Path
 
 import pytest
 
@@ -141,15 +142,37 @@ def test_record_reused_only_while_its_inputs_hold(tmp_path, monkeypatch):
     assert len(calls) == 5                             # changed sources: again
 
 
+def _source_tree(root):
+    """A scratch tree holding every source of the inputs digest (one file per folder)."""
+    for s in evidence.SOURCES:
+        f = root / s if "." in Path(s).name else root / s / "x.txt"
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text("x")
+
+
 def test_inputs_hash_covers_the_sources(tmp_path):
-    for s in ("cells/sizes.yaml", "benches/window.cir", "edtil/characterise.py", "edtil/layout/draw.py"):
-        (tmp_path / s).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / s).write_text("x")
+    _source_tree(tmp_path)
     h0 = evidence.inputs_hash(tmp_path)
-    (tmp_path / "benches" / "window.cir").write_text("y")
+    # the corners (pdk), the judge (check), the runner (sim) and the sign-off flow decide figures
+    for s in ("edtil/pdk.py", "edtil/check.py", "edtil/sim.py", "edtil/signoff.py", "edtil/verify.py"):
+        assert s in evidence.SOURCES
+        old = (tmp_path / s).read_text()
+        (tmp_path / s).write_text("changed")
+        assert evidence.inputs_hash(tmp_path) != h0, s
+        (tmp_path / s).write_text(old)
+    assert evidence.inputs_hash(tmp_path) == h0
+    (tmp_path / "benches" / "window.cir").write_text("y")     # a file added to a source folder
     h1 = evidence.inputs_hash(tmp_path)
     (tmp_path / "README.md").write_text("not an input")
+    (tmp_path / "edtil" / "report.py").write_text("a report writer decides nothing")
     assert h0 != h1 == evidence.inputs_hash(tmp_path)
+
+
+def test_inputs_hash_of_a_tree_missing_a_source_is_a_one_line_error(tmp_path):
+    _source_tree(tmp_path)
+    (tmp_path / "edtil" / "pdk.py").unlink()
+    with pytest.raises(EdtilError, match=r"edtil/pdk.py not found: it is a source of the inputs digest"):
+        evidence.inputs_hash(tmp_path)
 
 
 # ---- progress ----------------------------------------------------------------------------------
