@@ -1,6 +1,8 @@
 # edtil: IR-UWB energy-detector compiler on IHP SG13G2.
 #   make signoff   compile and sign off the default detector (ed_u2_b4)
 #   make test      the test suite (short benches at three corners, MC, planted faults)
+#   make unmet     the unmet list: every figure not met and every part not built
+#   make release   collect the signed-off views (refused while the unmet list holds open items)
 #   make help      list the targets
 SHELL := /bin/bash
 PYTHON ?= python3.11
@@ -13,7 +15,7 @@ CELL := ed_u$(UNITS)_b$(BITS)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: help venv pex-venv signoff check netlist stimuli devices build drc lvs family family-signoff faults test clean
+.PHONY: help venv pex-venv signoff unmet release check netlist stimuli devices build drc lvs family family-signoff faults test clean
 
 help:            ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -40,6 +42,12 @@ pex-venv: .venv-pex/.installed  ## klayout-pex (kpex) in .venv-pex
 
 signoff: venv pex-venv  ## netlist + long-form characterisation of $(CELL) at all corners (schematic view)
 	$(EDTIL) signoff --units $(UNITS) --bits $(BITS)
+
+unmet: venv      ## the unmet list (docs/signoff/ reports + build/ of the last run); no simulation
+	$(EDTIL) unmet
+
+release: venv    ## tag and collect the signed-off views and datasheets into build/release/ (refused while the unmet list holds items outside group f)
+	$(EDTIL) release
 
 check: venv      ## short-form spec check of $(CELL)
 	$(EDTIL) check --units $(UNITS) --bits $(BITS)
@@ -76,7 +84,7 @@ faults: venv pex-venv  ## the fault-planting stage alone
 	@$(FAULT_TABLE)
 
 SIM_TESTS := tests/test_detector.py tests/test_signoff.py
-test: venv pex-venv  ## the test suite: the long simulation stage and the layout/extraction stage run side by side
+test: venv pex-venv  ## the test suite: the long simulation stage and the layout/extraction stage run side by side; ends with the unmet list
 	@mkdir -p build; rm -f build/faults.jsonl
 	@start=$$(date +%s); \
 	$(PY) -m pytest -v -rs --durations=8 $(SIM_TESTS) > build/test_sim.log 2>&1 & sim=$$!; \
@@ -85,7 +93,8 @@ test: venv pex-venv  ## the test suite: the long simulation stage and the layout
 	cat build/test_sim.log build/test_rest.log; \
 	echo "stage detector: exit $$rs after $$t1 s; stage model/layout/extraction/faults/views/sizing/rest: exit $$rr after $$t2 s"; \
 	$(FAULT_TABLE); rf=$$?; \
-	test $$rs -eq 0 -a $$rr -eq 0 -a $$rf -eq 0
+	$(EDTIL) unmet --check; ru=$$?; \
+	test $$rs -eq 0 -a $$rr -eq 0 -a $$rf -eq 0 -a $$ru -eq 0
 
 clean:           ## remove build products
 	rm -rf build

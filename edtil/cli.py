@@ -176,6 +176,43 @@ def cmd_postcheck(a) -> int:
     return 0 if not failing and out["drc"] == 0 and out["lvs"] else 1
 
 
+def cmd_unmet(a) -> int:
+    from .unmet import render, unmet
+    items, errors, ev = unmet(ROOT, Path(a.build))
+    if a.check:
+        for e in errors:
+            print(f"edtil: unmet: {e}", flush=True)
+    print(render(items, ev), flush=True)
+    return 1 if a.check and errors else 0
+
+
+def cmd_release(a) -> int:
+    from .unmet import release
+    out = release(ROOT, Path(a.build))
+    print(f"edtil release: {out}")
+    return 0
+
+
+def cmd_summary(a) -> int:
+    """Rewrite docs/signoff/<cell>.md and .json from build/<cell>/results.json of a long-form
+    sign-off made from the present inputs (no simulation)."""
+    import json
+    from .circuit import build
+    from .evidence import inputs_hash
+    from .report import write_summary
+    det = build(a.units, a.bits)
+    res = ROOT / "build" / det.name / "results.json"
+    if not res.is_file():
+        raise EdtilError(f"{res} not found: run `make signoff UNITS={det.units} BITS={det.bits}` first")
+    data = json.loads(res.read_text())
+    so = data.get("signoff") or {}
+    if so.get("form") != "long" or so.get("inputs") != inputs_hash():
+        raise EdtilError(f"{res} is not a long-form sign-off of the present inputs (form {so.get('form')}, "
+                         f"inputs {so.get('inputs')}): run `make signoff UNITS={det.units} BITS={det.bits}`")
+    print(write_summary(det, data, ROOT / "docs" / "signoff" / f"{det.name}.md"))
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="edtil", description="IR-UWB energy-detector compiler (IHP SG13G2)")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -242,6 +279,20 @@ def main(argv=None) -> int:
     p.add_argument("--write", action="store_true", help="write the chosen point into cells/sizes.yaml")
     p.add_argument("--inject-fail", default="", help=argparse.SUPPRESS)   # tests: trial numbers made to fail
     p.set_defaults(fn=cmd_size)
+    p = sub.add_parser("unmet", help="the unmet list: every figure not met and every part not built "
+                                     "(from docs/signoff/ and build/; no simulation)")
+    p.add_argument("--check", action="store_true",
+                   help="also hold docs/shortfalls.yaml against the evidence: exit 1 on an undeclared "
+                        "failure or a declared item that passes")
+    p.add_argument("--build", default=str(ROOT / "build"), help="this run's build folder (default build/)")
+    p.set_defaults(fn=cmd_unmet)
+    p = sub.add_parser("release", help="collect the signed-off views and datasheets into build/release/ "
+                                       "and tag the commit; refused while the unmet list holds an item "
+                                       "outside group f")
+    p.add_argument("--build", default=str(ROOT / "build")); p.set_defaults(fn=cmd_release)
+    p = sub.add_parser("summary", help="rewrite docs/signoff/<cell>.md/.json from a long-form sign-off "
+                                       "in build/ made from the present inputs"); _size_args(p)
+    p.set_defaults(fn=cmd_summary)
     a = ap.parse_args(argv)
     try:
         return a.fn(a)

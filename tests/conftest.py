@@ -30,13 +30,19 @@ def report(line: str) -> None:
     REPORT.append(line)
 
 
-def record_fault(fault: str, check: str, caught: bool, figure: str = "") -> None:
+def record_fault(kind: str, fault: str, check: str, caught: bool, figure: str = "") -> None:
     """One row of the planted-fault table: kept for this session's summary and appended to
-    build/faults.jsonl, from which `make test` prints one table for both of its stages."""
+    build/faults.jsonl, from which `make test` prints one table for both of its stages and the
+    unmet list (edtil.unmet) reads which required kind of fault ran and was caught. `kind` is
+    one of edtil.unmet.REQUIRED_FAULTS; the record carries the inputs digest it was made from."""
+    from edtil.evidence import inputs_hash
+    from edtil.unmet import REQUIRED_FAULTS
+    assert kind in REQUIRED_FAULTS, kind
     report(f"fault | {fault} | {check} | caught: {'yes' if caught else 'NO'} | {figure}")
     BUILD.mkdir(exist_ok=True)
     with open(FAULTS, "a") as f:
-        f.write(json.dumps({"fault": fault, "check": check, "caught": bool(caught), "figure": figure,
+        f.write(json.dumps({"kind": kind, "fault": fault, "check": check, "caught": bool(caught),
+                            "figure": figure, "inputs": inputs_hash(),
                             "time": time.strftime("%H:%M:%S")}) + "\n")
 
 

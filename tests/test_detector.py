@@ -5,7 +5,7 @@ import json
 import pytest
 
 from edtil import characterise as ch
-from edtil import circuit, pdk
+from edtil import circuit, pdk, unmet
 from edtil.check import BUILD, table
 from edtil.spec import judge, load_spec
 
@@ -39,17 +39,23 @@ def _rows(res, rid):
     return [r for r in res["rows"] if r["row"] == rid]
 
 
-# Rows the cell does not yet meet, with the measured figure in the milestone note. Strict: the
-# test turns red the day the row passes, so the mark must then be removed. The limit stays.
-KNOWN_SHORTFALL: dict[str, str] = {}
+# Rows the cell does not meet are declared, with their reason, in docs/shortfalls.yaml (the one
+# list of declared shortfalls, printed in the unmet list). Strict both ways: an undeclared
+# failure fails here, and so does a declared one that passes (its declaration must then go).
+DECLARED = unmet.declared(cell="ed_u2_b4", view="schematic")
 
 
-@pytest.mark.parametrize("rid", [
-    pytest.param(r["id"], marks=pytest.mark.xfail(strict=True, reason=KNOWN_SHORTFALL[r["id"]]))
-    if r["id"] in KNOWN_SHORTFALL else r["id"] for r in load_spec()["rows"]])
+@pytest.mark.parametrize("rid", [r["id"] for r in load_spec()["rows"]])
 def test_row_passes_at_every_corner(default_check, rid):
-    failing = [(r["corner"], r["value"]) for r in _rows(default_check, rid) if not r["pass"]]
-    assert not failing, f"{rid} fails at {failing} (limit min={SPEC[rid].get('min')} max={SPEC[rid].get('max')})"
+    row = SPEC[rid]
+    want = ["-"] if rid == "area" else (row.get("corners") or {}).get("short", default_check["corners"])
+    got = {r["corner"]: r for r in _rows(default_check, rid)}
+    assert set(want) <= set(got), f"{rid} not measured at {sorted(set(want) - set(got))}"
+    failing = {c for c, r in got.items() if not r["pass"]}
+    declared = {k[3] for k in DECLARED if k[1] == rid} & set(got)
+    assert failing == declared, (f"{rid}: fails at {sorted(failing)}, declared in docs/shortfalls.yaml at "
+                                 f"{sorted(declared)} (limit min={row.get('min')} max={row.get('max')}; "
+                                 f"figures { {c: r['value'] for c, r in got.items()} })")
 
 
 def test_monte_carlo_draws_a_new_die_every_run(default_check):
@@ -77,7 +83,7 @@ def test_planted_halfwidth_squarer_breaks_eq4_fit():
     tt = pdk.corner("tt")
     fig = ch.rf_gain(circuit.build(2, 4, faults={"halfwidth": "SQ1A"}), tt, "short", jobs=4)
     clean = ch.rf_gain(circuit.build(2, 4), tt, "short", jobs=4)
-    record_fault("SQ1A at half width (netlist)", "spec: eq4_fit_error",
+    record_fault("halfwidth", "SQ1A at half width (netlist)", "spec: eq4_fit_error",
                  not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), f"{fig['eq4_fit_error']:.1f} %")
     assert not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), fig["eq4_fit_error"]
     assert judge(SPEC["eq4_fit_error"], clean["eq4_fit_error"], 2), clean["eq4_fit_error"]
@@ -88,7 +94,7 @@ def test_planted_open_dump_breaks_reset():
     tt = pdk.corner("tt")
     fig = ch.window(circuit.build(2, 4, faults={"open_dump": True}), tt)
     clean = ch.window(circuit.build(2, 4), tt)
-    record_fault("dump switch held open (netlist)", "spec: dump_time",
+    record_fault("open_dump", "dump switch held open (netlist)", "spec: dump_time",
                  not judge(SPEC["dump_time"], fig["dump_time"], 2), f"{fig['dump_time']:.4g} ns")
     assert not judge(SPEC["dump_time"], fig["dump_time"], 2), fig["dump_time"]
     assert judge(SPEC["dump_time"], clean["dump_time"], 2), clean["dump_time"]

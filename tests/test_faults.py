@@ -27,9 +27,9 @@ def clean(tmp_path_factory):
     return det, d
 
 
-def _report(fault, check, caught, figure=""):
+def _report(kind, fault, check, caught, figure=""):
     TABLE.append((fault, check, caught))
-    record_fault(fault, check, caught, figure)
+    record_fault(kind, fault, check, caught, figure)
     print(f"\n| {fault} | {check} | {'yes' if caught else 'NO'} |")
 
 
@@ -45,7 +45,7 @@ def test_missized_squarer_fails_spec_check(clean):
         figs = dict(zip(corners, pool.map(lambda c: ch.rf_gain(bad, pdk.corner(c), "short", 2), corners)))
     failing = [(c, rid, round(f[rid], 1)) for c, f in figs.items()
                for rid in ("conversion_gain", "eq4_fit_error", "f3db") if not judge(SPEC[rid], f[rid], 2)]
-    _report("squarer devices at 2x width (netlist)", "spec: RF rows at tt/ss_hot/ff_cold", bool(failing),
+    _report("missized", "squarer devices at 2x width (netlist)", "spec: RF rows at tt/ss_hot/ff_cold", bool(failing),
             "; ".join(f"{r} {v} at {c}" for c, r, v in failing))
     assert failing, figs
 
@@ -60,7 +60,7 @@ def test_missized_sink_fails_current_row(clean):
         == {"MSP", "MSN"}
     fig = ch.window(bad, pdk.corner("tt"))
     caught = not judge(SPEC["i_int"], fig["i_int"], 2)
-    _report("follower sinks MSP/MSN at 2x width (netlist)", "spec: i_int", caught, f"{fig['i_int']:.0f} uA")
+    _report("missized", "follower sinks MSP/MSN at 2x width (netlist)", "spec: i_int", caught, f"{fig['i_int']:.0f} uA")
     assert caught, fig["i_int"]
 
 
@@ -71,7 +71,7 @@ def test_layout_fault_fails_lvs(clean, kind, tmp_path):
     plant = {"short": faults.plant_short, "open": faults.plant_open}[kind]
     info = plant(d / f"{CELL}.gds", CELL, tmp_path / f"{CELL}.gds")
     res = verify.lvs(tmp_path / f"{CELL}.gds", tmp_path / f"{CELL}.cdl", CELL, tmp_path / "lvs")
-    _report(f"{kind}: {info['fault']}", "kit LVS", not res["match"])
+    _report(kind, f"{kind}: {info['fault']}", "kit LVS", not res["match"])
     assert not res["match"], info
 
 
@@ -85,5 +85,5 @@ def test_spacing_fault_fails_drc(clean, tmp_path):
     ok = verify.drc(d / f"{CELL}.gds", CELL, tmp_path / "drc_clean", jobs=1, tables=["metaln"])
     assert ok["errors"] == 0, ok["by_rule"]
     caught = res["errors"] > 0 and "M3.b" in res["by_rule"]
-    _report(f"spacing: {info['fault']}", "kit DRC (M3.b)", caught, str(res["by_rule"]))
+    _report("spacing", f"spacing: {info['fault']}", "kit DRC (M3.b)", caught, str(res["by_rule"]))
     assert caught, res["by_rule"]

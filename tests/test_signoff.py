@@ -10,7 +10,7 @@ import re
 
 import pytest
 
-from edtil import netquery, pex
+from edtil import netquery, pex, unmet
 from edtil.check import BUILD
 from edtil.model_check import compile_va
 from edtil.signoff import model_verdict, verdict
@@ -22,9 +22,9 @@ pytestmark = needs_sim
 SPEC = {r["id"]: r for r in load_spec()["rows"]}
 D = BUILD / "ed_u2_b4"
 
-# Rows the extracted default size does not meet at tt, with the figure measured (limits stay).
-# Strict: the test turns red the day the row passes, so the entry must then be removed.
-KNOWN_PEX_SHORTFALL: dict[str, str] = {}
+# Rows the extracted default size does not meet are declared in docs/shortfalls.yaml (strict both
+# ways, as in test_detector).
+DECLARED = unmet.declared(cell="ed_u2_b4", view="pex")
 
 
 @pytest.fixture(scope="module")
@@ -55,14 +55,16 @@ def test_every_row_measured_in_both_views(so, view):
         assert all(_measured(r["value"]) for r in got), (view, rid, got)
 
 
-@pytest.mark.parametrize("rid", [
-    pytest.param(r, marks=pytest.mark.xfail(strict=True, reason=KNOWN_PEX_SHORTFALL[r]))
-    if r in KNOWN_PEX_SHORTFALL else r for r in SPEC])
+@pytest.mark.parametrize("rid", list(SPEC))
 def test_post_layout_row_at_tt(so, rid):
     res, _ = so
-    for r in res["post"]["rows"]:
-        if r["row"] == rid:
-            assert judge(SPEC[rid], r["value"], 2), (rid, r["value"])
+    got = [r for r in res["post"]["rows"] if r["row"] == rid and r["corner"] in ("tt", "-")]
+    assert got, f"{rid} not measured on the extracted view at tt"
+    failing = not judge(SPEC[rid], got[0]["value"], 2)
+    declared = (rid, "pex", got[0]["corner"]) in {k[1:] for k in DECLARED}
+    assert failing == declared, (f"{rid} post-layout {got[0]['corner']}: {got[0]['value']} "
+                                 f"{'fails' if failing else 'passes'}, {'' if declared else 'not '}declared "
+                                 f"in docs/shortfalls.yaml")
 
 
 def test_extracted_view_is_a_block_with_parasitics(so):

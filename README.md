@@ -63,13 +63,52 @@ the system package the suite adds (`poppler-utils`, for `pdftotext`; `apt-get up
   (ff_cold gain), follower sinks at 2x width -> integrating-current row, metal short and removed
   via -> LVS, spacing cut -> the kit DRC names M3.b), the views (LEF read back by OpenROAD,
   symbol netlisted by xschem), device finding by connectivity, a short Optuna study, stimuli and
-  device facts. It prints the check tables, the post-layout figures, one planted-fault table and
-  each stage's duration.
+  device facts, and the unmet list's own tests on scratch copies of the tree. It prints the check
+  tables, the post-layout figures, one planted-fault table and each stage's duration.
+
+  `make test` ends with the unmet list (below), checked against the declared shortfalls: an
+  undeclared failing figure, or a declared one that passes, fails it.
 
 `make help` lists the other targets (`build`, `drc`, `lvs`, `family` (all 20 sizes in parallel,
 one table), `family-signoff` (every size extracted, and every bench but the Monte Carlo ones run
-on its extracted view at tt, `docs/family.md`), `faults`,
-`check`, `netlist`, `stimuli`, `devices`, `clean`).
+on its extracted view at tt, `docs/family.md` and `docs/signoff/family/`), `faults`, `unmet`,
+`release`, `check`, `netlist`, `stimuli`, `devices`, `clean`).
+
+## The unmet list
+
+`edtil unmet` (`make unmet`; `make test` prints it last) prints, under the header `UNMET (n)`,
+one line per item of the product not yet met or not yet built; it is empty only when every size
+is signed off, every view exists, every planted fault ran and was caught, and every part of the
+product is built. It starts no simulation (under a second): it reads the committed sign-off
+reports (`docs/signoff/<cell>.json` from `make signoff`, `docs/signoff/family/<cell>.json` from
+`edtil family --signoff`) and what the last run left in `build/` (`build/<cell>/results.json`,
+`build/faults.jsonl`). Each source carries the inputs digest it was made from
+(`edtil/evidence.py`: the sizes, the specification, benches, stimuli, pinned packages and the code
+that decides a figure or verdict); a source whose digest is not the tree's is stale and its rows
+count as not measured. Each line starts with its group:
+
+* **a** a row of `spec/detector.yaml` x view (schematic, post-layout) x corner of its long form
+  that is not measured (or not with the long form's Monte Carlo dies), or measured and failing,
+  with the best figure, its limit and its source. For the default size (and any size with a
+  sign-off report) every such item; for the other sizes, each figure measured failing.
+* **b** a size not signed off, one line per missing step: the schematic and post-layout tables in
+  long form, the kit DRC with antenna rules, LVS with zero warnings.
+* **c** a view missing for a size (netlist, CDL, GDS, LEF, symbol, Verilog-A, datasheet).
+* **d** a required planted fault (key device mis-sized, net shorted, net opened, spacing cut,
+  half-width squarer device, opened dump switch) that did not run in this run or was not caught.
+* **e** a part not built: the digital LDO of the next release (one line per figure and check of
+  its issue, until `spec/ldo.yaml` exists; then its rows are held like the detector's), the
+  Monte Carlo at the corners where a row's long form stops short, a post-layout view with wire
+  resistance.
+* **f** a row that analysis and three recorded attempts show out of reach (declared below with
+  the `docs/` section that records them); it stays listed with its best figure.
+
+`docs/shortfalls.yaml` declares every failing item with its reason (the one place for known
+shortfalls; the tests' former `KNOWN_SHORTFALL` tables read it). `edtil unmet --check` fails on
+a failing item that is not declared and on a declared item whose every fresh figure passes (the
+declaration must then go). `make release` (`edtil release`) copies the signed-off views, datasheets
+and sign-off summaries into `build/release/<name>/` and tags the commit; it refuses with one line
+while the list holds any item outside group f.
 
 ## CLI
 
@@ -86,6 +125,9 @@ edtil signoff  --units N --bits B [--short]
 edtil model    --units N --bits B [--corners tt,ss_hot,ff_cold]   # Verilog-A view: characterise, write,
                                       # compile (openvaf), validate against the circuit per corner
 edtil size     --trials N --seed S [--jobs J] [--storage URL]   # Optuna study (docs/sizing.md)
+edtil unmet [--check]                  # the unmet list (no simulation); --check: against docs/shortfalls.yaml
+edtil release                          # collect the signed-off views into build/release/ and tag (refused while the list is open)
+edtil summary  --units N --bits B      # rewrite docs/signoff/<cell>.md/.json from a long-form sign-off in build/
 edtil stimuli                          # regenerate tests/cases
 edtil devices                          # re-measure docs/devices.md
 ```
@@ -126,12 +168,16 @@ edtil/            the compiler (Python)
   build.py        `edtil build`: all views, atomically; family.py all 20 sizes
   pex.py          kpex extraction, wrapped as a block with the schematic's ports
   signoff.py, datasheet.py  the sign-off flow and build/<cell>/datasheet.md
+  report.py       the committed reports: docs/signoff/<cell>.md/.json, docs/family.md, docs/signoff/family/
+  evidence.py     the inputs digest every record and report carries
+  unmet.py        the unmet list and `edtil release`
   faults.py       planted faults on generated copies (netlist and GDS)
   sizing.py       the Optuna study over the leaf-cell sizes
 benches/          ngspice control scripts, one per measurement, readable by hand (@name@ fields)
 cells/sizes.yaml  the leaf-cell sizes (reviewed data)
 spec/detector.yaml the specification table
-docs/             hand_analysis.md, devices.md (generated), layout.md, sizing.md
+docs/             hand_analysis.md, devices.md (generated), layout.md, sizing.md; shortfalls.yaml (the
+                  declared shortfalls); signoff/ (the sign-off reports the unmet list reads)
 tests/cases/      stimuli written by edtil (fifth-order Gaussian pulse trains, 11001 at 1 Mbps)
 tests/fixtures/   files taken from elsewhere (none yet)
 build/            generated: netlists, results, plots (ignored by git)
