@@ -424,9 +424,11 @@ def _step_items(ev: Evidence, spec: dict, cells_full: list[str], cells: list[str
                               f"b {cell} | schematic table, long form ({', '.join(spec['corners']['long'])}, "
                               f"Monte Carlo) | not run{stale}"))
             fails = sorted({m.row for m in ev.meas if m.cell == cell and m.view == "pex" and not m.passed})
-            got = (f"measured at tt only, no Monte Carlo ({fam[0]['source']}): "
-                   f"{len(fails)} figure(s) fail" + (f" ({', '.join(fails)})" if fails else "")) if fam \
-                else "not extracted"
+            at = sorted({m.corner for m in ev.meas if m.cell == cell and m.view == "pex"} - {"-"})
+            missing = [c for c in spec["corners"]["long"] if c not in at]
+            got = (f"corners not measured: {', '.join(missing)}; measured at {', '.join(at)} without Monte "
+                   f"Carlo ({fam[0]['source']}): {len(fails)} figure(s) fail"
+                   + (f" ({', '.join(fails)})" if fails else "")) if fam else "not extracted"
             items.append(Item("b", ("step", cell, "post-layout table"),
                               f"b {cell} | post-layout table, long form | not run; {got}{stale}"))
         # DRC: the full deck (density off) clean, and the antenna rules run and clean
