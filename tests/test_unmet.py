@@ -500,3 +500,40 @@ def test_this_tree_names_what_is_not_signed_off():
     signed = {p.stem for p in (ROOT / "docs" / "signoff").glob("ed_*.json")}
     assert sum("post-layout table, long form | not run" in t for t in texts) == 20 - len(signed | {CELL})
     assert any(it.key == ("pex", "wire resistance") for it in items)
+
+
+# ---- the writers write what the list reads -----------------------------------------------------
+def test_the_report_writers_write_what_the_list_reads(tmp_path):
+    """report.write_summary (make signoff) and report.write_family_report (family --signoff), fed
+    the records the flows leave in build/<cell>/results.json, give reports the list reads: a
+    passing long-form sign-off clears the default size's rows, its steps and views; the family
+    report's failing figure is listed with its source."""
+    from edtil import pex
+    from edtil.circuit import build
+    from edtil.report import write_family_report, write_summary
+    root = scratch(tmp_path)
+    h = evidence.inputs_hash(root)
+    rows = long_rows(root, CELL)
+    views = {v: "0123" for v in unmet.VIEWS}
+    data = {"cell": CELL, "rows": rows["schematic"],
+            "pex": {"rows": rows["pex"], "mode": dict(pex.MODE), "offset_nominal_mV": {"tt": -0.3}},
+            "signoff": {"form": "long", "corners": ["tt"], "pex_corners": ["tt"], "inputs": h, "cores": 2,
+                        "date": "2026-12-17 00:00 UTC"},
+            "drc": {"errors": 0, "by_rule": {}, "density": False, "tables": "all"},
+            "lvs": {"match": True, "pass": True, "fingers": "ok"}, "model": {"pass": True, "worst_error_pct": 5.0},
+            "views": views, "verdict": {"pass": True, "parts": {}}}
+    write_summary(build(2, 4), data, root / "docs" / "signoff" / f"{CELL}.md")
+    items = items_of(root)[0]
+    assert rows_of(items) == [] and not [it for it in items if it.group == "c" and it.key[1] == CELL]
+    steps = {it.key[2]: it.text for it in items if it.group == "b" and it.key[1] == CELL}
+    assert set(steps) == {"DRC", "LVS"}        # the antenna rules and the LVS warnings: not in the records yet
+    assert any(it.key == ("pex", "wire resistance") and "kpex 2.5D CC" in it.text for it in items)
+    spec = {r["id"]: r for r in spec_of(root)["rows"]}
+    fam = {"corner": "tt", "inputs": h, "date": "2026-12-17 00:00 UTC", "drc": 0, "lvs": True,
+           "rows": [{"row": "i_int", "corner": "tt", "value": past(spec["i_int"], 1), "unit": "uA"}],
+           "drc_run": {"errors": 0, "tables": "all"}, "lvs_run": {"match": True, "pass": True},
+           "views": {"netlist": "1"}, "extraction": dict(pex.MODE), "offset_nominal_mV": 0.2}
+    write_family_report(fam, "ed_u1_b2", root / "docs" / "signoff" / "family")
+    got = rows_of(items_of(root)[0], "ed_u1_b2")
+    assert [it.key[2:] for it in got] == [("i_int", "pex", "tt")]
+    assert "docs/signoff/family/ed_u1_b2.json (family check at tt" in got[0].text
