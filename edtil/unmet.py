@@ -468,7 +468,8 @@ def _view_items(ev: Evidence, cells: list[str]) -> list[Item]:
             have |= set(r.get("views") or {})
         for v in VIEWS:
             if v not in have:
-                why = "no fresh record of it" if ev.steps.get(cell) else "size not built from the present inputs"
+                why = ("in no record made from the present inputs" if ev.steps.get(cell)
+                       else "size not built from the present inputs")
                 items.append(Item("c", ("view", cell, v), f"c {cell} | {v} | missing ({why})"))
     return items
 
@@ -613,7 +614,8 @@ def unmet(root: Path = ROOT, build: Path | None = None) -> tuple[list[Item], lis
         if it.failing and it.key not in declared_keys:
             errors.append(f"undeclared failure: {it.text[2:]}: fix it, or declare it in docs/shortfalls.yaml "
                           f"with its reason")
-    items.sort(key=lambda it: GROUPS.index(it.group))
+    order = {c: k for k, c in enumerate(_cells())}
+    items.sort(key=lambda it: (GROUPS.index(it.group), order.get(it.key[1], len(order)) if it.group in "abcf" else 0))
     return items, errors, ev
 
 

@@ -193,18 +193,23 @@ compiler in `docs/layout.md`, the sizing study in `docs/sizing.md`, the offset b
 Leaf-cell sizes: the Optuna study `ed_u2_b4_s12` (seed 12, trial 25, `docs/sizing.md`), held to
 the limits with the layout's measured bandwidth loss.
 
-**Sign-off (`make signoff`, long form, run on a clean clone on 17 Dec 2026, inputs digest
-`9c0a62541693dbeb`): PASS** — all 69 rows x corners of the table pass in both views (schematic
-and kpex-extracted) at tt, ss_hot, ff_cold, sf and fs with 200-die Monte Carlo (sensitivity at tt,
-ss_hot, ff_cold), DRC 0, LVS match, Verilog-A within 6.9 % of full scale (schematic at tt, ss_hot,
-ff_cold; extracted at tt). Table: `docs/signoff/ed_u2_b4.md` (+ `.json`). Wall time **113 min on 6
-cores** (`taskset -c 2-7`, the other two cores busy with CI): schematic table 42 min, views 0.6,
-DRC+LVS 1.8, extraction 3.5, post-layout table 60, Verilog-A check 5. Post-layout at tt / ss_hot /
-ff_cold: gain 406 / 269 / 492 uA/V^2, f3db 13.5 / 11.0 / 13.0 GHz, droop 8.3 / 9.0 / 8.6 % (limit
-10), offset sigma 0.22 / 0.15 / 0.64 mV, systematic offset of the nominal extracted cell -0.30 /
--0.18 / -0.64 mV, Vce 0.44 .. 1.09 V. This verdict holds the checks as they stand; what they do
-not yet hold (antenna rules, LVS warnings, the decision row's fixed threshold, Vce with input,
-one beta over the band) is open in the issues.
+**Sign-off (`make signoff`, long form, on a clone of commit `d5a4667`, 17 Dec 2026, inputs
+digest `fc6ac441c7e2fbfc`): PASS** — all 69 rows x corners of the table pass in both views
+(schematic and kpex-extracted) at tt, ss_hot, ff_cold, sf and fs with 200-die Monte Carlo
+(sensitivity at tt, ss_hot, ff_cold), DRC 0, LVS match, Verilog-A within 6.9 % of full scale
+(schematic at tt, ss_hot, ff_cold; extracted at tt). Table: `docs/signoff/ed_u2_b4.md` (+ `.json`,
+which the unmet list reads). Post-layout at tt / ss_hot / ff_cold: gain 405 / 269 / 492 uA/V^2,
+f3db 13.5 / 11.0 / 13.0 GHz, droop 8.3 / 9.0 / 8.6 % (limit 10), offset sigma 0.23 / 0.15 / 0.64
+mV, systematic offset of the nominal extracted cell -0.30 / -0.18 / -0.64 mV, Vce 0.44 .. 1.09 V:
+the same figures as the sign-off of digest `9c0a62541693dbeb` (the circuit did not change; the
+digest now also covers the corners, the runner, the judge and the flow). Run in two attempts,
+`taskset -c 2-7` while `edtil family --signoff` ran on the other two cores: the first ran the
+schematic table (65 min on 6 cores) and was stopped when the kit DRC deck's maximal table made
+no progress for 23 min on ed_u2_b4 (the same deck on the same layout finished in 119 s in the
+family run); the second reused the schematic table's record and ran the rest in 120 min (views
+0.7, DRC+LVS 2, extraction 5, post-layout table 105, Verilog-A check 8; the post-layout table
+took 60 min in the previous sign-off, which had the six cores to itself). The unmet list still
+holds two of its steps: the antenna rules not run and the LVS warnings not counted.
 
 Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 21:00 UTC): every row
 passes. Conversion gain 415 / 279 / 504 uA/V^2, fit error 1.3 / 1.2 / 1.8 %, -3 dB frequency
@@ -256,13 +261,15 @@ initial operating point diverges (extracted ed_u2_b2, ed_u4_b6 with every block 
 is re-run from the node voltages of a plain `op` of the same deck as `.nodeset`, then with
 source stepping (both change only the way to the operating point), and on a stalled step with
 Gear integration; `SimResult.retried` says which a deck took. The family's
-post-layout table at tt is `docs/family.md` (`edtil family --signoff`, 17 Dec): all 20 extracted
+post-layout table at tt is `docs/family.md` (`edtil family --signoff`, 17 Dec, inputs digest
+`fc6ac441c7e2fbfc`, 2 workers, one report per size in `docs/signoff/family/`): all 20 extracted
 views simulate every bench but the Monte Carlo ones; 2 of 20 (ed_u2_b3, ed_u2_b4) pass every row
-checked there. Failing as measured (limits unchanged): i_int on the 1-unit sizes (106 uA against
-100), droop on the small banks of 2-4 units (12.9-24.9 %), area from 5 bits up, the CMFB phase
-margin of most 3- and 4-unit sizes (-25 to -47 deg; the schematic of ed_u4_b6 reads -37 deg
-too, while its pulse train decodes: the loop measurement is to be cross-checked), and the
-nominal offset of ed_u3_b3 (+3.28 mV).
+checked there. Failing as measured (limits unchanged; each declared with its reason in
+`docs/shortfalls.yaml` and printed in the unmet list): i_int on the 1-unit sizes (106-107 uA
+against 100), droop on the small banks of 2-4 units (10.3-24.9 %), area from 5 bits up and on
+ed_u3_b4 and ed_u4_b4, the CMFB phase margin of most 3- and 4-unit sizes (-25 to -47 deg: issue 27
+shows this reading to be an artefact of the loop-break measurement), and the nominal offset of
+ed_u3_b3 (+3.28 mV).
 
 Simulation time: the pulse trains are evaluated as the continuous pulse (a B-source of time
 gated by a 20 ps breakpoint grid, `tests/cases/README.md`) instead of a 5 ps PWL: 2.9x fewer

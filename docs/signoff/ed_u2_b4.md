@@ -1,6 +1,6 @@
 # Sign-off of ed_u2_b4 (long form)
 
-Written by `edtil signoff` (`make signoff UNITS=2 BITS=4`) on 2026-12-17 04:44 UTC; do not edit. Inputs digest `9c0a62541693dbeb` (edtil.evidence.SOURCES: sizes, spec, benches, stimuli, netlist/layout/extraction/measurement code). Wall time 113 min on 6 cores (stages, s: schematic 2545, views 34, drc_lvs 105, pex 207, pex_table 3579, model 298).
+Written by `edtil signoff` (`make signoff UNITS=2 BITS=4`) on 2026-12-17 14:15 UTC; do not edit. Inputs digest `fc6ac441c7e2fbfc` (edtil.evidence.SOURCES: sizes, spec, benches, stimuli, netlist/layout/extraction/measurement code). Wall time 120 min on 6 cores (stages, s: schematic 1, views 39, drc_lvs 122, pex 300, pex_table 6276, model 465).
 
 **Verdict: PASS** — schematic rows pass, post-layout rows pass, Verilog-A pass, DRC pass, LVS pass.
 
