@@ -152,6 +152,9 @@ def test_passing_long_report_clears_its_rows_and_deleting_it_puts_them_back(tmp_
     assert all("not measured" in it.text for it in got)
     views = {it.key[3] for it in got}
     assert views == {"schematic", "pex"}
+    # a size with no report at all: its post-layout table line says it was never extracted
+    post = [it.text for it in items if it.key == ("step", "ed_u1_b2", "post-layout table")]
+    assert len(post) == 1 and post[0].endswith("not run; not extracted")
 
 
 def test_a_spec_row_added_appears_for_every_view_and_corner(tmp_path):
