@@ -218,11 +218,31 @@ passes. Conversion gain 415 / 279 / 504 uA/V^2, fit error 1.3 / 1.2 / 1.8 %, -3 
 margin 65 / 69 / 62 deg, 11001 decision margin 100 % at each corner's threshold, sensitivity
 (20 pulses x 300 mV, 30 dies) 100 % at all three.
 
-CI (`make test`, `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with
-`taskset -c 0,1` while the sign-off ran on the other six, 17 Dec): **43 min** (2571 s); stage
-(a) the short sign-off + schematic faults 42 min (sign-off stages, s: schematic 1338, views 38,
-DRC+LVS 90, extraction 184, post-layout table at tt 509, Verilog-A 265), stage (b) the rest
-17 min, side by side. On all 8 cores of this machine, a clean clone: 16.5 min (991 s).
+CI (`.ci/run` on a clean clone of `45231eb` with `../shared` beside it, `env -i` with an empty
+HOME, pinned to 2 cores with `taskset -c 0,1`, the other six idle, 17 Dec 2026 16:27-17:48 UTC):
+green, **80 min** (4820 s), **over the 60 minutes the brief allows on 2 cores**. The two stages
+ran side by side: the simulation stage 4750 s (the short sign-off 4556 s: schematic table at tt /
+ss_hot / ff_cold 2738, views 62, DRC+LVS 162, extraction 340, post-layout table at tt 819,
+Verilog-A 422; then the planted half-width squarer 173 and the opened dump switch 20), the rest
+2298 s (its longest: the mis-sized squarer's RF benches at three corners 550, the layouts of
+ed_u1_b2 and ed_u4_b6 with DRC and LVS 460 and 502, the two sizing studies 223 and 212); all six
+required faults caught, `UNMET (161)`. The suite of an earlier commit took 43
+min (2571 s) on the same two cores earlier on 17 Dec: every stage of the short sign-off took
+1.6-2.1x longer in this run (schematic table 1338 -> 2738 s, DRC+LVS 90 -> 162, extraction 184 ->
+340), and a fixed Python loop on one core of this machine took from 2.6 to 4.8 s between
+measurements on 17 Dec (3.7 s on cores 0 and 1 after this run), so the bound is met on a fast hour
+and missed on a slow one. Where the time goes (one bench per core, tt, short form, ed_u2_b4, CPU
+seconds, measured after this run by one-off scripts outside the repository, not kept): the 30-die
+pulse-train Monte Carlo of the sensitivity row with its nominal pair 466 on the schematic and 875
+on the extracted view, the RF sweep 104 / 162 (schematic / extracted), the 20-die offset Monte
+Carlo 148 and the 5-bit train 116 on the extracted view: with three schematic corners and the
+extracted tt, the sensitivity Monte Carlo is the largest share of the simulation stage (roughly
+2300 of some 6000 CPU seconds, the latter estimated from the stage times, not measured). Saving
+only the nodes a deck reads (`.save v(op) v(on)`) took a pulse-train Monte Carlo deck from 38.3 to
+27.4 s (schematic, 2 dies) and from 30.4 to 23.3 s (extracted, 1 die) with the same outputs to 0.1
+uV; it is not in the product yet: it changes the benches, so it comes with a new sign-off, in the
+issue that makes `make signoff` faster (the CI time is its measured target too). On all 8 cores, a
+clean clone of an earlier commit: 16.5 min (991 s).
 
 * The first long-form sign-off (200 dies) failed the sensitivity row at ff_cold: 187 / 200
   dies, the '1' collapsing on 13 of them. Cause: the 0.2/0.5 um mirror MB1 that sets the
