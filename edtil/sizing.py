@@ -547,7 +547,7 @@ def run_study(study_name: str, trials: int, jobs: int, seed: int | None, storage
     sizes_path = Path(sizes_path or SIZES)
     study = open_study(study_name, url, sampler, seed)
     if enqueue_current and not study.get_trials(deepcopy=False):
-        # the first trial is the reviewed point itself: the study's reference
+        # the first trial is the committed point itself (cells/sizes.yaml): the study's reference
         study.enqueue_trial(params_of(load_sizes(sizes_path)), user_attrs={"enqueued": "cells/sizes.yaml"})
     for k, v in (("units", units), ("bits", bits), ("form", form), ("sampler", sampler)):
         prev = study.user_attrs.get(k)

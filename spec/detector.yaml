@@ -2,7 +2,7 @@
 # Limits hold for the default detector ed_u2_b4 (2 squarer units, 4-bit bank) at the
 # operating code (all bank bits on); rows marked `scale: units` scale their limits by
 # units/2 for other sizes. Every limit comes from docs/hand_analysis.md (section named in
-# `hand`); `paper` is the figure of ../shared/references/000_b5d964171e618a25.txt, printed
+# `hand`); `paper` is the figure of "A CMOS Energy-Detector for Impulse-Radio UWB Noncoherent Receivers" (§IV), printed
 # beside for comparison only. Milestone 1 (2026-12-16) set these limits; a limit changes
 # only for a written engineering reason, recorded under `revised`.
 corners:

@@ -24,7 +24,7 @@ def _study(url, name):
 def test_params_round_trip_and_write(tmp_path):
     base = load_sizes()
     p = sizing.params_of(base)
-    assert sizing.apply_params(base, p) == base       # the reviewed point lies on the grid
+    assert sizing.apply_params(base, p) == base       # the committed point lies on the grid
     src = ROOT / "cells" / "sizes.yaml"
     dst = tmp_path / "sizes.yaml"
     dst.write_text(src.read_text())

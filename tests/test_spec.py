@@ -1,14 +1,15 @@
 """The specification table is complete and every limit carries its hand-analysis reason."""
 from edtil.spec import judge, limits, load_spec
 
-BRIEF_ROWS = {"conversion_gain", "eq4_fit_error", "f3db", "droop", "dump_time", "offset_mean",
-              "offset_sigma", "i_int", "i_idle", "area", "hbt_vce_max"}
+# rows the specification table must hold (more rows may stand beside them)
+REQUIRED_ROWS = {"conversion_gain", "eq4_fit_error", "f3db", "droop", "dump_time", "offset_mean",
+                 "offset_sigma", "i_int", "i_idle", "area", "hbt_vce_max"}
 
 
 def test_rows_present_with_limits_units_and_hand_reason():
     spec = load_spec()
     ids = [r["id"] for r in spec["rows"]]
-    assert BRIEF_ROWS <= set(ids)
+    assert REQUIRED_ROWS <= set(ids)
     assert len(ids) == len(set(ids))
     for r in spec["rows"]:
         assert r.get("unit") and r.get("hand") and r.get("bench"), r["id"]

@@ -1,11 +1,11 @@
 # edtil — IR-UWB energy-detector compiler for IHP SG13G2
 
-edtil sizes, netlists and characterises the current-reuse energy detector of
-`../shared/references/000_b5d964171e618a25.txt` (npn13G2 emitter followers, a triode
-four-NMOS passive squarer, and an integrate-and-dump stacked on the same current) on the open
-IHP SG13G2 kit, for 1 to 4 squarer units and a 2- to 6-bit integration-capacitor bank, and holds
-every size against one specification table at process/voltage/temperature corners and under
-mismatch Monte Carlo.
+edtil sizes, netlists and characterises the current-reuse energy detector of "A CMOS
+Energy-Detector for Impulse-Radio UWB Noncoherent Receivers" (§III; here with npn13G2 emitter
+followers, a triode four-NMOS passive squarer, and an integrate-and-dump stacked on the same
+current) on the open IHP SG13G2 kit, for 1 to 4 squarer units and a 2- to 6-bit
+integration-capacitor bank, and holds every size against one specification table at
+process/voltage/temperature corners and under mismatch Monte Carlo.
 
 State: specification from hand analysis; the core cell at transistor level (kit devices
 only) with nested chopping for the end-of-window offset; stimuli, benches, spec checker and
@@ -174,7 +174,7 @@ edtil/            the compiler (Python)
   faults.py       planted faults on generated copies (netlist and GDS)
   sizing.py       the Optuna study over the leaf-cell sizes
 benches/          ngspice control scripts, one per measurement, readable by hand (@name@ fields)
-cells/sizes.yaml  the leaf-cell sizes (reviewed data)
+cells/sizes.yaml  the leaf-cell sizes (committed data: hand analysis and the sizer's chosen trial)
 spec/detector.yaml the specification table
 docs/             hand_analysis.md, devices.md (generated), layout.md, sizing.md; shortfalls.yaml (the
                   declared shortfalls); signoff/ (the sign-off reports the unmet list reads)

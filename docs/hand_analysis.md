@@ -3,8 +3,8 @@
 The limits of `spec/detector.yaml` come from the numbered sections below. Device numbers are
 from `docs/devices.md` (measured with the kit models, `edtil devices`); node voltages quoted
 "(op)" are from the detector's own bias point in `benches/op.cir` / `benches/window.cir` at tt.
-The reference paper is `../shared/references/000_b5d964171e618a25.txt` ("the paper"); its
-eq. (4) is i_o = beta (v_i+ - v_i-)^2.
+The reference paper is "A CMOS Energy-Detector for Impulse-Radio UWB Noncoherent Receivers" ("the paper"); its
+§III-A, eq. (4) is i_o = beta (v_i+ - v_i-)^2.
 
 Default detector `ed_u2_b4`: N = 2 squarer units, 4-bit bank, operating code 15 (all bits on).
 

@@ -13,7 +13,7 @@ drawn by edtil.
 `top -> leaf cell -> device cell -> kit PCell`. Every device of `circuit.build(units,
 bits).devices` lands in exactly one leaf cell (capacitors in one of two capacitor arrays); a
 device of a group the compiler does not know gets a leaf of its own group, placed with the
-others, so new devices of the lead's circuit need no layout change.
+others, so a device added to `circuit.build` needs no layout change.
 
 | leaf cell | devices | arrangement |
 |---|---|---|

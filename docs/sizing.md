@@ -11,7 +11,7 @@ edtil size --trials 40 --seed 7 [--jobs N] [--study NAME] [--storage URL] [--sam
 
 ## One trial
 
-The trial's sizes are the reviewed `cells/sizes.yaml` with the ten parameters replaced. Each trial
+The trial's sizes are the committed `cells/sizes.yaml` with the ten parameters replaced. Each trial
 runs, in a child process of its own (killed with its ngspice runs after `--timeout`, 900 s):
 
 * `characterise.rf_gain` at tt and ss_hot (short form, 16 decks each): conversion gain, eq. (4)
@@ -75,7 +75,7 @@ chosen point is held against the whole table afterwards.
   FAIL (`interrupted`, not counted as done) and queue their parameters again; the next run takes
   them first. A worker killed hard leaves its trial RUNNING without heartbeat; after 40 s it is
   failed as stale and re-queued (`RetryHeartbeatStaleTrialCallback`). No trial is lost.
-* The first trial of a new study is the reviewed point itself (enqueued), as the reference.
+* The first trial of a new study is the committed point itself (enqueued), as the reference.
 * `--seed S`: worker k's sampler gets seed S + k. With `--jobs 1` the sequence of trials is
   reproducible; with several workers the order in which trials finish (and so what each new
   trial is sampled from) depends on timing, so only the figures of a given trial reproduce.
@@ -91,7 +91,7 @@ chosen point is held against the whole table afterwards.
 Run: `edtil size --study ed_u2_b4_s12 --trials 36 --jobs 6 --seed 12` on the circuit of commit
 785f4c4 (bias mirrors stacked, §15), cores 2-7 of the 8-core machine; 36 trials complete, 0
 failed, in 2323 s (0.93 trials/min; a trial is 3 x 16 RF decks + 3 window + 3 CMFB-loop runs,
-358-424 s each). The first trial is the reviewed point of the time (the hand sizes).
+358-424 s each). The first trial is the committed point of the time (the hand sizes).
 
 Feasible trials (all 33 constraints with the layout margin, + |droop|): 10 of 36. The hand
 sizes (trial 0) are **not** feasible once the layout's bandwidth loss is applied: schematic
