@@ -139,15 +139,10 @@ def _inv(name, inp, out, sz):
             _mos(name + "P", "pmos", out, inp, "VDD", "VDD", p["w"], p["l"], "logic")]
 
 
-def build(units, bits, sizes: dict | None = None, faults: dict | None = None) -> Detector:
-    """The detector of `units` squarer units and a `bits`-bit capacitor bank.
-
-    `faults` plants a fault on a generated copy (tests only): e.g.
-    {"halfwidth": "SQ1A"} or {"open_dump": True}.
-    """
+def build(units, bits, sizes: dict | None = None) -> Detector:
+    """The detector of `units` squarer units and a `bits`-bit capacitor bank."""
     units, bits = check_size(units, bits)
     sz = dict(sizes or load_sizes())
-    faults = faults or {}
     N = units
     ib = sz["ibias"]
     bu = sz["bias_unit"]
@@ -235,9 +230,8 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     for u in range(1, N + 1):
         for t, (src, g1, g2, drain) in conn.items():
             nm = f"SQ{u}{t}"
-            w = sq["w"] * (0.5 if faults.get("halfwidth") == nm else 1.0)
             gate = f"g{u}{t.lower()}"
-            dev.append(_mos(nm, "nmos", drain, gate, src, "VSS", w, sq["l"], "squarer"))
+            dev.append(_mos(nm, "nmos", drain, gate, src, "VSS", sq["w"], sq["l"], "squarer"))
             # PMOS pass switches: the gate bias (~0.85-1.05 V) keeps Vsg large at every corner
             dev.append(_mos(f"SG{u}{t}1", "pmos", g1, "phm", gate, "VDD", gs["w"], gs["l"], "switches"))
             dev.append(_mos(f"SG{u}{t}2", "pmos", g2, "phmb", gate, "VDD", gs["w"], gs["l"], "switches"))
@@ -351,8 +345,7 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
     # stack is off (EN low): with the stack on, the CMFB holds the common mode through the dumps
     # (a reset at every dump was tried: the common-mode step at each release converts to a
     # differential error of several mV on mismatched dies)
-    dump_gate = ("VSS", "VDD") if faults.get("open_dump") else ("IDB", "ID")
-    dev += _tg("TDUMP", "OP", "ON", dump_gate[0], dump_gate[1], sz, "dump", size=sz["dump_switch"])
+    dev += _tg("TDUMP", "OP", "ON", "IDB", "ID", sz, "dump", size=sz["dump_switch"])
     dev += _tg("TRSP", "OP", "vcm", "ENB", "EN", sz, "dump")
     dev += _tg("TRSN", "ON", "vcm", "ENB", "EN", sz, "dump")
 
@@ -370,9 +363,6 @@ def build(units, bits, sizes: dict | None = None, faults: dict | None = None) ->
         dev += _tg(f"TB{k}P", "OP", f"c{k}p", f"B{k}", f"BB{k}", sz, "bank", size=tsz)
         dev += _tg(f"TB{k}N", "ON", f"c{k}n", f"B{k}", f"BB{k}", sz, "bank", size=tsz)
 
-    for fault in faults:
-        if fault not in ("halfwidth", "open_dump"):
-            raise EdtilError(f"unknown fault '{fault}'")
     return Detector(units, bits, sz, dev)
 
 

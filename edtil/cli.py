@@ -113,10 +113,8 @@ def cmd_signoff(a) -> int:
 def cmd_size(a) -> int:
     from . import sizing
     from .circuit import SIZES
-    inject = tuple(int(x) for x in a.inject_fail.split(",") if x.strip()) if a.inject_fail else ()
     study = sizing.run_study(a.study, a.trials, a.jobs or cores(), a.seed, a.storage,
-                             a.units, a.bits, a.form, a.sampler, a.sim_jobs, a.timeout,
-                             inject_fail=inject)
+                             a.units, a.bits, a.form, a.sampler, a.sim_jobs, a.timeout)
     front = sizing.pareto(sizing.feasible_trials(study))
     chosen = sizing.choose(front)
     if a.plot:
@@ -277,7 +275,6 @@ def main(argv=None) -> int:
     p.add_argument("--timeout", type=float, default=900.0, help="seconds per trial before it is failed")
     p.add_argument("--plot", default=None, help="write the Pareto-front PNG here")
     p.add_argument("--write", action="store_true", help="write the chosen point into cells/sizes.yaml")
-    p.add_argument("--inject-fail", default="", help=argparse.SUPPRESS)   # tests: trial numbers made to fail
     p.set_defaults(fn=cmd_size)
     p = sub.add_parser("unmet", help="the unmet list: every figure not met and every part not built "
                                      "(from docs/signoff/ and build/; no simulation)")

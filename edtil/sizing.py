@@ -360,10 +360,6 @@ def worker(cfg: dict, index: int) -> None:
         hb.start()
         t0 = time.time()
         sizes = apply_params(base, trial.params)
-        if trial.number in cfg.get("inject_fail", ()):
-            # test hook: an impossible squarer length that makes ngspice crash
-            sizes["squarer"] = dict(sizes["squarer"], l=-1.0)
-            trial.set_user_attr("injected_fault", "squarer l = -1 um")
         status, payload = run_trial(sizes, cfg["units"], cfg["bits"], cfg["form"], cfg["sim_jobs"], cfg["timeout"])
         stop.set()
         trial.set_user_attr("wall_s", round(time.time() - t0, 2))
@@ -537,7 +533,7 @@ def write_sizes(path: Path, params: dict, provenance: str) -> None:
 def run_study(study_name: str, trials: int, jobs: int, seed: int | None, storage: str | None = None,
               units: int = 2, bits: int = 4, form: str = "short", sampler: str = "tpe",
               sim_jobs: int = 1, timeout: float = 900.0, sizes_path: Path | None = None,
-              inject_fail: tuple = (), progress_every: float = 30.0, enqueue_current: bool = True):
+              progress_every: float = 30.0, enqueue_current: bool = True):
     """Run (or continue) the study until it holds `trials` finished trials; returns the study."""
     from .circuit import SIZES, check_size, load_sizes
     units, bits = check_size(units, bits)
@@ -559,7 +555,7 @@ def run_study(study_name: str, trials: int, jobs: int, seed: int | None, storage
     lock = SIZING / f"{re.sub(r'[^A-Za-z0-9_.-]', '_', study_name)}.lock"
     cfg = {"study": study_name, "url": url, "trials": trials, "seed": seed, "sampler": sampler,
            "units": units, "bits": bits, "form": form, "sim_jobs": sim_jobs, "timeout": timeout,
-           "sizes": str(sizes_path), "lock": str(lock), "inject_fail": tuple(inject_fail)}
+           "sizes": str(sizes_path), "lock": str(lock)}
     ctx = mp.get_context("spawn")
     t0 = time.time()
     n0 = counts(study)["done"]

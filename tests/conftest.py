@@ -1,4 +1,5 @@
 import json
+import shutil
 import time
 from pathlib import Path
 
@@ -24,6 +25,26 @@ def sim_tools():
 
 
 needs_sim = pytest.mark.usefixtures("sim_tools")
+
+
+def source_copy(root: Path) -> Path:
+    """A copy of the source tree under `root`: every source of the inputs digest (so the copy's
+    digest is the tree's) and the rest of the edtil package (for the CLI run from the copy)."""
+    from edtil import evidence
+    top = BUILD.parent
+    for s in evidence.SOURCES:
+        src, dst = top / s, root / s
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        if src.is_dir():
+            shutil.copytree(src, dst, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(src, dst)
+    for f in (top / "edtil").rglob("*.py"):
+        dst = root / f.relative_to(top)
+        if not dst.exists():
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(f, dst)
+    return root
 
 
 def report(line: str) -> None:

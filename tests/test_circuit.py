@@ -9,6 +9,8 @@ import pytest
 from edtil import circuit, netlist
 from edtil.pdk import EdtilError
 
+from planted import halfwidth_squarer, open_dump
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "cap_cmim", "rppd", "rhigh"}
 
@@ -60,16 +62,25 @@ def test_cli_writes_netlist(tmp_path):
     assert not list(tmp_path.rglob("*.tmp"))
 
 
-def test_faults_touch_only_their_device():
-    ok = circuit.build(2, 4)
-    hw = circuit.build(2, 4, faults={"halfwidth": "SQ1A"})
-    diff = [(a.name, a.params, b.params) for a, b in zip(ok.devices, hw.devices) if a.params != b.params]
-    assert len(diff) == 1 and diff[0][0] == "SQ1A" and diff[0][2]["w"] == pytest.approx(diff[0][1]["w"] / 2)
-    od = circuit.build(2, 4, faults={"open_dump": True})
-    changed = [a.name for a, b in zip(ok.devices, od.devices) if a.nodes != b.nodes]
-    assert changed == ["TDUMPN", "TDUMPP"]
-    with pytest.raises(EdtilError):
-        circuit.build(2, 4, faults={"nonsense": 1})
+def _changed_lines(a: str, b: str) -> list[tuple[str, str]]:
+    la, lb = a.splitlines(), b.splitlines()
+    assert len(la) == len(lb)
+    return [(x, y) for x, y in zip(la, lb) if x != y]
+
+
+def test_planted_netlist_faults_touch_only_their_device():
+    """The netlist patches of tests/planted/ (deliberate test bugs applied to a copy of the
+    generated netlist) change exactly the device they name, as they say; a patch whose line is
+    not in the netlist fails instead of planting nothing."""
+    ok = netlist.spice(circuit.build(2, 4))
+    hw = _changed_lines(ok, halfwidth_squarer.plant(ok))
+    assert len(hw) == 1 and hw[0][0].startswith("XMSQ1A ") and " w=0.21u " in hw[0][0]
+    assert hw[0][1] == hw[0][0].replace(" w=0.21u ", " w=0.105u ")
+    od = _changed_lines(ok, open_dump.plant(ok))
+    assert [(x.split()[0], x.split()[2], y.split()[2]) for x, y in od] == \
+        [("XMTDUMPN", "IDB", "VSS"), ("XMTDUMPP", "ID", "VDD")]
+    with pytest.raises(AssertionError, match="0 lines match"):
+        halfwidth_squarer.plant(ok.replace("XMSQ1A ", "XMSQ9A "))
 
 
 def test_bank_capacitance_and_area_estimate():

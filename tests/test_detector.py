@@ -5,11 +5,12 @@ import json
 import pytest
 
 from edtil import characterise as ch
-from edtil import circuit, pdk, unmet
+from edtil import circuit, netlist, pdk, unmet
 from edtil.check import BUILD, table
 from edtil.spec import judge, load_spec
 
 from conftest import needs_sim, record_fault, report
+from planted import halfwidth_squarer, open_dump
 
 pytestmark = needs_sim
 SPEC = {r["id"]: r for r in load_spec()["rows"]}
@@ -78,11 +79,13 @@ def test_decodes_11001(default_check):
 
 
 def test_planted_halfwidth_squarer_breaks_eq4_fit():
-    """One squarer device at half width: the eq. (4) fit row must fail where the same bench on
+    """One squarer device at half width (tests/planted/halfwidth_squarer.py, on a copy of the
+    generated netlist): the eq. (4) fit row must fail where the same bench on
     the unfaulted detector passes."""
     tt = pdk.corner("tt")
-    fig = ch.rf_gain(circuit.build(2, 4, faults={"halfwidth": "SQ1A"}), tt, "short", jobs=4)
-    clean = ch.rf_gain(circuit.build(2, 4), tt, "short", jobs=4)
+    det = circuit.build(2, 4)
+    fig = ch.rf_gain(det, tt, "short", jobs=4, netlist=halfwidth_squarer.plant(netlist.spice(det)))
+    clean = ch.rf_gain(det, tt, "short", jobs=4)
     record_fault("halfwidth", "SQ1A at half width (netlist)", "spec: eq4_fit_error",
                  not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), f"{fig['eq4_fit_error']:.1f} %")
     assert not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), fig["eq4_fit_error"]
@@ -90,10 +93,12 @@ def test_planted_halfwidth_squarer_breaks_eq4_fit():
 
 
 def test_planted_open_dump_breaks_reset():
-    """The dump switch held open: the dump-time row must fail where the unfaulted one passes."""
+    """The dump switch held open (tests/planted/open_dump.py, on a copy of the generated netlist):
+    the dump-time row must fail where the unfaulted one passes."""
     tt = pdk.corner("tt")
-    fig = ch.window(circuit.build(2, 4, faults={"open_dump": True}), tt)
-    clean = ch.window(circuit.build(2, 4), tt)
+    det = circuit.build(2, 4)
+    fig = ch.window(det, tt, netlist=open_dump.plant(netlist.spice(det)))
+    clean = ch.window(det, tt)
     record_fault("open_dump", "dump switch held open (netlist)", "spec: dump_time",
                  not judge(SPEC["dump_time"], fig["dump_time"], 2), f"{fig['dump_time']:.4g} ns")
     assert not judge(SPEC["dump_time"], fig["dump_time"], 2), fig["dump_time"]

@@ -9,10 +9,11 @@ from pathlib import Path
 
 import optuna
 import pytest
-from conftest import needs_sim
+from conftest import needs_sim, source_copy
 
 from edtil import sizing
 from edtil.circuit import load_sizes
+from planted import crash_trial
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,14 +50,22 @@ def test_study_resumes_and_survives_a_failing_trial(tmp_path):
     t0 = time.time()
     sizing.run_study("t_resume", trials=2, jobs=2, seed=3, **kw)
     assert sizing.counts(_study(url, "t_resume"))["done"] == 2
-    # rerun to 4 on the same storage: continues, and trial 2 gets an impossible squarer
-    # length (ngspice crashes) that is recorded and does not stop the study
-    sizing.run_study("t_resume", trials=4, jobs=2, seed=3, inject_fail=(2,), **kw)
+    # rerun to 4 on the same storage, from a copy of the source tree in which trial 2 gets an
+    # impossible squarer length (tests/planted/crash_trial.py, a deliberate test bug): the
+    # study continues, records the crash and does not stop
+    tree = source_copy(tmp_path / "tree")
+    crash_trial.plant(tree)
+    r = subprocess.run([sys.executable, "-m", "edtil.cli", "size", "--study", "t_resume", "--storage", url,
+                        "--trials", "4", "--jobs", "2", "--seed", "3", "--form", "smoke", "--sim-jobs", "1",
+                        "--timeout", "300"], cwd=tree, capture_output=True, text=True, timeout=1200)
+    # exit 1 only says that no trial is feasible (smoke trials measure f3db at 0.5 GHz only)
+    assert r.returncode in (0, 1) and "error" not in r.stderr, r.stdout + r.stderr
     st = _study(url, "t_resume")
     c = sizing.counts(st)
     assert c["done"] == 4 and c["failed"] == 1 and c["complete"] == 3, c
     bad = st.trials[2]
     assert bad.state == optuna.trial.TrialState.FAIL
+    assert bad.user_attrs.get("planted") == "squarer l = -1 um", "the copy with the planted bug did not run"
     assert "ngspice" in bad.user_attrs["fail_reason"]
     assert all(t.state == optuna.trial.TrialState.COMPLETE for t in st.trials if t.number != 2)
     # a complete trial carries the figures, its objectives and the named constraints

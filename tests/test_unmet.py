@@ -3,7 +3,6 @@ copied, and sign-off reports written for the copy with figures chosen per test (
 past the specification's limits). No simulation: these check the list's logic, not the detector."""
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +15,8 @@ from edtil.build import VIEW_FILES, view_record
 from edtil.pdk import EdtilError
 from edtil.spec import limits
 
+from conftest import source_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 CELL = unmet.DEFAULT_CELL
 
@@ -23,19 +24,7 @@ CELL = unmet.DEFAULT_CELL
 # ---- scratch trees -----------------------------------------------------------------------------
 def scratch(tmp_path: Path) -> Path:
     """A copy of every source of the inputs digest (so the copy's digest is the tree's)."""
-    root = tmp_path / "tree"
-    for s in evidence.SOURCES:
-        src, dst = ROOT / s, root / s
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        if src.is_dir():
-            shutil.copytree(src, dst, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(src, dst)
-    for f in (ROOT / "edtil").rglob("*.py"):           # the rest of the package, for the CLI
-        dst = root / f.relative_to(ROOT)
-        if not dst.exists():
-            dst.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(f, dst)
+    root = source_copy(tmp_path / "tree")
     (root / "docs" / "signoff" / "family").mkdir(parents=True)
     (root / "build").mkdir()
     return root

@@ -180,6 +180,10 @@ docs/             hand_analysis.md, devices.md (generated), layout.md, sizing.md
                   declared shortfalls); signoff/ (the sign-off reports the unmet list reads)
 tests/cases/      stimuli written by edtil (fifth-order Gaussian pulse trains, 11001 at 1 Mbps)
 tests/fixtures/   files taken from elsewhere (none yet)
+tests/planted/    deliberate test bugs, each planting one fault in a copy a test made: the half-width
+                  squarer and the opened dump switch (generated netlist), the sizer's crashing
+                  trial (copy of the source tree); the other planted faults are still functions
+                  of edtil/faults.py
 build/            generated: netlists, results, plots (ignored by git)
 ```
 
@@ -210,6 +214,15 @@ family run); the second reused the schematic table's record and ran the rest in 
 0.7, DRC+LVS 2, extraction 5, post-layout table 105, Verilog-A check 8; the post-layout table
 took 60 min in the previous sign-off, which had the six cores to itself). The unmet list still
 holds two of its steps: the antenna rules not run and the LVS warnings not counted.
+
+**These reports are stale since two later commits changed sources of the inputs digest** (digest
+now `dedf4ba23db750e7`): comment lines of `spec/detector.yaml` and `cells/sizes.yaml` (the paper
+cited by title; 'committed' sizes), and `edtil/circuit.py`, whose planted-fault argument went to
+`tests/planted/`. The netlist, the CDL and the device list of every one of the 20 sizes are
+byte-for-byte what they were (compared before and after the change by a one-off script, not kept),
+but by the rule of the digest the unmet list counts the rows of `docs/signoff/` as not measured
+until `make signoff` and `edtil family --signoff` run again on the present inputs (not run here:
+about six hours of this machine).
 
 Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 21:00 UTC): every row
 passes. Conversion gain 415 / 279 / 504 uA/V^2, fit error 1.3 / 1.2 / 1.8 %, -3 dB frequency
