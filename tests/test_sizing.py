@@ -4,6 +4,7 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -80,24 +81,33 @@ def test_interrupted_study_loses_no_trial(tmp_path):
     cmd = [sys.executable, "-m", "edtil.cli", "size", "--study", "t_kill", "--storage", url,
            "--trials", "3", "--jobs", "2", "--seed", "5", "--form", "smoke"]
     proc = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    lines: list[str] = []
+    reader = threading.Thread(target=lambda: lines.extend(proc.stdout), daemon=True)
+    reader.start()
     seen_running = False
     try:
         # interrupt while trials are running; on a loaded 2-core CI machine the study can take
-        # minutes to start (a 120 s wait once interrupted it before it existed)
+        # minutes to start (a 120 s wait once interrupted it before it existed). The storage is
+        # opened here only after the study's first log line says it is open, so this test never
+        # creates the SQLite schema alongside it; a failure prints the study's output (once in
+        # CI on 17 Dec the study ended within seconds without a trial; its output was not kept)
         deadline = time.time() + 900
         while time.time() < deadline and proc.poll() is None:
             time.sleep(1)
-            try:
-                c = sizing.counts(_study(url, "t_kill"))
-            except Exception:                   # study not created yet
+            if not any("trials done, target" in ln for ln in list(lines)):
                 continue
-            if c["running"] >= 1:
+            if sizing.counts(_study(url, "t_kill"))["running"] >= 1:
                 seen_running = True
                 time.sleep(3)
                 break
-        assert seen_running, "the study ran no trial to interrupt within 900 s"
-        proc.send_signal(signal.SIGTERM)
-        out, _ = proc.communicate(timeout=60)
+        if not seen_running:
+            proc.kill()
+        else:
+            proc.send_signal(signal.SIGTERM)
+        proc.wait(timeout=60)
+        reader.join(60)
+        out = "".join(lines)
+        assert seen_running, f"the study ran no trial to interrupt within 900 s (exit {proc.poll()}):\n{out}"
     finally:
         if proc.poll() is None:
             proc.kill()
