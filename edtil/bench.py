@@ -47,7 +47,7 @@ def vce_meas(det: Detector, dut: str, min_window: tuple[str, str] | None = None)
 
 
 def common(det: Detector, corner: Corner, mismatch: bool = False, netlist: str | None = None) -> dict:
-    vdd = det.sizes["vdd"] * corner.vdd_scale
+    vdd = corner.vdd                  # the corner's supply (spec/detector.yaml, conditions.corners)
     bits = " ".join(f"vb{k}" for k in range(det.bits))
     dut = netlist if netlist is not None else spice(det)
     return {

@@ -16,17 +16,24 @@ import numpy as np
 from . import bench, stimuli
 from .circuit import Detector, area_estimate, operating_code
 from .pdk import Corner
+from .spec import yield_pct
 from .sim import SimulationError, run_many
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
-SWEEPS = {
-    "short": {"fit_f": [3e9, 6.5e9, 10e9], "amps": [0.0, 0.05, 0.1, 0.15],
-              "bw_f": [0.5e9, 15e9, 20e9, 30e9], "mc": 20, "sens_mc": 30},
-    "long": {"fit_f": [3e9, 4e9, 5e9, 6.5e9, 8e9, 10e9], "amps": [0.0, 0.025, 0.05, 0.1, 0.15],
-             "bw_f": [0.5e9, 1e9, 2e9, 12e9, 15e9, 20e9, 25e9, 30e9], "mc": 200, "sens_mc": 200},
-}
-BW_AMP = 0.1
+# sweeps of forms that are not the specification's (the sizer's smoke form registers one here);
+# the short and long forms' sweeps are the spec's (spec/detector.yaml, conditions.sweeps)
+SWEEPS: dict = {}
+
+
+def sweep(form: str) -> dict:
+    """The RF sweep of a form: fit_f, amps, bw_f (Hz, V) and bw_amp."""
+    if form in SWEEPS:
+        return SWEEPS[form]
+    from .spec import sweep as spec_sweep
+    return spec_sweep(form)
+
+
 # the RF bench averages i_o after RF_SETTLE: the rectified current's DC shift settles through the
 # CG drains and cascode nodes in ~4 ns at ss_hot (extracted view: at 1 ns the 10 GHz point read
 # 0.70 uA against 1.06 uA settled, a false -3 dB of 4.3 GHz; schematic 1.11 against 1.23 uA)
@@ -71,9 +78,10 @@ def _check(results, what):
 
 # ---- conversion gain, eq. (4) fit, -3 dB frequency ---------------------------------------------
 def rf_gain(det: Detector, corner: Corner, form: str, jobs: int, netlist: str | None = None) -> dict:
-    sw = SWEEPS[form]
+    sw = sweep(form)
+    bw_amp = sw["bw_amp"]
     points = [(f, a) for f in sw["fit_f"] for a in sw["amps"]]
-    points += [(f, BW_AMP) for f in sw["bw_f"]]
+    points += [(f, bw_amp) for f in sw["bw_f"]]
     decks = []
     for f, a in points:
         period = 1.0 / f
@@ -93,22 +101,30 @@ def rf_gain(det: Detector, corner: Corner, form: str, jobs: int, netlist: str | 
         beta = float(np.dot(x, i) / np.dot(x, x))                  # i = beta * A^2/2, no intercept
         fits[f] = beta
         errs[f] = float(np.max(np.abs(i - beta * x)) / (beta * x.max()) * 100) if beta > 0 else float("inf")
-    # -3 dB: average i_o at BW_AMP against 0.5 GHz
-    bw = sorted({f for f, a in points if a == BW_AMP})
-    ratio = np.array([io[(f, BW_AMP)] / io[(0.5e9, BW_AMP)] for f in bw])
-    f3 = bw[-1]
-    target = 1 / math.sqrt(2)
-    for k in range(1, len(bw)):
-        if ratio[k] < target <= ratio[k - 1]:
-            lf = np.interp(target, [ratio[k], ratio[k - 1]], [math.log(bw[k]), math.log(bw[k - 1])])
-            f3 = math.exp(lf)
-            break
+    # -3 dB: average i_o at bw_amp against the sweep's first (lowest) frequency
+    bw = sorted({f for f, a in points if a == bw_amp})
+    ratio = np.array([io[(f, bw_amp)] / io[(bw[0], bw_amp)] for f in bw])
+    f3, outside = f3db_crossing(bw, ratio)
     return {"conversion_gain": fits[3e9] * 1e6, "eq4_fit_error": max(errs.values()),
             "f3db": f3 / 1e9,
             "_rf": {"io": {f"{f:g},{a:g}": v for (f, a), v in io.items()},
                     "beta_f": {f"{f:g}": b * 1e6 for f, b in fits.items()},
                     "fit_err_f": {f"{f:g}": e for f, e in errs.items()},
-                    "bw_f": bw, "bw_ratio": ratio.tolist()}}
+                    "bw_f": bw, "bw_ratio": ratio.tolist(), "f3db_outside": outside}}
+
+
+def f3db_crossing(bw: list[float], ratio) -> tuple[float, str | None]:
+    """The -3 dB frequency (Hz) where the ratio first falls through 1/sqrt(2), interpolated in
+    log frequency between the two sweep points around it; (inf, why) when the ratio does not
+    cross inside the sweep (no figure: the row fails and the table says so)."""
+    target = 1 / math.sqrt(2)
+    for k in range(1, len(bw)):
+        if ratio[k] < target <= ratio[k - 1]:
+            lf = np.interp(target, [ratio[k], ratio[k - 1]], [math.log(bw[k]), math.log(bw[k - 1])])
+            return math.exp(lf), None
+    if len(ratio) and min(ratio[1:], default=1.0) >= target:
+        return math.inf, f"above {bw[-1] / 1e9:g} GHz, the top of the sweep: no -3 dB point measured"
+    return math.inf, "the ratio never falls through -3 dB between two sweep points"
 
 
 # ---- integrator: droop, dump, currents, HBT Vce -------------------------------------------------
@@ -117,6 +133,17 @@ def _extreme(values: dict, prefix: str, pick) -> float:
     NaN if one is missing."""
     v = [x for k, x in values.items() if k[len(prefix):].isdigit() and k.startswith(prefix)]
     return float(pick(v)) if v and not any(math.isnan(x) for x in v) else float("nan")
+
+
+def droop_pct(v200: float, v300: float, vend: float) -> float:
+    """Droop (%) of the window bench: the departure of the output at 1049 ns from the ideal
+    integrator's (the 200-300 ns start slope held to 1049 ns), signed: positive when the
+    integrator leaks, negative when it speeds up. The droop row judges its magnitude (both
+    signs alike); a start slope that is not positive gives infinity (no integration: fails)."""
+    s0 = (v300 - v200) / 100e-9
+    if not s0 > 0:
+        return float("inf")
+    return (1 - (vend - v200) / (s0 * (1049e-9 - 200e-9))) * 100
 
 
 def window(det: Detector, corner: Corner, netlist: str | None = None, code: int | None = None,
@@ -132,12 +159,12 @@ def window(det: Detector, corner: Corner, netlist: str | None = None, code: int 
                   phpwl=ph_window(), phopwl=ph_window(n=stimuli.N_CHOP_OUT),
                   chop=f"{stimuli.N_CHOP} centred phases")
     v = r.values
-    s0 = (v["v300"] - v["v200"]) / 100e-9
-    droop = (1 - (v["vend"] - v["v200"]) / (s0 * (1049e-9 - 200e-9))) * 100 if s0 > 0 else float("inf")
+    droop_signed = droop_pct(v["v200"], v["v300"], v["vend"])
     tdump = (v["tdump"] - 1050e-9) * 1e9 if not math.isnan(v.get("tdump", float("nan"))) else float("inf")
-    return {"droop": droop, "dump_time": tdump, "i_int": v["iint"] * 1e6, "i_idle": v["iidle"] * 1e6,
+    return {"droop": abs(droop_signed), "dump_time": tdump, "i_int": v["iint"] * 1e6, "i_idle": v["iidle"] * 1e6,
             "hbt_vce_max": _extreme(v, "vcemax", max), "hbt_vce_min": _extreme(v, "vcemin", min),
-            "_window": {"vend": v["vend"], "vpost": v["vpost"], "itest": itest, "code": code}}
+            "_window": {"vend": v["vend"], "vpost": v["vpost"], "itest": itest, "code": code,
+                        "droop_signed_pct": droop_signed}}
 
 
 # ---- common-mode feedback loop ------------------------------------------------------------------
@@ -190,13 +217,13 @@ def mismatch_netlist(det: Detector, groups) -> str:
     return "\n".join(out) + "\n"
 
 
-MC_CHUNK = 2      # Monte Carlo samples per ngspice deck (deck k draws from seed*1000+k)
-
-
 def mc_chunks(nmc: int) -> list[int]:
-    """Samples per deck: fixed chunks, so that a seed gives the same dies on any machine (the
-    decks then queue on the process-wide ngspice slots, sim.set_slots)."""
-    return [min(MC_CHUNK, nmc - k) for k in range(0, nmc, MC_CHUNK)]
+    """Samples per deck: fixed chunks of the spec's mc_dies_per_deck (deck k draws from
+    seed*1000+k), so that a seed gives the same dies on any machine (the decks then queue on the
+    process-wide ngspice slots, sim.set_slots)."""
+    from .spec import conditions
+    chunk = int(conditions()["mc_dies_per_deck"])
+    return [min(chunk, nmc - k) for k in range(0, nmc, chunk)]
 
 
 def offset_mc(det: Detector, corner: Corner, nmc: int, jobs: int, seed: int = 1,
@@ -402,7 +429,7 @@ def sensitivity(det: Detector, corner: Corner, case: str, nmc: int, jobs: int, s
     margin = np.min(np.where(ones, v - vth, vth - v), axis=1) / vth * 100
     vth_h = nom["_train"]["v_th_hand_mV"] * 1e-3
     ok_h = np.all(np.where(ones, v > vth_h, v < vth_h), axis=1)
-    return {"sensitivity": float(100 * ok.mean()),
+    return {"sensitivity": yield_pct(int(ok.sum()), len(ok)),
             "_sensitivity": {"case": case, "mc_case": pair_case(case), "npulses": cs.npulses,
                              "amp_mV": cs.amp * 1e3, "nmc": nmc, "seed": seed, "v_th_mV": vth * 1e3,
                              "decks_rerun_gear": TRAIN_MC_RETRIED.get((det.name, corner.name, pair_case(case), nmc, seed), 0),

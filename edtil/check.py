@@ -14,8 +14,8 @@ from pathlib import Path
 from . import characterise as ch
 from . import evidence, sim
 from .circuit import Detector
-from .pdk import cores, corner as get_corner
-from .spec import judge, limits, load_spec
+from .pdk import EdtilError, cores, corner as get_corner, pdk_root, tool
+from .spec import judge_record, limits, load_spec, mc_dies, mc_seed, measurable
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -24,9 +24,16 @@ BUILD = ROOT / "build"
 def measure_corner(det: Detector, cname: str, form: str, jobs: int, spec: dict,
                    netlist: str | None, workdir: Path) -> dict:
     c = get_corner(cname)
-    nmc = ch.SWEEPS[form]["mc"]
+    rows = {r["id"]: r for r in spec["rows"]}
+    # the offset Monte Carlo's dies and seed: the spec's (offset_mean and offset_sigma are one run)
+    orow = rows["offset_mean"]
+    if (mc_dies(orow, form), mc_seed(orow, form)) != (mc_dies(rows["offset_sigma"], form),
+                                                       mc_seed(rows["offset_sigma"], form)):
+        raise EdtilError("spec/detector.yaml: offset_mean and offset_sigma come from one Monte Carlo: "
+                         "give them the same mc and seed")
+    nmc, seed = mc_dies(orow, form), mc_seed(orow, form)
     case = spec["reference_input"]["case"]
-    srow = next((r for r in spec["rows"] if r["id"] == "sensitivity"), None)
+    srow = rows.get("sensitivity")
     if srow and cname not in srow.get("corners", {}).get(form, [cname]):
         srow = None          # this form measures the sensitivity at fewer corners (CI time)
     t0 = time.time()
@@ -35,9 +42,9 @@ def measure_corner(det: Detector, cname: str, form: str, jobs: int, spec: dict,
     # the longest single deck (the 5-bit pulse train) queues first on the ngspice slots
     with ThreadPoolExecutor(max_workers=6) as pool:
         f_tr = pool.submit(ch.train, det, c, case, netlist, ch.CASES, workdir / f"train_{cname}")
-        f_sens = (pool.submit(ch.sensitivity, det, c, srow["input"]["case"], srow["mc"][form],
-                              jobs, srow.get("seed", 1), netlist) if srow else None)
-        f_mc = pool.submit(ch.offset_mc, det, c, nmc, jobs, 1, netlist)
+        f_sens = (pool.submit(ch.sensitivity, det, c, srow["input"]["case"], mc_dies(srow, form),
+                              jobs, mc_seed(srow, form), netlist) if srow else None)
+        f_mc = pool.submit(ch.offset_mc, det, c, nmc, jobs, seed, netlist)
         f_rf = pool.submit(ch.rf_gain, det, c, form, jobs, netlist)
         f_win = pool.submit(ch.window, det, c, netlist)
         f_cm = pool.submit(ch.cm_loop, det, c, netlist)
@@ -54,6 +61,7 @@ def measure_corner(det: Detector, cname: str, form: str, jobs: int, spec: dict,
 def run_check(det: Detector, corners: list[str] | None = None, form: str = "short",
               jobs: int | None = None, view: str = "schematic", netlist: str | None = None,
               out_dir: Path | None = None, plots: bool = True) -> dict:
+    pdk_root(), tool("ngspice")               # the kit and the simulator, or one line naming what to fix
     spec = load_spec()
     inputs = evidence.inputs_hash()          # at the start: what the figures are made from
     corners = corners or spec["corners"][form]
@@ -70,7 +78,7 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
         figs = {c: f.result() for c, f in futs.items()}
     rows = []
     for row in spec["rows"]:
-        lo, hi = limits(row, det.units)
+        lo, hi = limits(row, det.units, det.bits)
         only = row.get("corners", {}).get(form)      # a row measured at fewer corners by design
         for c in corners:
             if row["id"] == "area" and c != corners[0]:
@@ -80,10 +88,13 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
             v = figs[c].get(row["id"])
             r = {"row": row["id"], "corner": c if row["id"] != "area" else "-",
                  "value": None if v is None else float(v), "unit": row["unit"],
-                 "min": lo, "max": hi, "pass": v is not None and judge(row, float(v), det.units),
-                 "paper": row.get("paper")}
+                 "min": lo, "max": hi, "paper": row.get("paper")}
             if "mc" in row:                  # the dies and seed this figure was measured with
-                r.update(mc_dies(figs[c], row["id"]))
+                r.update(dies_run(figs[c], row["id"]))
+            r["pass"] = judge_record(row, r, det.units, det.bits, form)
+            note = outside_note(row, v, figs[c])
+            if note:
+                r["note"] = note
             rows.append(r)
     result = {"cell": det.name, "view": view, "form": form, "corners": corners, "inputs": inputs, "rows": rows,
               "details": {c: {k: v for k, v in f.items() if k.startswith("_") and k != "_wave"}
@@ -98,7 +109,19 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
     return result
 
 
-def mc_dies(fig: dict, rid: str) -> dict:
+def outside_note(row: dict, v, fig: dict) -> str | None:
+    """Why a figure has no value inside its row's measurable range (shown in the table)."""
+    if measurable(row, v):
+        return None
+    if row["id"] == "f3db" and fig.get("_rf", {}).get("f3db_outside"):
+        return fig["_rf"]["f3db_outside"]
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return "not measured"
+    span = row.get("measurable")
+    return f"outside what the bench measures ({span[0]:g}-{span[1]:g} {row['unit']})" if span else "no finite figure"
+
+
+def dies_run(fig: dict, rid: str) -> dict:
     """Dies and seed of a Monte Carlo row as simulated (from the bench's own per-die output)."""
     if rid == "sensitivity":
         d = fig.get("_sensitivity", {})
@@ -126,7 +149,8 @@ def table(result: dict) -> str:
              "| row | corner | measured | limit | unit | paper | pass |", "|---|---|---|---|---|---|---|"]
     for r in result["rows"]:
         lim = limit_text(r)
-        lines.append(f"| {r['row']} | {r['corner']} | {fmt(r['value'])} | {lim} | {r['unit']} | "
+        shown = fmt(r["value"]) + (f" ({r['note']})" if r.get("note") else "")
+        lines.append(f"| {r['row']} | {r['corner']} | {shown} | {lim} | {r['unit']} | "
                      f"{r.get('paper') or ''} | {'PASS' if r['pass'] else 'FAIL'} |")
     n_fail = sum(not r["pass"] for r in result["rows"])
     lines.append(f"{len(result['rows']) - n_fail} passed, {n_fail} failed")

@@ -114,7 +114,7 @@ def cmd_size(a) -> int:
     from . import sizing
     from .circuit import SIZES
     study = sizing.run_study(a.study, a.trials, a.jobs or cores(), a.seed, a.storage,
-                             a.units, a.bits, a.form, a.sampler, a.sim_jobs, a.timeout)
+                             a.units, a.bits, a.form, a.sampler, a.sim_jobs, out=Path(a.out))
     front = sizing.pareto(sizing.feasible_trials(study))
     chosen = sizing.choose(front)
     if a.plot:
@@ -267,12 +267,13 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=None, help="worker processes (default: cores)")
     p.add_argument("--seed", type=int, default=None, help="sampler seed (worker k uses seed+k)")
     p.add_argument("--study", default="ed_size", help="study name (default ed_size)")
-    p.add_argument("--storage", default=None, help="Optuna RDB URL (default sqlite under build/sizing/)")
+    p.add_argument("--storage", default=None, help="Optuna RDB URL (default sqlite in --out)")
     p.add_argument("--sampler", choices=["tpe", "nsga2"], default="tpe")
     p.add_argument("--form", choices=["short", "smoke"], default="short",
                    help="trial benches: short (rf at tt, window at tt/ss_hot/ff_cold) or smoke (tests)")
     p.add_argument("--sim-jobs", type=int, default=1, help="ngspice runs per trial (default 1)")
-    p.add_argument("--timeout", type=float, default=900.0, help="seconds per trial before it is failed")
+    p.add_argument("--out", default=str(ROOT / "build" / "sizing"),
+                   help="folder of the study's SQLite storage (unless --storage) and lock file (default build/sizing/)")
     p.add_argument("--plot", default=None, help="write the Pareto-front PNG here")
     p.add_argument("--write", action="store_true", help="write the chosen point into cells/sizes.yaml")
     p.set_defaults(fn=cmd_size)

@@ -97,11 +97,11 @@ def post_check(units: int, bits: int, out_root: Path = BUILD, jobs: int = 1) -> 
     spec = {r["id"]: r for r in load_spec()["rows"]}
     rows = []
     for rid in POST_ROWS:
-        lo, hi = limits(spec[rid], det.units)
+        lo, hi = limits(spec[rid], det.units, det.bits)
         v = figs.get(rid)
         rows.append({"row": rid, "corner": "tt" if rid != "area" else "-", "value": v, "unit": spec[rid]["unit"],
-                     "min": lo, "max": hi, "pass": v is not None and judge(spec[rid], float(v), det.units)})
-    lo, hi = limits(spec["offset_mean"], det.units)
+                     "min": lo, "max": hi, "pass": judge(spec[rid], v, det.units, det.bits)})
+    lo, hi = limits(spec["offset_mean"], det.units, det.bits)
     rows.append({"row": "offset_nominal", "corner": "tt", "value": abs(figs["offset_nominal"]), "unit": "mV",
                  "min": None, "max": hi, "pass": abs(figs["offset_nominal"]) <= hi})
     code = operating_code(det)
@@ -111,7 +111,7 @@ def post_check(units: int, bits: int, out_root: Path = BUILD, jobs: int = 1) -> 
            "lvs": bool(lay["lvs"]["pass"]), "clock_balance_fF": pex.clock_balance(text, det),
            "drc_run": {k: v for k, v in lay["drc"].items() if k != "reports"},
            "lvs_run": {k: lay["lvs"].get(k) for k in ("match", "pass", "fingers")},
-           "views": facts.get("views", {}), "extraction": pex.MODE,
+           "views": facts.get("views", {}), "extraction": pex.mode(),
            "inputs": inputs, "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
            "seconds": round(time.time() - t0)}
     merge_results(d, family=out)

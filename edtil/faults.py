@@ -91,7 +91,8 @@ def plant_spacing(gds: Path, cell: str, out: Path) -> dict:
 
 def copy_views(src_dir: Path, cell: str, dst_dir: Path) -> None:
     dst_dir.mkdir(parents=True, exist_ok=True)
-    for ext in ("gds", "cdl"):
+    # the SPICE netlist too: LVS holds the schematic's port order against its .subckt line
+    for ext in ("gds", "cdl", "spice"):
         shutil.copy(src_dir / f"{cell}.{ext}", dst_dir / f"{cell}.{ext}")
 
 

@@ -1,4 +1,4 @@
-"""The IHP SG13G2 kit in one place: paths, model sections, corners."""
+"""The IHP SG13G2 kit in one place: paths and tools; the corners as the specification defines them."""
 from __future__ import annotations
 
 import os
@@ -19,9 +19,17 @@ def cores() -> int:
         return os.cpu_count() or 2
 
 
+KIT = "ihp-sg13g2"
+
+
 def pdk_root() -> Path:
+    """The folder holding the kit. edtil is written for one kit, IHP SG13G2: a PDK naming
+    another fails here with one line, as does a PDK_ROOT without the kit."""
+    name = os.environ.get("PDK", KIT)
+    if name != KIT:
+        raise EdtilError(f"PDK={name}: edtil draws and simulates on the {KIT} kit only: set PDK={KIT}")
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    kit = root / "ihp-sg13g2"
+    kit = root / KIT
     if not (kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file():
         raise EdtilError(f"IHP SG13G2 kit not found under {kit}: set PDK_ROOT to the folder holding ihp-sg13g2")
     return root
@@ -48,32 +56,46 @@ def tool(name: str) -> str:
 
 @dataclass(frozen=True)
 class Corner:
-    """A process/voltage/temperature corner, named by the kit's library sections."""
+    """A process/voltage/temperature corner as spec/detector.yaml defines it (conditions.corners):
+    the kit's library section of each model file, the temperature and the supply."""
     name: str
     mos: str
     hbt: str
     cap: str
+    res: str
     temp: float
-    vdd_scale: float
+    vdd: float
+    files: tuple = ("cornerMOSlv.lib", "cornerHBT.lib", "cornerCAP.lib", "cornerRES.lib")
+    suffix: tuple = ("_mismatch", "_mismatch")
 
     def libs(self, mismatch: bool = False) -> list[tuple[str, str]]:
-        mos = self.mos + ("_mismatch" if mismatch else "")
-        hbt = self.hbt + ("_mismatch" if mismatch else "")
-        return [("cornerMOSlv.lib", mos), ("cornerHBT.lib", hbt),
-                ("cornerCAP.lib", self.cap), ("cornerRES.lib", "res_typ")]
+        """(file, section) of the four model files; a Monte Carlo die takes the MOS and HBT
+        sections with the spec's mismatch suffix."""
+        mos = self.mos + (self.suffix[0] if mismatch else "")
+        hbt = self.hbt + (self.suffix[1] if mismatch else "")
+        return list(zip(self.files, (mos, hbt, self.cap, self.res)))
 
 
-CORNERS: dict[str, Corner] = {
-    "tt": Corner("tt", "mos_tt", "hbt_typ", "cap_typ", 27.0, 1.0),
-    "ss_hot": Corner("ss_hot", "mos_ss", "hbt_wcs", "cap_wcs", 125.0, 0.9),
-    "ff_cold": Corner("ff_cold", "mos_ff", "hbt_bcs", "cap_bcs", -40.0, 1.1),
-    "sf": Corner("sf", "mos_sf", "hbt_typ", "cap_typ", 27.0, 1.0),
-    "fs": Corner("fs", "mos_fs", "hbt_typ", "cap_typ", 27.0, 1.0),
-}
+def corners() -> dict[str, Corner]:
+    """Every corner of the specification (spec/detector.yaml, conditions.corners)."""
+    from .spec import conditions
+    cond = conditions()
+    lib = cond["libraries"]
+    suf = cond.get("mismatch_suffix", {})
+    out = {}
+    for name, c in cond["corners"].items():
+        try:
+            out[name] = Corner(name, c["mos"], c["hbt"], c["cap"], c["res"], float(c["temp"]), float(c["vdd"]),
+                               (lib["mos"], lib["hbt"], lib["cap"], lib["res"]),
+                               (suf.get("mos", ""), suf.get("hbt", "")))
+        except KeyError as exc:
+            raise EdtilError(f"spec/detector.yaml: corner '{name}' lacks {exc.args[0]} under conditions.corners") from None
+    return out
 
 
 def corner(name: str) -> Corner:
+    cs = corners()
     try:
-        return CORNERS[name]
+        return cs[name]
     except KeyError:
-        raise EdtilError(f"unknown corner '{name}': choose one of {', '.join(CORNERS)}") from None
+        raise EdtilError(f"unknown corner '{name}': choose one of {', '.join(cs)}") from None

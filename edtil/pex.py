@@ -17,9 +17,34 @@ from .pdk import EdtilError, kit
 ROOT = Path(__file__).resolve().parent.parent
 KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
 
-# what the extracted view is made with, recorded in every sign-off report (the unmet list holds
-# a view with wire resistance as not built while `wire_resistance` is False)
-MODE = {"tool": "kpex", "dimension": "2.5D", "mode": "CC", "wire_resistance": False}
+
+
+def mode() -> dict:
+    """What the extracted view is made with: the spec's conditions.extraction (tool, engine, mode,
+    blackbox, RC corners, wire resistance), recorded in every sign-off report (the unmet list
+    holds a view with wire resistance, and the RC corners other than nominal, as not built)."""
+    from .spec import conditions
+    x = dict(conditions()["extraction"])
+    if x.get("tool") != "kpex" or x.get("engine") != "2.5D" or x.get("mode") not in ("CC", "RC", "R"):
+        raise EdtilError(f"spec/detector.yaml conditions.extraction {x}: edtil extracts with kpex's 2.5D "
+                         "engine in mode CC, RC or R")
+    if list(x.get("rc_corners") or []) != ["nominal"]:
+        raise EdtilError(f"spec/detector.yaml conditions.extraction rc_corners {x.get('rc_corners')}: kpex's "
+                         "ihp-sg13g2 technology holds one (nominal) RC corner")
+    if bool(x.get("wire_resistance")) != (x["mode"] != "CC"):
+        raise EdtilError("spec/detector.yaml conditions.extraction: wire_resistance must be true exactly "
+                         "for mode RC or R")
+    x["dimension"] = x["engine"]
+    return x
+
+
+def command(det: Detector, gds: Path, cdl: Path, out: Path, threads: int) -> list[str]:
+    """The kpex command line of an extraction, from the spec's conditions.extraction."""
+    m = mode()
+    return [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
+            "--cell", det.name, f"--{m['engine']}", "--mode", m["mode"],
+            "--blackbox", "true" if m["blackbox"] else "false",
+            "--threads", str(threads), "--out-dir", str(out)]
 
 CONTENT = ("devices as drawn (kit LVS extraction: MOS W/L/AS/AD/PS/PD, npn13G2, cap_cmim, rppd, "
            "rhigh) + wiring capacitance to ground and net-to-net coupling (kpex 2.5D, CC mode); "
@@ -47,9 +72,7 @@ def extract(det: Detector, cell_dir: Path, threads: int = 2) -> Path:
     env["PDK_ROOT"] = str(kit().parent)
     env["PDK"] = "ihp-sg13g2"
     env["KLAYOUT_PATH"] = str(kit() / "libs.tech" / "klayout")
-    cmd = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
-           "--cell", det.name, f"--{MODE['dimension']}", "--mode", MODE["mode"], "--blackbox", "true",
-           "--threads", str(threads), "--out-dir", str(out)]
+    cmd = command(det, gds, cdl, out, threads)
     t0 = time.time()
     r = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=3600)
     (cell_dir / "pex.log").write_text(r.stdout + r.stderr)

@@ -11,7 +11,7 @@ from pathlib import Path
 from .check import fmt, limit_text
 from .circuit import Detector
 from .evidence import inputs_hash
-from .spec import load_spec
+from .spec import load_spec, mc_dies, mc_seed
 
 ROOT = Path(__file__).resolve().parent.parent
 FAMILY_REPORTS = ROOT / "docs" / "signoff" / "family"
@@ -27,7 +27,7 @@ def write_summary(det: Detector, data: dict, path: Path) -> Path:
     post = {(r["row"], r["corner"]): r for r in data.get("pex", {}).get("rows", [])}
     v = data.get("verdict", {})
     form = so.get("form", "long")
-    mc = [f"{r['id']} {r['mc'][form]} dies (seed {r.get('seed', 1)})" for r in spec["rows"] if "mc" in r]
+    mc = [f"{r['id']} {mc_dies(r, form)} dies (seed {mc_seed(r, form)})" for r in spec["rows"] if "mc" in r]
     L = [f"# Sign-off of {det.name} ({form} form)", "",
          f"Written by `edtil signoff` (`make signoff UNITS={det.units} BITS={det.bits}`) on {so.get('date')}; "
          f"do not edit. Inputs digest `{so.get('inputs')}` (edtil.evidence.SOURCES: sizes, spec, benches, "
@@ -37,7 +37,7 @@ def write_summary(det: Detector, data: dict, path: Path) -> Path:
          f"**Verdict: {'PASS' if v.get('pass') else 'FAIL'}** — "
          + ", ".join(f"{k} {'pass' if ok else 'FAIL'}" for k, ok in v.get("parts", {}).items()) + ".", "",
          f"Corners: schematic {', '.join(so.get('corners', []))}; post-layout {', '.join(so.get('pex_corners', []))} "
-         f"(conditions per corner in edtil/pdk.py). Monte Carlo: " + "; ".join(mc)
+         f"(conditions per corner in spec/detector.yaml, conditions.corners). Monte Carlo: " + "; ".join(mc)
          + f" (sensitivity at {', '.join(next(r for r in spec['rows'] if r['id'] == 'sensitivity').get('corners', {}).get(form, so.get('corners', [])))}).",
          "", f"DRC (kit deck, density off): {data.get('drc', {}).get('errors')} violation(s); "
          f"LVS (kit deck, deep): {'match' if data.get('lvs', {}).get('pass') else 'NOT CLEAN'}; "
@@ -61,7 +61,7 @@ def write_summary(det: Detector, data: dict, path: Path) -> Path:
     keep["kind"] = "signoff"
     keep["lvs"] = {k: data.get("lvs", {}).get(k) for k in ("match", "pass", "fingers")}
     keep["rows"] = {"schematic": data.get("rows", []), "pex": data.get("pex", {}).get("rows", [])}
-    keep["mc"] = {r["id"]: {"dies": r["mc"][form], "seed": r.get("seed", 1)} for r in spec["rows"] if "mc" in r}
+    keep["mc"] = {r["id"]: {"dies": mc_dies(r, form), "seed": mc_seed(r, form)} for r in spec["rows"] if "mc" in r}
     keep["extraction"] = data.get("pex", {}).get("mode")
     keep["offset_nominal_mV"] = data.get("pex", {}).get("offset_nominal_mV")
     jtmp = path.with_suffix(".json.tmp")

@@ -23,7 +23,7 @@ from .circuit import Detector, build
 from .datasheet import layout_png, write_datasheet
 from .netlist import spice
 from .pdk import corner as get_corner, cores
-from .spec import judge, load_spec
+from .spec import judge, judge_record, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 DOCS = ROOT / "docs" / "signoff"
@@ -41,7 +41,7 @@ def _table_stage(det: Detector, view: str, text: str, form: str, corners: list[s
         res = rec["result"]
         # the verdicts follow the spec as it is now (the spec is one of the inputs: unchanged)
         for r in res["rows"]:
-            r["pass"] = r["value"] is not None and judge(_spec_row(r["row"]), float(r["value"]), det.units)
+            r["pass"] = judge_record(_spec_row(r["row"]), r, det.units, det.bits, form)
         out_dir.mkdir(parents=True, exist_ok=True)
         (out_dir / "results.json").write_text(json.dumps(res, indent=1, default=float))
         return res
@@ -147,14 +147,14 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
     for r in post["rows"]:               # the layout's bounding box replaces the estimate
         if r["row"] == "area" and facts.get("area_um2"):
             r["value"] = facts["area_um2"]
-            r["pass"] = judge(_spec_row("area"), r["value"], det.units)
+            r["pass"] = judge(_spec_row("area"), r["value"], det.units, det.bits)
     print(table(post), flush=True)
     with sim.progress(f"{det.name} nominal offset of the extracted view", pex_corners), \
             ThreadPoolExecutor(max_workers=len(pex_corners)) as pool:
         sysoff = dict(zip(pex_corners, pool.map(
             lambda c: ch.offset_nominal(det, get_corner(c), netlist=text)["offset_nominal"], pex_corners)))
     merge_results(d, pex={"rows": post["rows"], "corners": post["corners"], "form": form,
-                          "content": pex.CONTENT, "mode": pex.MODE, "netlist": str(nl),
+                          "content": pex.CONTENT, "mode": pex.mode(), "netlist": str(nl),
                           "clock_balance_fF": pex.clock_balance(text, det),
                           "offset_nominal_mV": sysoff})
     stages["pex_table"] = round(time.time() - t1)

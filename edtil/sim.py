@@ -134,13 +134,29 @@ def _env() -> dict[str, str]:
     return env
 
 
+# whether run_deck holds ngspice to its wall-clock `timeout` in this process (no_wall_clock_limit)
+_WALL_CLOCK = True
+
+
+def no_wall_clock_limit() -> None:
+    """From now on in this process, every ngspice run ends only when ngspice ends, whatever
+    timeout its caller passes: each deck is bounded by itself (a transient of fixed stop time and
+    maximum step, an AC sweep of fixed points, ngspice's own step and iteration limits). Called
+    by a sizing trial's child process (edtil.sizing), whose trials are bounded by count only."""
+    global _WALL_CLOCK
+    _WALL_CLOCK = False
+
+
 def run_deck(deck: str, name: str = "deck", workdir: Path | None = None,
-             timeout: float = 600.0, keep: bool = False) -> SimResult:
-    """Run one ngspice deck in batch mode and parse its RESULT lines.
+             timeout: float | None = 600.0, keep: bool = False) -> SimResult:
+    """Run one ngspice deck in batch mode and parse its RESULT lines. `timeout` in seconds;
+    None (or after no_wall_clock_limit()): no wall-clock limit (the run ends when ngspice ends).
 
     Raises SimulationError with a one-line message on a failed or non-converging run.
     """
     ngspice = tool("ngspice")
+    if not _WALL_CLOCK:
+        timeout = None
     own = workdir is None
     wd = Path(tempfile.mkdtemp(prefix=f"edtil_{name}_")) if own else Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
@@ -196,7 +212,7 @@ def _before_end(deck: str, line: str) -> str:
     return re.sub(r"^\.end\s*$", line + "\n.end", deck, count=1, flags=re.M)
 
 
-def _retry_plan(deck: str, first: str, name: str, wd: Path, timeout: float):
+def _retry_plan(deck: str, first: str, name: str, wd: Path, timeout: float | None):
     """How a failed deck is run once more, as (name suffix, deck, why), or None. Each way is
     taken at most once per deck; what a retry changes is said in SimResult.retried.
 
@@ -219,7 +235,7 @@ def _retry_plan(deck: str, first: str, name: str, wd: Path, timeout: float):
     return None
 
 
-def _with_op_nodesets(deck: str, name: str, wd: Path, timeout: float) -> str:
+def _with_op_nodesets(deck: str, name: str, wd: Path, timeout: float | None) -> str:
     """The deck with `.nodeset` lines holding every named node's voltage from an `op` of the same
     circuit (its control block replaced by `op`); the deck unchanged if that op fails too."""
     # (the marker keeps a failing op from being retried this way in turn)
@@ -237,7 +253,7 @@ def _with_op_nodesets(deck: str, name: str, wd: Path, timeout: float) -> str:
                   count=1, flags=re.M)
 
 
-def run_many(decks: list[tuple[str, str]], jobs: int | None = None, timeout: float = 600.0,
+def run_many(decks: list[tuple[str, str]], jobs: int | None = None, timeout: float | None = 600.0,
              workroot: Path | None = None) -> list[SimResult | SimulationError]:
     """Run several (name, deck) pairs in parallel (at most `jobs` at once here, and never more
     than the process-wide slots of set_slots); a failed run is returned as its error."""

@@ -17,13 +17,17 @@ the area estimate, and reports
 The offset Monte Carlo and the pulse-train rows are not part of a trial (they take minutes
 each); the chosen point is held against the whole table with `edtil check` afterwards.
 
-Trials run in worker processes on one Optuna storage (SQLite under build/sizing/ by default,
-any RDB URL with --storage). Each worker asks for a trial under a file lock (so a study
-stops at exactly --trials on one machine), runs the benches in a child process (its own
-process group, killed on time-out) and tells the result. A trial whose ngspice fails or times
-out is told FAIL with the reason in the user attribute `fail_reason`; a worker that dies
-leaves its trial RUNNING without heartbeat, and the next run fails it as stale and re-queues
-its parameters (RetryHeartbeatStaleTrialCallback), so no trial is lost.
+Trials run in worker processes on one Optuna storage (SQLite in the output folder, build/sizing/
+by default or --out, or any RDB URL with --storage). Each worker asks for a trial under a file
+lock in the output folder (so a study stops at exactly --trials on one machine), runs the
+benches in a child process (its own process group, killed when the worker is interrupted) and
+tells the result. A trial has no wall-clock limit: it ends when its simulations end, each bounded
+by its deck (a transient of fixed stop time and maximum step, an AC sweep of fixed points,
+ngspice's own step and iteration limits); its ngspice runs are called with timeout=None. A trial
+whose ngspice fails, or whose child process dies before it sends a result, is told FAIL with
+the reason in the user attribute `fail_reason`; a worker that dies leaves its trial RUNNING
+without heartbeat, and the next run fails it as stale and re-queues its parameters
+(RetryHeartbeatStaleTrialCallback), so no trial is lost.
 """
 from __future__ import annotations
 
@@ -69,9 +73,10 @@ WINDOW_ROWS = ("droop", "dump_time", "i_int", "i_idle", "hbt_vce_max", "hbt_vce_
 RF_ROWS = ("conversion_gain", "eq4_fit_error", "f3db")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 RF_CORNERS = ("tt", "ss_hot", "ff_cold")
-# "smoke": a reduced trial for the test suite (rf at 3 GHz and the 0.5 GHz reference only,
-# window at tt only): exercises the study's machinery, not the design
-SMOKE_SWEEP = {"fit_f": [3e9], "amps": [0.0, 0.1], "bw_f": [0.5e9], "mc": 0}
+# "smoke": a reduced trial for the test suite (rf at 3 GHz, the 0.5 GHz reference and 30 GHz,
+# so that the -3 dB point lies inside the sweep, which edtil.characterise.rf_gain needs for a
+# finite f3db; window at tt only): exercises the study's machinery, not the design
+SMOKE_SWEEP = {"fit_f": [3e9], "amps": [0.0, 0.1], "bw_f": [0.5e9, 30e9], "bw_amp": 0.1, "mc": 0}
 
 
 def _log(msg: str) -> None:
@@ -157,14 +162,14 @@ LAYOUT_RETENTION = {"f3db@tt": 0.82, "f3db@ss_hot": 0.763, "f3db@ff_cold": 0.787
                     "conversion_gain@ff_cold": 0.964}
 
 
-def constraints(figs: dict, units: int) -> dict[str, float]:
+def constraints(figs: dict, units: int, bits: int) -> dict[str, float]:
     """{'<row>@<corner>:max|min': (value - limit)/|limit|} per limit of the spec rows the trial
     measures, the schematic figure scaled by LAYOUT_RETENTION where the layout is known to cost
     it; <= 0 is feasible."""
     from .spec import limits, load_spec
     out = {}
     for row in load_spec()["rows"]:
-        lo, hi = limits(row, units)
+        lo, hi = limits(row, units, bits)
         keys = ["area"] if row["id"] == "area" else [k for k in figs if k.split("@")[0] == row["id"]]
         for k in keys:
             v = figs[k]
@@ -198,8 +203,10 @@ def objectives(figs: dict) -> list[float]:
 
 
 def _child(conn, sizes, units, bits, form, sim_jobs):
-    os.setpgrp()   # own process group: ngspice runs die with it on a time-out
+    os.setpgrp()   # own process group: ngspice runs die with it when the worker is interrupted
     try:
+        from . import sim
+        sim.no_wall_clock_limit()     # this process lives for one trial: bounded by its decks only
         conn.send(("ok", evaluate(sizes, units, bits, form, sim_jobs)))
     except BaseException as exc:   # noqa: BLE001 - the reason travels back to the worker
         conn.send(("err", f"{type(exc).__name__}: {exc}"))
@@ -219,8 +226,10 @@ def _kill_child():
             pass
 
 
-def run_trial(sizes, units, bits, form, sim_jobs, timeout) -> tuple[str, object]:
-    """Evaluate in a child process; ('ok', figs) or ('err'|'timeout', reason)."""
+def run_trial(sizes, units, bits, form, sim_jobs) -> tuple[str, object]:
+    """Evaluate in a child process; ('ok', figs) or ('err', reason). There is no wall-clock
+    limit: the call returns when the child sends its result, or with 'err' when the pipe
+    closes without one (the child died)."""
     ctx = mp.get_context("spawn")
     recv, send = ctx.Pipe(duplex=False)
     p = ctx.Process(target=_child, args=(send, sizes, units, bits, form, sim_jobs))
@@ -228,18 +237,13 @@ def run_trial(sizes, units, bits, form, sim_jobs, timeout) -> tuple[str, object]
     _CHILD["pid"] = p.pid
     send.close()
     try:
-        if recv.poll(timeout):
-            try:
-                status, payload = recv.recv()
-            except EOFError:
-                status, payload = "err", f"trial process died (exit {p.exitcode})"
-        else:
-            _kill_child()
-            status, payload = "timeout", f"trial timed out after {timeout:.0f} s"
-        p.join(10)
-        if p.is_alive():
-            _kill_child()
+        try:
+            status, payload = recv.recv()
+        except EOFError:
+            _kill_child()          # ngspice runs the dead child may have left in its group
             p.join()
+            status, payload = "err", f"trial process died (exit {p.exitcode})"
+        p.join()
         return status, payload
     finally:
         _CHILD["pid"] = None
@@ -247,11 +251,12 @@ def run_trial(sizes, units, bits, form, sim_jobs, timeout) -> tuple[str, object]
 
 
 # ---- storage, study ---------------------------------------------------------------------------
-def storage_url(study_name: str, storage: str | None) -> str:
+def storage_url(study_name: str, storage: str | None, out: Path = SIZING) -> str:
     if storage:
         return storage
-    SIZING.mkdir(parents=True, exist_ok=True)
-    return f"sqlite:///{SIZING / (study_name + '.db')}"
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    return f"sqlite:///{out / (study_name + '.db')}"
 
 
 def make_storage(url: str, heartbeat: int = 10, grace: int = 40):
@@ -360,14 +365,14 @@ def worker(cfg: dict, index: int) -> None:
         hb.start()
         t0 = time.time()
         sizes = apply_params(base, trial.params)
-        status, payload = run_trial(sizes, cfg["units"], cfg["bits"], cfg["form"], cfg["sim_jobs"], cfg["timeout"])
+        status, payload = run_trial(sizes, cfg["units"], cfg["bits"], cfg["form"], cfg["sim_jobs"])
         stop.set()
         trial.set_user_attr("wall_s", round(time.time() - t0, 2))
         trial.set_user_attr("worker", index)
         if status == "ok":
             figs = payload
             trial.set_user_attr("figures", figs)
-            cons = constraints(figs, cfg["units"])
+            cons = constraints(figs, cfg["units"], cfg["bits"])
             for key, val in cons.items():
                 trial.set_constraint(key, val)
             worst = max(cons, key=cons.get)
@@ -395,13 +400,13 @@ def worker(cfg: dict, index: int) -> None:
 # ---- results ------------------------------------------------------------------------------------
 def feasible_trials(study) -> list:
     from optuna.trial import TrialState
-    units = study.user_attrs.get("units", 2)
+    units, bits = study.user_attrs.get("units", 2), study.user_attrs.get("bits", 4)
 
     def ok(t):
         # recomputed from the stored figures, so the rule in force here decides (a trial told
         # under an older constraint set is judged by the current one)
         figs = t.user_attrs.get("figures")
-        cons = constraints(figs, units) if figs else t.constraints
+        cons = constraints(figs, units, bits) if figs else t.constraints
         return bool(cons) and max(cons.values()) <= 0
     return [t for t in study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)) if ok(t)]
 
@@ -532,14 +537,17 @@ def write_sizes(path: Path, params: dict, provenance: str) -> None:
 # ---- the command -----------------------------------------------------------------------------------
 def run_study(study_name: str, trials: int, jobs: int, seed: int | None, storage: str | None = None,
               units: int = 2, bits: int = 4, form: str = "short", sampler: str = "tpe",
-              sim_jobs: int = 1, timeout: float = 900.0, sizes_path: Path | None = None,
-              progress_every: float = 30.0, enqueue_current: bool = True):
-    """Run (or continue) the study until it holds `trials` finished trials; returns the study."""
+              sim_jobs: int = 1, sizes_path: Path | None = None,
+              progress_every: float = 30.0, enqueue_current: bool = True, out: Path | None = None):
+    """Run (or continue) the study until it holds `trials` finished trials; returns the study.
+    `out`: the folder of the SQLite storage (unless `storage` is given) and of the study's lock
+    file (default build/sizing/)."""
     from .circuit import SIZES, check_size, load_sizes
     units, bits = check_size(units, bits)
     if trials < 1 or jobs < 1:
         raise EdtilError("--trials and --jobs must be at least 1")
-    url = storage_url(study_name, storage)
+    out = Path(out) if out is not None else SIZING
+    url = storage_url(study_name, storage, out)
     sizes_path = Path(sizes_path or SIZES)
     study = open_study(study_name, url, sampler, seed)
     if enqueue_current and not study.get_trials(deepcopy=False):
@@ -552,9 +560,9 @@ def run_study(study_name: str, trials: int, jobs: int, seed: int | None, storage
         study.set_user_attr(k, v)
     if seed is not None:
         study.set_user_attr("seed", seed)
-    lock = SIZING / f"{re.sub(r'[^A-Za-z0-9_.-]', '_', study_name)}.lock"
+    lock = out / f"{re.sub(r'[^A-Za-z0-9_.-]', '_', study_name)}.lock"
     cfg = {"study": study_name, "url": url, "trials": trials, "seed": seed, "sampler": sampler,
-           "units": units, "bits": bits, "form": form, "sim_jobs": sim_jobs, "timeout": timeout,
+           "units": units, "bits": bits, "form": form, "sim_jobs": sim_jobs,
            "sizes": str(sizes_path), "lock": str(lock)}
     ctx = mp.get_context("spawn")
     t0 = time.time()

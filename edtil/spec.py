@@ -1,7 +1,14 @@
-"""The specification table (spec/detector.yaml): load it and hold figures against it."""
+"""The specification table (spec/detector.yaml): load it and hold figures against it.
+
+`judge` is the one verdict on a figure: the checker (edtil.check), the sign-off, the family
+flow, the sizer and the unmet list all call it; tests/test_gates.py holds every row at its
+limits through it."""
 from __future__ import annotations
 
+import ast
 import math
+import numbers
+import operator
 from pathlib import Path
 
 import yaml
@@ -18,15 +25,130 @@ def load_spec(path: Path | None = None) -> dict:
     return yaml.safe_load(path.read_text())
 
 
-def limits(row: dict, units: int) -> tuple[float | None, float | None]:
-    k = units / 2 if row.get("scale") == "units" else 1.0
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+        ast.Pow: operator.pow}
+
+
+def _formula(text: str, names: dict) -> float:
+    """Value of a per-size formula of the spec (numbers, units, bits, + - * / **, brackets)."""
+    def ev(n):
+        if isinstance(n, ast.Expression):
+            return ev(n.body)
+        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
+            return n.value
+        if isinstance(n, ast.Name):
+            if names.get(n.id) is None:
+                raise EdtilError(f"spec formula '{text}': {n.id} unknown here (give units and bits)")
+            return names[n.id]
+        if isinstance(n, ast.BinOp) and type(n.op) in _OPS:
+            return _OPS[type(n.op)](ev(n.left), ev(n.right))
+        raise EdtilError(f"spec formula '{text}': only numbers, units, bits and + - * / ** are allowed")
+    try:
+        tree = ast.parse(str(text), mode="eval")
+    except SyntaxError:
+        raise EdtilError(f"spec formula '{text}' does not parse") from None
+    return float(ev(tree))
+
+
+def scale(row: dict, units: int, bits: int | None = None) -> float:
+    """The factor a row's limits take for a size: 1, units/2 (`scale: units`) or the row's formula."""
+    s = row.get("scale")
+    if s is None:
+        return 1.0
+    if s == "units":
+        return units / 2
+    return _formula(s, {"units": units, "bits": bits})
+
+
+def limits(row: dict, units: int, bits: int | None = None) -> tuple[float | None, float | None]:
+    k = scale(row, units, bits)
     lo = row.get("min")
     hi = row.get("max")
     return (None if lo is None else lo * k, None if hi is None else hi * k)
 
 
-def judge(row: dict, value: float, units: int) -> bool:
-    lo, hi = limits(row, units)
-    if value is None or (isinstance(value, float) and math.isnan(value)):
+def measurable(row: dict, value) -> bool:
+    """False for a figure that is not a number, or outside the range the row's bench measures."""
+    if not isinstance(value, numbers.Real) or isinstance(value, bool):
+        return False          # None, text, a flag: no figure
+    v = float(value)
+    if math.isnan(v) or math.isinf(v):
         return False
-    return (lo is None or value >= lo) and (hi is None or value <= hi)
+    span = row.get("measurable")
+    return span is None or span[0] <= v <= span[1]
+
+
+def judge(row: dict, value, units: int, bits: int | None = None) -> bool:
+    """Pass/fail of one figure against its row at a size: None, NaN, infinity and a figure
+    outside the row's measurable range fail; then min <= value <= max (the sides it has)."""
+    if not measurable(row, value):
+        return False
+    lo, hi = limits(row, units, bits)
+    v = float(value)
+    return (lo is None or v >= lo) and (hi is None or v <= hi)
+
+
+def yield_pct(passed: int, dies: int) -> float:
+    """A share of dies in percent, 100*passed/dies (exact where it is a whole number: 198 of
+    200 is 99.0, not 98.99999)."""
+    if dies <= 0:
+        raise EdtilError("a yield over no dies has no figure")
+    return 100 * int(passed) / int(dies)
+
+
+def dies_ok(row: dict, form: str, dies) -> bool:
+    """A Monte Carlo row's figure counts only when measured over at least the spec's dies of
+    the form (a run that lost a die, or ran fewer, fails)."""
+    want = (row.get("mc") or {}).get(form)
+    return want is not None and isinstance(dies, int) and dies >= want
+
+
+def mc_seed(row: dict, form: str) -> int:
+    """The seed of a Monte Carlo row in a form (spec: `seed: {short: .., long: ..}`)."""
+    s = row.get("seed")
+    if not isinstance(s, dict) or form not in s:
+        raise EdtilError(f"spec row {row.get('id')}: no Monte Carlo seed for the {form} form")
+    return int(s[form])
+
+
+def mc_dies(row: dict, form: str) -> int:
+    m = row.get("mc")
+    if not isinstance(m, dict) or form not in m:
+        raise EdtilError(f"spec row {row.get('id')}: no Monte Carlo die count for the {form} form")
+    return int(m[form])
+
+
+def conditions(spec: dict | None = None) -> dict:
+    spec = spec or load_spec()
+    try:
+        return spec["conditions"]
+    except KeyError:
+        raise EdtilError("spec/detector.yaml has no `conditions` section (corners, sweeps, extraction)") from None
+
+
+def sweep(form: str, spec: dict | None = None) -> dict:
+    """The RF bench's sweep of a form in SI units: fit_f, amps, bw_f (Hz, V) and bw_amp."""
+    sw = conditions(spec).get("sweeps", {}).get(form)
+    if sw is None:
+        raise EdtilError(f"spec/detector.yaml: no RF sweep for the '{form}' form under conditions.sweeps")
+    return {"fit_f": [f * 1e9 for f in sw["fit_GHz"]], "amps": [float(a) for a in sw["amp_V"]],
+            "bw_f": [f * 1e9 for f in sw["bw_GHz"]], "bw_amp": float(sw["bw_amp_V"])}
+
+
+def size_of(cell: str) -> tuple[int, int]:
+    """(units, bits) of a detector named ed_u<units>_b<bits>."""
+    import re
+    m = re.match(r"^ed_u(\d+)_b(\d+)$", cell)
+    if not m:
+        raise EdtilError(f"'{cell}' is not a detector name of the form ed_u<units>_b<bits>")
+    return int(m.group(1)), int(m.group(2))
+
+
+def judge_record(row: dict, record: dict, units: int, bits: int, form: str | None) -> bool:
+    """The verdict of one row of a table as written (value, and for a Monte Carlo row the dies
+    it was measured over): judge() on the value and, for a Monte Carlo row, at least the spec's
+    dies of the form (dies_ok)."""
+    ok = judge(row, record.get("value"), units, bits)
+    if "mc" in row:
+        ok = ok and form is not None and dies_ok(row, form, record.get("dies"))
+    return bool(ok)

@@ -151,14 +151,17 @@ def _spec_rows(spec: dict) -> dict:
     return {r["id"]: r for r in spec.get("rows", [])}
 
 
-def _units(cell: str) -> int:
+def _size(cell: str) -> tuple[int, int]:
     m = re.match(r"^ed_u(\d+)_b(\d+)$", cell)
-    return int(m.group(1)) if m else 2
+    return (int(m.group(1)), int(m.group(2))) if m else (2, 4)
 
 
-def _judge(spec_rows: dict, cell: str, r: dict) -> tuple[bool, float | None, float | None]:
-    """The row's verdict against the specification as it is (a fresh report was made from the same
-    specification); a figure that is not a row of the specification keeps its recorded limits."""
+def _judge(spec_rows: dict, cell: str, r: dict, form: str | None) -> tuple[bool, float | None, float | None]:
+    """The figure's verdict against the specification as it is (a fresh report was made from the
+    same specification), by the checker's own edtil.spec.judge; a Monte Carlo row's dies are held
+    by the list itself (a row counts as met only from the long form with its dies: _row_items),
+    so that a run short of dies reads 'not measured in the long form', not as a failing figure.
+    A figure that is not a row of the specification keeps its recorded limits."""
     from .spec import judge, limits
     v = r.get("value")
     row = spec_rows.get(r["row"])
@@ -167,8 +170,8 @@ def _judge(spec_rows: dict, cell: str, r: dict) -> tuple[bool, float | None, flo
         ok = v is not None and not (isinstance(v, float) and math.isnan(v)) \
             and (lo is None or v >= lo) and (hi is None or v <= hi)
         return bool(ok), lo, hi
-    lo, hi = limits(row, _units(cell))
-    return (v is not None and judge(row, float(v), _units(cell))), lo, hi
+    lo, hi = limits(row, *_size(cell))
+    return judge(row, v, *_size(cell)), lo, hi
 
 
 def _rows_to_meas(ev: Evidence, spec_rows: dict, cell: str, view: str, rows: list, form: str,
@@ -176,7 +179,7 @@ def _rows_to_meas(ev: Evidence, spec_rows: dict, cell: str, view: str, rows: lis
     for r in rows:
         if not isinstance(r, dict) or "row" not in r or "corner" not in r:
             raise EdtilError(f"{source}: a row without 'row' and 'corner' ({r!r:.80}): write the report again")
-        ok, lo, hi = _judge(spec_rows, cell, r)
+        ok, lo, hi = _judge(spec_rows, cell, r, form)
         v = r.get("value")
         ev.meas.append(Meas(cell, r["row"], view, r["corner"], None if v is None else float(v), ok, lo, hi,
                             r.get("unit", ""), form, r.get("dies"), source))
@@ -188,7 +191,7 @@ def _offset_nominal(ev: Evidence, spec_rows: dict, cell: str, per_corner: dict |
     if not per_corner or "offset_mean" not in spec_rows:
         return
     from .spec import limits
-    _, hi = limits(spec_rows["offset_mean"], _units(cell))
+    _, hi = limits(spec_rows["offset_mean"], *_size(cell))
     for c, v in per_corner.items():
         ok = v is not None and not math.isnan(v) and abs(v) <= hi
         ev.meas.append(Meas(cell, "offset_nominal", "pex", c, None if v is None else abs(float(v)), ok,
@@ -404,7 +407,7 @@ def _row_item(cell, rid, view, corner, ms, fails, row, long_dies, ev) -> Item:
                 f"{limit_text(best.lo, best.hi, best.unit)} ({_where(best)})")
     else:
         from .spec import limits
-        lo, hi = limits(row, _units(cell)) if row else (None, None)
+        lo, hi = limits(row, *_size(cell)) if row else (None, None)
         text = f"{head} not measured ({want}), limit {limit_text(lo, hi, row.get('unit', ''))}"
         if ev.stale.get(cell):
             text += f"; stale: {'; '.join(ev.stale[cell])}"
@@ -512,6 +515,12 @@ def _built_items(ev: Evidence, spec: dict, root: Path) -> list[Item]:
         items.append(Item("e", ("pex", "wire resistance"),
                           f"e post-layout view with wire resistance | not built: {how} "
                           f"(kpex's RC mode aborts on npn13G2)"))
+    rc = list((spec.get("conditions", {}).get("extraction") or {}).get("rc_corners") or [])
+    if not {"cmax", "cmin"} <= set(rc):
+        items.append(Item("e", ("pex", "rc corners"),
+                          f"e post-layout view at the RC corners C max and C min | not built: extracted at "
+                          f"{', '.join(rc) or 'no'} RC corner(s) only (kpex's ihp-sg13g2 technology holds one "
+                          f"set of layer thicknesses and permittivities, no corner option)"))
     return items
 
 

@@ -59,8 +59,18 @@ def drc(gds: Path, cell: str, run_dir: Path, density: bool = False, jobs: int = 
             "seconds": round(time.time() - t0, 1), "reports": [str(d) for d in dbs]}
 
 
-def lvs(gds: Path, cdl: Path, cell: str, run_dir: Path) -> dict:
-    """Kit LVS deck in deep mode; pass only when the log says the netlists match."""
+def lvs(gds: Path, cdl: Path, cell: str, run_dir: Path, ports: list[str] | None = None) -> dict:
+    """Kit LVS deck in deep mode (its strict port mode). Pass ("match") only when the log says
+    the netlists match ("compare") and the ports hold ("pins_ok"), read from the deck's LVS
+    database (run_dir/<cell>.lvsdb):
+      - every port of the schematic's top circuit is paired by the compare with the layout net
+        that carries the same name, and every layout net named like a port is paired with that
+        port's net (a pin label on the wrong net);
+      - the schematic's ports are in the cell's interface order: `ports`, or the `.subckt` line of
+        the simulation netlist beside the CDL (<cell>.spice), whose ports every bench's XDUT line
+        connects by position. The compare cannot see this: the layout has no port order, and the CDL's body
+        connects by name, so two ports swapped in the CDL's .SUBCKT line pass the kit deck.
+    A missing or unreadable database, or no interface order to compare with, fails."""
     deck = kit() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -74,10 +84,88 @@ def lvs(gds: Path, cdl: Path, cell: str, run_dir: Path) -> dict:
     match = bool(re.search(r"Congratulations! Netlists match", log))
     mismatch = bool(re.search(r"ERROR : Netlists don't match|Netlists don't match", log))
     extracted = sorted(run_dir.glob("**/*_extracted.cir"))
-    res = {"match": match and not mismatch, "seconds": round(time.time() - t0, 1),
-           "log": str(run_dir / "lvs.log"),
+    compare = match and not mismatch
+    if ports is None:
+        ports = subckt_ports(cdl.with_suffix(".spice"), cell)
+    dbs = sorted(run_dir.glob(f"**/{cell}.lvsdb")) or sorted(run_dir.glob("**/*.lvsdb"))
+    pins = port_check(dbs[0] if dbs else None, cell, ports)
+    res = {"match": compare and pins["ok"], "compare": compare, "pins_ok": pins["ok"],
+           "pin_problems": pins["problems"], "ports": pins["ports"], "ports_expected": ports,
+           "seconds": round(time.time() - t0, 1),
+           "log": str(run_dir / "lvs.log"), "lvsdb": str(dbs[0]) if dbs else None,
            "extracted": str(extracted[0]) if extracted else None}
     return res
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str] | None:
+    """The port names, in order, of `.subckt <cell>` in a SPICE netlist (continuation lines
+    joined); None when the file or the line is missing."""
+    if not netlist.is_file():
+        return None
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, flags=re.M | re.I)
+    if not m:
+        return None
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def port_check(lvsdb: Path | None, cell: str, ports: list[str] | None) -> dict:
+    """The ports as the kit deck's LVS database pairs them (see lvs()). Returns ok, the problems
+    found and the schematic's port order as the deck read it."""
+    import klayout.db as kdb
+    out = {"ok": False, "problems": [], "ports": None}
+    if lvsdb is None or not lvsdb.is_file():
+        out["problems"].append("no LVS database (.lvsdb) written by the deck")
+        return out
+    db = kdb.LayoutVsSchematic()
+    try:
+        db.read(str(lvsdb))
+    except RuntimeError as exc:
+        out["problems"].append(f"LVS database unreadable: {exc}")
+        return out
+    xref, lay, sch = db.xref(), db.netlist(), db.reference
+    if xref is None or lay is None or sch is None:
+        out["problems"].append(f"LVS database {lvsdb} holds no netlists or cross-reference")
+        return out
+    lc = next((c for c in lay.each_circuit() if c.name.lower() == cell.lower()), None)
+    sc = next((c for c in sch.each_circuit() if c.name.lower() == cell.lower()), None)
+    if lc is None or sc is None:
+        out["problems"].append(f"cell {cell} missing from the {'layout' if lc is None else 'schematic'} "
+                               f"netlist of the LVS database")
+        return out
+
+    def names(net) -> set[str]:
+        return {n.strip().upper() for n in (net.name or "").split(",") if n.strip()}
+
+    sch_ports = [p.name() for p in sc.each_pin()]
+    out["ports"] = sch_ports
+    problems = out["problems"]
+    port_nets = {}
+    for p in sc.each_pin():
+        net = sc.net_for_pin(p)
+        if net is None:
+            problems.append(f"port {p.name()}: no net in the schematic")
+            continue
+        port_nets[p.name().upper()] = net
+        other = xref.other_net_for(net)
+        if other is None:
+            problems.append(f"port {p.name()}: no layout net paired with it")
+        elif p.name().upper() not in names(other):
+            problems.append(f"port {p.name()}: paired with layout net '{other.name}'")
+    for net in lc.each_net():
+        for n in names(net) & set(port_nets):
+            other = xref.other_net_for(net)
+            mine = port_nets[n]
+            if other is None or (other.name, other.cluster_id) != (mine.name, mine.cluster_id):
+                problems.append(f"layout net '{net.name}' named like port {n} is paired with schematic net "
+                                f"'{other.name if other is not None else None}'")
+    if ports is None:
+        problems.append("no interface port order to check the schematic's against (no <cell>.spice beside "
+                        "the CDL and no ports given)")
+    elif [p.upper() for p in sch_ports] != [p.upper() for p in ports]:
+        problems.append(f"schematic port order {' '.join(sch_ports)} is not the interface's {' '.join(ports)}")
+    out["ok"] = not problems
+    return out
 
 
 def drawn_fingers(gds: Path, cell: str) -> dict[str, int]:

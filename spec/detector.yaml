@@ -1,13 +1,43 @@
 # Specification table of the edtil energy detector: the single source of truth.
 # Limits hold for the default detector ed_u2_b4 (2 squarer units, 4-bit bank) at the
 # operating code (all bank bits on); rows marked `scale: units` scale their limits by
-# units/2 for other sizes. Every limit comes from docs/hand_analysis.md (section named in
+# units/2 for other sizes, a row with a formula as `scale` (in units and bits, 1 at ed_u2_b4)
+# by that formula; the other rows hold as written for every size. A row with `measurable`
+# fails a figure outside that range (its bench measures nothing there). Every limit comes from docs/hand_analysis.md (section named in
 # `hand`); `paper` is the figure of "A CMOS Energy-Detector for Impulse-Radio UWB Noncoherent Receivers" (§IV), printed
 # beside for comparison only. Milestone 1 (2026-12-16) set these limits; a limit changes
 # only for a written engineering reason, recorded under `revised`.
-corners:
+corners:                         # the corners each form measures (short: CI, long: sign-off)
   short: [tt, ss_hot, ff_cold]
   long: [tt, ss_hot, ff_cold, sf, fs]
+# The conditions every figure is measured at. The checker reads them from here and nowhere else;
+# tests/test_conditions.py parses the decks it writes and the extraction command against them.
+conditions:
+  # per corner: temperature (degC), supply (V, nominal 1.5 V +-10 %), the kit's library section
+  # of each model file (a Monte Carlo die takes the MOS and HBT sections with `_mismatch`)
+  libraries: {mos: cornerMOSlv.lib, hbt: cornerHBT.lib, cap: cornerCAP.lib, res: cornerRES.lib}
+  mismatch_suffix: {mos: _mismatch, hbt: _mismatch}
+  mc_dies_per_deck: 2
+  corners:
+    tt:      {temp: 27,  vdd: 1.5,  mos: mos_tt, hbt: hbt_typ, cap: cap_typ, res: res_typ}
+    ss_hot:  {temp: 125, vdd: 1.35, mos: mos_ss, hbt: hbt_wcs, cap: cap_wcs, res: res_typ}
+    ff_cold: {temp: -40, vdd: 1.65, mos: mos_ff, hbt: hbt_bcs, cap: cap_bcs, res: res_typ}
+    sf:      {temp: 27,  vdd: 1.5,  mos: mos_sf, hbt: hbt_typ, cap: cap_typ, res: res_typ}
+    fs:      {temp: 27,  vdd: 1.5,  mos: mos_fs, hbt: hbt_typ, cap: cap_typ, res: res_typ}
+  # per form: the RF bench's sweep (benches/rf_gain.cir): eq. (4) fit frequencies x peak
+  # amplitudes, and the -3 dB sweep at bw_amp against its first frequency. A Monte Carlo row's
+  # dies and seed per form are the row's `mc` and `seed`; deck k of a row's Monte Carlo draws
+  # with `setseed seed*1000+k` (mc_dies_per_deck dies per deck), so a seed gives the same dies on any machine.
+  sweeps:
+    short: {fit_GHz: [3, 6.5, 10], amp_V: [0.0, 0.05, 0.1, 0.15], bw_GHz: [0.5, 15, 20, 30], bw_amp_V: 0.1}
+    long: {fit_GHz: [3, 4, 5, 6.5, 8, 10], amp_V: [0.0, 0.025, 0.05, 0.1, 0.15],
+           bw_GHz: [0.5, 1, 2, 12, 15, 20, 25, 30], bw_amp_V: 0.1}
+  # the post-layout view: klayout-pex on the GDS against the CDL, 2.5D engine, coupling
+  # capacitances (mode CC), the kit's MIM caps as devices (blackbox). kpex's ihp-sg13g2
+  # technology holds one set of layer thicknesses and permittivities and takes no RC-corner
+  # option: one RC corner, nominal. No wire resistance (mode RC aborts on npn13G2, kit notes);
+  # the unmet list holds the RC-corner and wire-resistance extractions as not built.
+  extraction: {tool: kpex, engine: 2.5D, mode: CC, blackbox: true, rc_corners: [nominal], wire_resistance: false}
 reference_input:
   case: train_11001_a300m_n40      # tests/cases: 300 mV peak, 40 pulses per '1' bit
   energy_per_bit: 3.0614e-10       # V^2 s, edtil.stimuli.bit_energy(0.3, 40)
@@ -30,10 +60,13 @@ rows:
     name: -3 dB frequency of the average output current (vs 0.5 GHz)
     unit: GHz
     min: 10.0
+    # the -3 dB sweep spans 0.5-30 GHz in both forms: a ratio that never crosses -3 dB inside it
+    # has no figure (reported as outside the sweep) and fails
+    measurable: [0.5, 30]
     bench: benches/rf_gain.cir
     hand: "§7 bandwidth: follower pole gm/(2 pi C_E) ~ 25 GHz and gate-switch pole ~ 25 GHz give ~17 GHz; limit = top of the 3-10 GHz band"
   - id: droop
-    name: integrator droop over the 950 ns window (test current, operating code)
+    name: "integrator droop over the 950 ns window (test current, operating code): |departure of the end-of-window output from the ideal integrator's|, either sign"
     unit: "%"
     max: 10
     bench: benches/window.cir
@@ -50,6 +83,7 @@ rows:
     max: 3.0
     bench: benches/offset_mc.cir
     mc: {short: 20, long: 200}
+    seed: {short: 1, long: 1}
     hand: "§10 offset: the reference input gives v_1 = 19.8 mV; threshold v_1/2; |mean| + 2.6 sigma < v_1/2 (99 % of dies)"
   - id: offset_sigma
     name: end-of-window output offset under mismatch MC, sigma
@@ -57,6 +91,7 @@ rows:
     max: 3.8
     bench: benches/offset_mc.cir
     mc: {short: 20, long: 200}
+    seed: {short: 1, long: 1}
     hand: "§10 offset: (v_1/2 - |mean|)/2.6 with the limits above; raw (unchopped) Pelgrom estimate 190 mV"
   - id: i_int
     name: supply current while integrating
@@ -76,6 +111,10 @@ rows:
     name: area (schematic estimate until layout exists)
     unit: um^2
     max: 12000
+    # per size (hand analysis §12): the estimate's fixed part + per squarer unit + per bank
+    # unit capacitor, 6190 + 411 units + 247 2^bits um^2, relative to ed_u2_b4's 10964 um^2
+    # (exactly 1 at ed_u2_b4: its limit stays 12000)
+    scale: "(6190 + 411*units + 247*2**bits) / 10964"
     bench: edtil.circuit.area_estimate
     hand: "§12 area: MIM 4.3e3 um^2 + devices, x2 for routing/guard rings = 9.9e3 um^2; +20 %"
   - id: hbt_vce_max
@@ -112,12 +151,14 @@ rows:
     name: "sensitivity: share of mismatch MC samples that decode 11001 at the stated input, 20 pulses per '1' bit x 300 mV peak (fifth-order Gaussian, 6.5 GHz), fixed threshold = half the nominal '1' level at the corner"
     unit: "%"
     min: 99
+    # a share of dies, 100 k/n: with 200 dies 198 decode = 99 % passes, 197 fails
+    measurable: [0, 100]
     input: {case: train_11001_a300m_n20, npulses: 20, amp_mV: 300, energy_per_bit: 1.5307e-10}
     mc: {short: 30, long: 200}
+    seed: {short: 1, long: 1}
     # measured at typical and the two extreme corners (issue 9); the skewed sf/fs corners keep
     # their 200-die offset MC. A 200-die pulse-train MC costs ~1 CPU-hour per corner (schematic)
     corners: {long: [tt, ss_hot, ff_cold]}
-    seed: 1
     bench: benches/train_mc.cir
     hand: "§13 sensitivity: the stated input gives v_1 = beta E/(2C) = 9.9 mV (hand, tt); one threshold for every die, half the nominal '1' level at the corner; all dies decode while |mean| + 2.6 sigma of the residual offset < v_1,nom/2; per die a '1' window and a '0'-after-'1' window (benches/train_mc.cir, tests/cases/pair_10_a300m_n20), 30 dies (short) / 200 (long), seed 1"
 # Constants of the hand model (docs/hand_analysis.md §5) of the milestone-1 hand cell (squarer

@@ -15,7 +15,7 @@ REPORT: list[str] = []
 
 @pytest.fixture(scope="session")
 def sim_tools():
-    """ngspice and the IHP kit, or the test fails naming what is missing (nothing is skipped)."""
+    """ngspice and the IHP kit, or the test fails naming what is missing (no test is left out)."""
     from edtil.pdk import EdtilError, pdk_root, tool
     try:
         tool("ngspice")

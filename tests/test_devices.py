@@ -61,7 +61,7 @@ def test_report(tt, tmp_path):
     facts = {"corners": {"tt": tt}, "nmos_bias": {"w": 0.3e-6, "l": 0.2e-6, "vgs": 0.78, "vsb": 0.27,
                                                    "vds": 0.075},
              "pmos_bias": {"w": 0.3e-6, "l": 0.5e-6, "vsg": 0.7, "vbs": 0.0, "vsd": 0.075},
-             "npn_vce": 0.8, "spec": {"error": "skipped in test"}}
+             "npn_vce": 0.8, "spec": {"error": "not read in this test (test_spec_quotes reads it)"}}
     out = tmp_path / "devices.md"
     write_report(facts, out)
     text = out.read_text()

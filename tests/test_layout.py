@@ -108,4 +108,6 @@ def test_bad_sizes_rejected_and_nothing_half_written(tmp_path):
     for u, b in ((0, 4), (5, 4), (2, 1), (2, 7), ("2.5", 4)):
         with pytest.raises(EdtilError, match="must be"):
             circuit.build(u, b)
-    assert not list(B.BUILD.glob(".ed_u*"))     # no temporary build folder left behind
+    # no temporary build folder of a rejected size left behind (the simulation stage's sign-off
+    # meanwhile draws ed_u2_b4 through its own temporary folder: not looked at here)
+    assert not [p for p in B.BUILD.glob(".ed_u*") if p.name.startswith((".ed_u0_", ".ed_u5_", ".ed_u2_b1_", ".ed_u2_b7_"))]

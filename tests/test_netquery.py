@@ -209,7 +209,7 @@ def test_op_nodesets_carry_the_dc_solution(tmp_path):
     deck = ("* divider\nV1 a 0 1.5\nR1 a mid 1k\nR2 mid 0 2k\nXsub mid 0 halfdiv\n"
             ".subckt halfdiv p m\nR3 p inner 1k\nR4 inner m 1k\n.ends halfdiv\n"
             ".control\ntran 1n 10n\n.endc\n.end\n")
-    new = sim._with_op_nodesets(deck, "div", tmp_path, 60)
+    new = sim._with_op_nodesets(deck, "div", tmp_path, None)      # no wall-clock limit
     assert sim.OP_NODESET in new and new.endswith(".control\ntran 1n 10n\n.endc\n.end\n")
     ns = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", new))
     # mid = 1.5 * (2k || 2k) / (1k + 1k) = 0.75 V; the subcircuit's inner node half of it

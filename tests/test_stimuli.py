@@ -200,7 +200,7 @@ def test_ngspice_reads(gen, name):
               4e-6 + 600e-9, 100e-9, 1e-6 + 120e-9, 2e-6 + 940e-9, 3e-6 + 941e-9, 4e-6 + 500e-9]
     deck = st.check_deck(case, out / f"{name}_vid.inc", out / "id.inc", out / "ph.inc", probes,
                          vlogic=1.2)
-    res = sim.run_deck(deck, name=f"stim_{name}")
+    res = sim.run_deck(deck, name=f"stim_{name}", timeout=None)   # bounded by the deck, not by a clock
     ref_v = st.evaluate(case, probes)
     for i, t in enumerate(probes):
         assert res.values[f"v{i}"] == pytest.approx(ref_v[i], abs=0.01 * max(case.amp, 1e-3)), t

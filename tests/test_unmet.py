@@ -13,7 +13,7 @@ import yaml
 from edtil import evidence, unmet
 from edtil.build import VIEW_FILES, view_record
 from edtil.pdk import EdtilError
-from edtil.spec import limits
+from edtil.spec import limits, size_of
 
 from conftest import source_copy
 
@@ -34,17 +34,17 @@ def spec_of(root):
     return yaml.safe_load((root / "spec" / "detector.yaml").read_text())
 
 
-def inside(row, units=2):
+def inside(row, units=2, bits=4):
     """A figure just inside the row's limits (1 % in from the nearer side)."""
-    lo, hi = limits(row, units)
+    lo, hi = limits(row, units, bits)
     if lo is not None and hi is not None:
         return (lo + hi) / 2
     return lo * 1.01 if lo is not None else hi * 0.99
 
 
-def past(row, units=2, side=None):
+def past(row, units=2, side=None, bits=4):
     """A figure just past the row's limit on `side` (min or max; the side it has by default)."""
-    lo, hi = limits(row, units)
+    lo, hi = limits(row, units, bits)
     side = side or ("min" if lo is not None else "max")
     return lo * 0.99 if side == "min" else hi * 1.01
 
@@ -53,14 +53,14 @@ def long_rows(root, cell, override=None, dies=None):
     """Every row x long-form corner of the copy's spec, just inside its limits, both views;
     override {(row, view, corner): value}, dies {row: n} for MC rows (default: the long count)."""
     spec, override, dies = spec_of(root), override or {}, dies or {}
-    units = int(cell.split("_")[1][1:])
+    units, bits = size_of(cell)
     out = {"schematic": [], "pex": []}
     for row in spec["rows"]:
         corners = ["-"] if row["id"] == "area" else (row.get("corners") or {}).get("long", spec["corners"]["long"])
-        lo, hi = limits(row, units)
+        lo, hi = limits(row, units, bits)
         for view in out:
             for c in corners:
-                v = override.get((row["id"], view, c), inside(row, units))
+                v = override.get((row["id"], view, c), inside(row, units, bits))
                 r = {"row": row["id"], "corner": c, "value": v, "unit": row["unit"], "min": lo, "max": hi,
                      "pass": True}
                 if "mc" in row:
@@ -346,7 +346,7 @@ def test_ldo_lines_go_only_when_its_spec_and_results_exist(tmp_path):
     assert len(ldo()) == 1 and "FAILS: 51" in ldo()[0]
 
 
-def test_monte_carlo_at_corners_a_row_skips_and_wire_resistance_are_listed(tmp_path):
+def test_monte_carlo_corners_a_row_leaves_out_wire_resistance_and_rc_corners_are_listed(tmp_path):
     root = scratch(tmp_path)
     spec = spec_of(root)
     narrowed = {(r["id"], c) for r in spec["rows"] if "mc" in r
@@ -355,8 +355,14 @@ def test_monte_carlo_at_corners_a_row_skips_and_wire_resistance_are_listed(tmp_p
     items = items_of(root)[0]
     assert {it.key[1:] for it in items if it.key[0] == "mc"} == narrowed
     assert [it for it in items if it.key == ("pex", "wire resistance")]
+    assert [it for it in items if it.key == ("pex", "rc corners")]
     write_report(root, CELL, extraction={"tool": "kpex", "mode": "RC", "wire_resistance": True})
     assert not [it for it in items_of(root)[0] if it.key == ("pex", "wire resistance")]
+    # extraction at C max and C min as well: the RC-corner line goes
+    sp = spec_of(root)
+    sp["conditions"]["extraction"]["rc_corners"] = ["nominal", "cmax", "cmin"]
+    (root / "spec" / "detector.yaml").write_text(yaml.safe_dump(sp))
+    assert not [it for it in items_of(root)[0] if it.key == ("pex", "rc corners")]
 
 
 # ---- declarations: strict both ways ------------------------------------------------------------
@@ -408,8 +414,9 @@ def test_garbled_declarations_and_reports_are_one_line_errors(tmp_path):
 # ---- group f and the release -------------------------------------------------------------------
 def _everything_signed_off(root):
     """A scratch tree whose evidence leaves nothing open: every size signed off, the Monte Carlo
-    at every corner, wire resistance, the faults, and an LDO with its spec and report."""
+    at every corner, wire resistance and the RC corners, the faults, and an LDO with its spec and report."""
     spec = spec_of(root)
+    spec["conditions"]["extraction"]["rc_corners"] = ["nominal", "cmax", "cmin"]
     for r in spec["rows"]:
         r.pop("corners", None)
     (root / "spec" / "detector.yaml").write_text(yaml.safe_dump(spec, sort_keys=False))
@@ -508,7 +515,7 @@ def test_the_report_writers_write_what_the_list_reads(tmp_path):
     rows = long_rows(root, CELL)
     views = {v: "0123" for v in unmet.VIEWS}
     data = {"cell": CELL, "rows": rows["schematic"],
-            "pex": {"rows": rows["pex"], "mode": dict(pex.MODE), "offset_nominal_mV": {"tt": -0.3}},
+            "pex": {"rows": rows["pex"], "mode": pex.mode(), "offset_nominal_mV": {"tt": -0.3}},
             "signoff": {"form": "long", "corners": ["tt"], "pex_corners": ["tt"], "inputs": h, "cores": 2,
                         "date": "2026-12-17 00:00 UTC"},
             "drc": {"errors": 0, "by_rule": {}, "density": False, "tables": "all"},
@@ -524,7 +531,7 @@ def test_the_report_writers_write_what_the_list_reads(tmp_path):
     fam = {"corner": "tt", "inputs": h, "date": "2026-12-17 00:00 UTC", "drc": 0, "lvs": True,
            "rows": [{"row": "i_int", "corner": "tt", "value": past(spec["i_int"], 1), "unit": "uA"}],
            "drc_run": {"errors": 0, "tables": "all"}, "lvs_run": {"match": True, "pass": True},
-           "views": {"netlist": "1"}, "extraction": dict(pex.MODE), "offset_nominal_mV": 0.2}
+           "views": {"netlist": "1"}, "extraction": pex.mode(), "offset_nominal_mV": 0.2}
     write_family_report(fam, "ed_u1_b2", root / "docs" / "signoff" / "family")
     got = rows_of(items_of(root)[0], "ed_u1_b2")
     assert [it.key[2:] for it in got] == [("i_int", "pex", "tt")]

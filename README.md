@@ -32,9 +32,10 @@ interpreter) and `.venv-pex` from `requirements-pex.txt` (klayout-pex needs Pyth
 They need the tools that are already on the machine: ngspice (45), KLayout (0.30) with the EDA
 Python that runs the kit's DRC/LVS scripts (`PYTHON_EXE`, default `/opt/eda/bin/python`),
 openvaf, xschem, openroad (LEF read-back test) and the IHP kit under `$PDK_ROOT/ihp-sg13g2`
-(default `PDK_ROOT=/opt/pdk`). A missing kit or tool stops with a one-line error naming it; in
-`make test` a test that needs it fails with that line (no test is skipped). `.ci/run` installs
-the system package the suite adds (`poppler-utils`, for `pdftotext`; `apt-get update` first).
+(default `PDK_ROOT=/opt/pdk`, `PDK=ihp-sg13g2`; the Makefile exports both). A missing kit or
+tool, or a `PDK` naming another kit, stops with a one-line error naming it; in `make test` a test
+that needs it fails with that line (no test is left out). `.ci/run` installs the system package
+the suite adds (`poppler-utils`, for `pdftotext`; `apt-get update` first).
 
 * `make signoff` signs off `ed_u2_b4` in seven stages: (1) the long-form specification table on
   the schematic at the corners tt, ss_hot, ff_cold, sf, fs with the mismatch Monte Carlo (200
@@ -147,11 +148,29 @@ the bench that measures it and the section of `docs/hand_analysis.md` the limit 
 The paper's 287 uW is printed beside the current row as a comparison only. Code and tests read
 limits only from there.
 
+It also holds the conditions every figure is measured at (`conditions`): per corner the
+temperature, the supply (1.5 V +-10 %) and the kit's library section of each model file (MOS,
+HBT, CAP, RES; `_mismatch` for a Monte Carlo die); per form the RF sweep, and per Monte Carlo row
+its dies and seed (`mc`, `seed`); for the post-layout view the extraction tool, engine, mode and
+RC corner (kpex, 2.5D, CC, nominal: kpex's ihp-sg13g2 technology has no other). The checker
+reads them from there only: `tests/test_conditions.py` reads back the decks it writes and the
+kpex command line (`tests/conditions_probe.py`, nothing simulated) and compares them with the
+spec, and fails on copies of the writer with one condition changed. One verdict,
+`edtil.spec.judge`, holds a figure against its row for the checker, the sign-off, the family
+flow and the unmet list: None, NaN, infinity or a figure outside what the row's bench measures
+(`measurable`: the -3 dB frequency outside the 0.5-30 GHz sweep) fails; a Monte Carlo figure
+counts only over the spec's dies of its form. `tests/test_gates.py`, generated from the spec,
+holds every row and side at its limit (at it and one step inside pass, one step and 1 % past
+fail) at the sizes its limit depends on, the yield at its count boundary (198 of 200 dies pass,
+197 fail) and the die counts. The droop row judges the magnitude of the departure from an ideal
+integrator (a speeding-up output fails like a leaking one); the area row's limit for other
+sizes follows the hand analysis's per-size formula (§12), 12000 um^2 at ed_u2_b4.
+
 ## Folder layout
 
 ```
 edtil/            the compiler (Python)
-  pdk.py          the kit: paths, model sections, corners
+  pdk.py          the kit: paths, tools; the corners as spec/detector.yaml defines them
   circuit.py      one description of the detector per size (devices, sizes, nets)
   netlist.py      SPICE written from that description
   bench.py        fills benches/*.cir templates

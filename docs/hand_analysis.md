@@ -253,13 +253,24 @@ output caps 2 x 22x22 um, coupling caps 2 x 14x14 um, hold, vcm and sense caps).
 sign-off holds against it (docs/layout.md: the compiler puts the MIM caps over the transistor
 rows).
 
+Other sizes (issue 17): the same estimate over the 20 sizes is a fixed part, a part per squarer
+unit and a part per unit capacitor of the bank (each bank bit k holds 2^k units with switches
+scaled alike), fitted by least squares to `area_estimate` of all 20 sizes (largest residual
+13 um^2):
+
+    A(units, bits) = 6190 + 411 units + 247 2^bits  um^2   (x2 routing included; 10964 at ed_u2_b4)
+
+The area limit of a size is 12e3 um^2 x A(units, bits) / A(2, 4): exactly 12e3 at ed_u2_b4,
+e.g. 8.3e3 (ed_u1_b2), 12.4e3 (ed_u3_b4), 25.9e3 (ed_u4_b6). It is written once, in the area
+row of spec/detector.yaml (`scale`).
+
 ## 13. Offset cancellation (issue 9): budget, scheme, sensitivity
 
 **Monte Carlo repaired first.** `benches/offset_mc.cir` once set `.option seed` and looped
 `tran ... reset`: in ngspice 45 every `reset` re-seeds from `.option seed`, so each deck repeated
 ONE die (three runs of one deck gave 0.440228 mV three times). The benches now do
 `setseed <seed>; reset` once and no `.option seed`: a fixed, reproducible sequence and a new die
-at every reset. Each deck carries 2 dies (`characterise.MC_CHUNK`; deck k seeds with
+at every reset. Each deck carries 2 dies (the spec's `conditions.mc_dies_per_deck`; deck k seeds with
 seed x 1000 + k), so a seed gives the same dies on any machine; `tests/test_detector.py`
 checks that every MC sample is a distinct die. (The dies are drawn in netlist order: any
 change of the device list redraws them.)

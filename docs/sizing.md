@@ -6,13 +6,16 @@
 
 ```
 edtil size --trials 40 --seed 7 [--jobs N] [--study NAME] [--storage URL] [--sampler tpe|nsga2]
-           [--timeout S] [--plot docs/sizing_pareto.png] [--write]
+           [--out DIR] [--plot docs/sizing_pareto.png] [--write]
 ```
 
 ## One trial
 
 The trial's sizes are the committed `cells/sizes.yaml` with the ten parameters replaced. Each trial
-runs, in a child process of its own (killed with its ngspice runs after `--timeout`, 900 s):
+runs, in a child process of its own (no wall-clock limit: the trial ends when its simulations
+end, each bounded by its deck, a transient of fixed stop time and maximum step or an AC sweep of
+fixed points, and by ngspice's own step and iteration limits; its ngspice runs are called
+without a time-out):
 
 * `characterise.rf_gain` at tt and ss_hot (short form, 16 decks each): conversion gain, eq. (4)
   fit error over 3-10 GHz, f3db;
@@ -62,15 +65,17 @@ chosen point is held against the whole table afterwards.
 
 ## Storage, parallel workers, resume, failures
 
-* Storage: SQLite `build/sizing/<study>.db` (ignored by git) unless `--storage` gives an RDB URL
+* Storage: SQLite `<study>.db` in `--out` (default `build/sizing/`, ignored by git) unless
+  `--storage` gives an RDB URL
   (e.g. `postgresql://...`); the study is created with `load_if_exists`, so a rerun with the same
   name continues it. `--trials N` is the number of finished trials the study should hold, not a
   number to add.
 * `--jobs N` worker processes (default: cores), each running one trial at a time (one ngspice
-  run per trial, `--sim-jobs` for more). A worker asks for a trial under a file lock beside the
-  database, so on one machine a study stops at exactly N.
-* A trial whose ngspice fails, crashes or times out is told FAIL with `fail_reason` (a user
-  attribute, the first line of the error) and the study goes on.
+  run per trial, `--sim-jobs` for more). A worker asks for a trial under a file lock in `--out`,
+  so on one machine a study stops at exactly N.
+* A trial whose ngspice fails or crashes, or whose child process dies before it sends a result,
+  is told FAIL with `fail_reason` (a user attribute, the first line of the error) and the study
+  goes on.
 * Interrupted (Ctrl-C / SIGTERM): the workers end their ngspice runs, tell the running trials
   FAIL (`interrupted`, not counted as done) and queue their parameters again; the next run takes
   them first. A worker killed hard leaves its trial RUNNING without heartbeat; after 40 s it is
