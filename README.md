@@ -62,7 +62,14 @@ the suite adds (`poppler-utils`, for `pdftotext`; `apt-get update` first).
   planted faults on the schematic; (b) the layouts of the smallest and largest size with the kit
   DRC and LVS, the layout fault-planting stage (`make faults`: squarer at 2x width -> spec check
   (ff_cold gain), follower sinks at 2x width -> integrating-current row, metal short and removed
-  via -> LVS, spacing cut -> the kit DRC names M3.b), the views (LEF read back by OpenROAD,
+  via -> LVS, spacing cut -> the kit DRC names M3.b), the layout gates at their limits
+  (`tests/test_layout_gates.py`: a rectangle at the minimum space of Metal3 and of Activ passes
+  the kit DRC, 5 nm closer fails naming M3.b / Act.b; one MOS 5 nm wider in the CDL, OP/ON pin
+  labels swapped in the GDS and OP/ON swapped in the CDL's .SUBCKT line each fail LVS: the kit
+  deck holds MOS sizes exactly, and `edtil.verify.lvs` also holds every port to the layout net
+  of its name and the schematic's port order to the netlist's, which the kit compare alone
+  does not), the checker's conditions against the spec (`tests/test_conditions.py`) and every
+  gate of the spec at its limits (`tests/test_gates.py`), the views (LEF read back by OpenROAD,
   symbol netlisted by xschem), device finding by connectivity, a short Optuna study, stimuli and
   device facts, and the unmet list's own tests on scratch copies of the tree. It prints the check
   tables, the post-layout figures, one planted-fault table and each stage's duration.
