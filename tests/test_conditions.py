@@ -28,7 +28,9 @@ pytestmark = needs_sim
 
 def probe(root: Path, form: str, tmp: Path) -> dict:
     out = tmp / f"probe_{form}.json"
+    # a copy of the tree has no .venv-pex of its own: the tree's kpex (whose command is recorded, not run)
     env = dict(os.environ, PDK="ihp-sg13g2")
+    env.setdefault("KPEX", str(ROOT / ".venv-pex" / "bin" / "kpex"))
     r = subprocess.run([sys.executable, str(PROBE), str(root), form, str(out)], cwd=root, env=env,
                        capture_output=True, text=True, timeout=600)
     assert r.returncode == 0 and out.is_file(), f"the probe did not run: {r.stderr[-2000:]}"
