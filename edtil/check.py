@@ -78,7 +78,7 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
         figs = {c: f.result() for c, f in futs.items()}
     rows = []
     for row in spec["rows"]:
-        lo, hi = limits(row, det.units, det.bits)
+        lo, hi = limits(row, det.units)
         only = row.get("corners", {}).get(form)      # a row measured at fewer corners by design
         for c in corners:
             if row["id"] == "area" and c != corners[0]:
@@ -91,7 +91,7 @@ def run_check(det: Detector, corners: list[str] | None = None, form: str = "shor
                  "min": lo, "max": hi, "paper": row.get("paper")}
             if "mc" in row:                  # the dies and seed this figure was measured with
                 r.update(dies_run(figs[c], row["id"]))
-            r["pass"] = judge_record(row, r, det.units, det.bits, form)
+            r["pass"] = judge_record(row, r, det.units, form)
             note = outside_note(row, v, figs[c])
             if note:
                 r["note"] = note

@@ -97,11 +97,11 @@ def post_check(units: int, bits: int, out_root: Path = BUILD, jobs: int = 1) -> 
     spec = {r["id"]: r for r in load_spec()["rows"]}
     rows = []
     for rid in POST_ROWS:
-        lo, hi = limits(spec[rid], det.units, det.bits)
+        lo, hi = limits(spec[rid], det.units)
         v = figs.get(rid)
         rows.append({"row": rid, "corner": "tt" if rid != "area" else "-", "value": v, "unit": spec[rid]["unit"],
-                     "min": lo, "max": hi, "pass": judge(spec[rid], v, det.units, det.bits)})
-    lo, hi = limits(spec["offset_mean"], det.units, det.bits)
+                     "min": lo, "max": hi, "pass": judge(spec[rid], v, det.units)})
+    lo, hi = limits(spec["offset_mean"], det.units)
     rows.append({"row": "offset_nominal", "corner": "tt", "value": abs(figs["offset_nominal"]), "unit": "mV",
                  "min": None, "max": hi, "pass": abs(figs["offset_nominal"]) <= hi})
     code = operating_code(det)

@@ -41,7 +41,7 @@ def _table_stage(det: Detector, view: str, text: str, form: str, corners: list[s
         res = rec["result"]
         # the verdicts follow the spec as it is now (the spec is one of the inputs: unchanged)
         for r in res["rows"]:
-            r["pass"] = judge_record(_spec_row(r["row"]), r, det.units, det.bits, form)
+            r["pass"] = judge_record(_spec_row(r["row"]), r, det.units, form)
         out_dir.mkdir(parents=True, exist_ok=True)
         (out_dir / "results.json").write_text(json.dumps(res, indent=1, default=float))
         return res
@@ -147,7 +147,7 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
     for r in post["rows"]:               # the layout's bounding box replaces the estimate
         if r["row"] == "area" and facts.get("area_um2"):
             r["value"] = facts["area_um2"]
-            r["pass"] = judge(_spec_row("area"), r["value"], det.units, det.bits)
+            r["pass"] = judge(_spec_row("area"), r["value"], det.units)
     print(table(post), flush=True)
     with sim.progress(f"{det.name} nominal offset of the extracted view", pex_corners), \
             ThreadPoolExecutor(max_workers=len(pex_corners)) as pool:

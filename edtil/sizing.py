@@ -162,14 +162,14 @@ LAYOUT_RETENTION = {"f3db@tt": 0.82, "f3db@ss_hot": 0.763, "f3db@ff_cold": 0.787
                     "conversion_gain@ff_cold": 0.964}
 
 
-def constraints(figs: dict, units: int, bits: int) -> dict[str, float]:
+def constraints(figs: dict, units: int) -> dict[str, float]:
     """{'<row>@<corner>:max|min': (value - limit)/|limit|} per limit of the spec rows the trial
     measures, the schematic figure scaled by LAYOUT_RETENTION where the layout is known to cost
     it; <= 0 is feasible."""
     from .spec import limits, load_spec
     out = {}
     for row in load_spec()["rows"]:
-        lo, hi = limits(row, units, bits)
+        lo, hi = limits(row, units)
         keys = ["area"] if row["id"] == "area" else [k for k in figs if k.split("@")[0] == row["id"]]
         for k in keys:
             v = figs[k]
@@ -372,7 +372,7 @@ def worker(cfg: dict, index: int) -> None:
         if status == "ok":
             figs = payload
             trial.set_user_attr("figures", figs)
-            cons = constraints(figs, cfg["units"], cfg["bits"])
+            cons = constraints(figs, cfg["units"])
             for key, val in cons.items():
                 trial.set_constraint(key, val)
             worst = max(cons, key=cons.get)
@@ -400,13 +400,13 @@ def worker(cfg: dict, index: int) -> None:
 # ---- results ------------------------------------------------------------------------------------
 def feasible_trials(study) -> list:
     from optuna.trial import TrialState
-    units, bits = study.user_attrs.get("units", 2), study.user_attrs.get("bits", 4)
+    units = study.user_attrs.get("units", 2)
 
     def ok(t):
         # recomputed from the stored figures, so the rule in force here decides (a trial told
         # under an older constraint set is judged by the current one)
         figs = t.user_attrs.get("figures")
-        cons = constraints(figs, units, bits) if figs else t.constraints
+        cons = constraints(figs, units) if figs else t.constraints
         return bool(cons) and max(cons.values()) <= 0
     return [t for t in study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)) if ok(t)]
 

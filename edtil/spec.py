@@ -5,10 +5,8 @@ flow, the sizer and the unmet list all call it; tests/test_gates.py holds every 
 limits through it."""
 from __future__ import annotations
 
-import ast
 import math
 import numbers
-import operator
 from pathlib import Path
 
 import yaml
@@ -25,43 +23,8 @@ def load_spec(path: Path | None = None) -> dict:
     return yaml.safe_load(path.read_text())
 
 
-_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
-        ast.Pow: operator.pow}
-
-
-def _formula(text: str, names: dict) -> float:
-    """Value of a per-size formula of the spec (numbers, units, bits, + - * / **, brackets)."""
-    def ev(n):
-        if isinstance(n, ast.Expression):
-            return ev(n.body)
-        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
-            return n.value
-        if isinstance(n, ast.Name):
-            if names.get(n.id) is None:
-                raise EdtilError(f"spec formula '{text}': {n.id} unknown here (give units and bits)")
-            return names[n.id]
-        if isinstance(n, ast.BinOp) and type(n.op) in _OPS:
-            return _OPS[type(n.op)](ev(n.left), ev(n.right))
-        raise EdtilError(f"spec formula '{text}': only numbers, units, bits and + - * / ** are allowed")
-    try:
-        tree = ast.parse(str(text), mode="eval")
-    except SyntaxError:
-        raise EdtilError(f"spec formula '{text}' does not parse") from None
-    return float(ev(tree))
-
-
-def scale(row: dict, units: int, bits: int | None = None) -> float:
-    """The factor a row's limits take for a size: 1, units/2 (`scale: units`) or the row's formula."""
-    s = row.get("scale")
-    if s is None:
-        return 1.0
-    if s == "units":
-        return units / 2
-    return _formula(s, {"units": units, "bits": bits})
-
-
-def limits(row: dict, units: int, bits: int | None = None) -> tuple[float | None, float | None]:
-    k = scale(row, units, bits)
+def limits(row: dict, units: int) -> tuple[float | None, float | None]:
+    k = units / 2 if row.get("scale") == "units" else 1.0
     lo = row.get("min")
     hi = row.get("max")
     return (None if lo is None else lo * k, None if hi is None else hi * k)
@@ -78,12 +41,12 @@ def measurable(row: dict, value) -> bool:
     return span is None or span[0] <= v <= span[1]
 
 
-def judge(row: dict, value, units: int, bits: int | None = None) -> bool:
+def judge(row: dict, value, units: int) -> bool:
     """Pass/fail of one figure against its row at a size: None, NaN, infinity and a figure
     outside the row's measurable range fail; then min <= value <= max (the sides it has)."""
     if not measurable(row, value):
         return False
-    lo, hi = limits(row, units, bits)
+    lo, hi = limits(row, units)
     v = float(value)
     return (lo is None or v >= lo) and (hi is None or v <= hi)
 
@@ -135,20 +98,11 @@ def sweep(form: str, spec: dict | None = None) -> dict:
             "bw_f": [f * 1e9 for f in sw["bw_GHz"]], "bw_amp": float(sw["bw_amp_V"])}
 
 
-def size_of(cell: str) -> tuple[int, int]:
-    """(units, bits) of a detector named ed_u<units>_b<bits>."""
-    import re
-    m = re.match(r"^ed_u(\d+)_b(\d+)$", cell)
-    if not m:
-        raise EdtilError(f"'{cell}' is not a detector name of the form ed_u<units>_b<bits>")
-    return int(m.group(1)), int(m.group(2))
-
-
-def judge_record(row: dict, record: dict, units: int, bits: int, form: str | None) -> bool:
+def judge_record(row: dict, record: dict, units: int, form: str | None) -> bool:
     """The verdict of one row of a table as written (value, and for a Monte Carlo row the dies
     it was measured over): judge() on the value and, for a Monte Carlo row, at least the spec's
     dies of the form (dies_ok)."""
-    ok = judge(row, record.get("value"), units, bits)
+    ok = judge(row, record.get("value"), units)
     if "mc" in row:
         ok = ok and form is not None and dies_ok(row, form, record.get("dies"))
     return bool(ok)

@@ -151,9 +151,9 @@ def _spec_rows(spec: dict) -> dict:
     return {r["id"]: r for r in spec.get("rows", [])}
 
 
-def _size(cell: str) -> tuple[int, int]:
+def _units(cell: str) -> int:
     m = re.match(r"^ed_u(\d+)_b(\d+)$", cell)
-    return (int(m.group(1)), int(m.group(2))) if m else (2, 4)
+    return int(m.group(1)) if m else 2
 
 
 def _judge(spec_rows: dict, cell: str, r: dict, form: str | None) -> tuple[bool, float | None, float | None]:
@@ -170,8 +170,8 @@ def _judge(spec_rows: dict, cell: str, r: dict, form: str | None) -> tuple[bool,
         ok = v is not None and not (isinstance(v, float) and math.isnan(v)) \
             and (lo is None or v >= lo) and (hi is None or v <= hi)
         return bool(ok), lo, hi
-    lo, hi = limits(row, *_size(cell))
-    return judge(row, v, *_size(cell)), lo, hi
+    lo, hi = limits(row, _units(cell))
+    return judge(row, v, _units(cell)), lo, hi
 
 
 def _rows_to_meas(ev: Evidence, spec_rows: dict, cell: str, view: str, rows: list, form: str,
@@ -191,7 +191,7 @@ def _offset_nominal(ev: Evidence, spec_rows: dict, cell: str, per_corner: dict |
     if not per_corner or "offset_mean" not in spec_rows:
         return
     from .spec import limits
-    _, hi = limits(spec_rows["offset_mean"], *_size(cell))
+    _, hi = limits(spec_rows["offset_mean"], _units(cell))
     for c, v in per_corner.items():
         ok = v is not None and not math.isnan(v) and abs(v) <= hi
         ev.meas.append(Meas(cell, "offset_nominal", "pex", c, None if v is None else abs(float(v)), ok,
@@ -407,7 +407,7 @@ def _row_item(cell, rid, view, corner, ms, fails, row, long_dies, ev) -> Item:
                 f"{limit_text(best.lo, best.hi, best.unit)} ({_where(best)})")
     else:
         from .spec import limits
-        lo, hi = limits(row, *_size(cell)) if row else (None, None)
+        lo, hi = limits(row, _units(cell)) if row else (None, None)
         text = f"{head} not measured ({want}), limit {limit_text(lo, hi, row.get('unit', ''))}"
         if ev.stale.get(cell):
             text += f"; stale: {'; '.join(ev.stale[cell])}"

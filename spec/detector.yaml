@@ -1,9 +1,8 @@
 # Specification table of the edtil energy detector: the single source of truth.
 # Limits hold for the default detector ed_u2_b4 (2 squarer units, 4-bit bank) at the
 # operating code (all bank bits on); rows marked `scale: units` scale their limits by
-# units/2 for other sizes, a row with a formula as `scale` (in units and bits, 1 at ed_u2_b4)
-# by that formula; the other rows hold as written for every size. A row with `measurable`
-# fails a figure outside that range (its bench measures nothing there). Every limit comes from docs/hand_analysis.md (section named in
+# units/2 for other sizes. A row with `measurable` fails a figure outside that range (its
+# bench measures nothing there). Every limit comes from docs/hand_analysis.md (section named in
 # `hand`); `paper` is the figure of "A CMOS Energy-Detector for Impulse-Radio UWB Noncoherent Receivers" (§IV), printed
 # beside for comparison only. Milestone 1 (2026-12-16) set these limits; a limit changes
 # only for a written engineering reason, recorded under `revised`.
@@ -111,10 +110,6 @@ rows:
     name: area (schematic estimate until layout exists)
     unit: um^2
     max: 12000
-    # per size (hand analysis §12): the estimate's fixed part + per squarer unit + per bank
-    # unit capacitor, 6190 + 411 units + 247 2^bits um^2, relative to ed_u2_b4's 10964 um^2
-    # (exactly 1 at ed_u2_b4: its limit stays 12000)
-    scale: "(6190 + 411*units + 247*2**bits) / 10964"
     bench: edtil.circuit.area_estimate
     hand: "§12 area: MIM 4.3e3 um^2 + devices, x2 for routing/guard rings = 9.9e3 um^2; +20 %"
   - id: hbt_vce_max

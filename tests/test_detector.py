@@ -87,9 +87,9 @@ def test_planted_halfwidth_squarer_breaks_eq4_fit():
     fig = ch.rf_gain(det, tt, "short", jobs=4, netlist=halfwidth_squarer.plant(netlist.spice(det)))
     clean = ch.rf_gain(det, tt, "short", jobs=4)
     record_fault("halfwidth", "SQ1A at half width (netlist)", "spec: eq4_fit_error",
-                 not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2, 4), f"{fig['eq4_fit_error']:.1f} %")
-    assert not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2, 4), fig["eq4_fit_error"]
-    assert judge(SPEC["eq4_fit_error"], clean["eq4_fit_error"], 2, 4), clean["eq4_fit_error"]
+                 not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), f"{fig['eq4_fit_error']:.1f} %")
+    assert not judge(SPEC["eq4_fit_error"], fig["eq4_fit_error"], 2), fig["eq4_fit_error"]
+    assert judge(SPEC["eq4_fit_error"], clean["eq4_fit_error"], 2), clean["eq4_fit_error"]
 
 
 def test_planted_open_dump_breaks_reset():
@@ -100,9 +100,9 @@ def test_planted_open_dump_breaks_reset():
     fig = ch.window(det, tt, netlist=open_dump.plant(netlist.spice(det)))
     clean = ch.window(det, tt)
     record_fault("open_dump", "dump switch held open (netlist)", "spec: dump_time",
-                 not judge(SPEC["dump_time"], fig["dump_time"], 2, 4), f"{fig['dump_time']:.4g} ns")
-    assert not judge(SPEC["dump_time"], fig["dump_time"], 2, 4), fig["dump_time"]
-    assert judge(SPEC["dump_time"], clean["dump_time"], 2, 4), clean["dump_time"]
+                 not judge(SPEC["dump_time"], fig["dump_time"], 2), f"{fig['dump_time']:.4g} ns")
+    assert not judge(SPEC["dump_time"], fig["dump_time"], 2), fig["dump_time"]
+    assert judge(SPEC["dump_time"], clean["dump_time"], 2), clean["dump_time"]
 
 
 def test_mismatch_switch_only_on_one_group():

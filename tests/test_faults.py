@@ -44,7 +44,7 @@ def test_missized_squarer_fails_spec_check(clean):
     with ThreadPoolExecutor(3) as pool:
         figs = dict(zip(corners, pool.map(lambda c: ch.rf_gain(bad, pdk.corner(c), "short", 2), corners)))
     failing = [(c, rid, round(f[rid], 1)) for c, f in figs.items()
-               for rid in ("conversion_gain", "eq4_fit_error", "f3db") if not judge(SPEC[rid], f[rid], 2, 4)]
+               for rid in ("conversion_gain", "eq4_fit_error", "f3db") if not judge(SPEC[rid], f[rid], 2)]
     _report("missized", "squarer devices at 2x width (netlist)", "spec: RF rows at tt/ss_hot/ff_cold", bool(failing),
             "; ".join(f"{r} {v} at {c}" for c, r, v in failing))
     assert failing, figs
@@ -59,7 +59,7 @@ def test_missized_sink_fails_current_row(clean):
     assert {d.name for d in bad.devices if d.params != next(x for x in det.devices if x.name == d.name).params} \
         == {"MSP", "MSN"}
     fig = ch.window(bad, pdk.corner("tt"))
-    caught = not judge(SPEC["i_int"], fig["i_int"], 2, 4)
+    caught = not judge(SPEC["i_int"], fig["i_int"], 2)
     _report("missized", "follower sinks MSP/MSN at 2x width (netlist)", "spec: i_int", caught, f"{fig['i_int']:.0f} uA")
     assert caught, fig["i_int"]
 

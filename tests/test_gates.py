@@ -1,15 +1,15 @@
 """Every gate of the specification at its limits, generated from spec/detector.yaml.
 
-For every row and each side it has (min, max), at every size the row's limit depends on: the
-figure at the limit and one representable step inside pass, one representable step past and 1 %
-past fail, through the verdict the checker writes (edtil.spec.judge_record, called by
-edtil.check.run_check and the sign-off) and the one the unmet list takes (edtil.unmet._judge,
-which holds the figure by edtil.spec.judge and the dies by its own long-form rule).
-The scaled limits are computed here independently of edtil.spec (units/2, or the row's formula
-evaluated by Python itself). Monte Carlo rows at their die counts, the yield row at its count
-boundary (99 % of 200 dies: 198 pass, 197 fail), and figures that are no figure (None, NaN,
-infinities, outside what the bench measures) fail. Each extreme the benches take (max/min over
-the npn13G2s, the -3 dB crossing, the droop's sign) is tested on unequal inputs in both orders.
+For every row and each side it has (min, max): the figure at the limit and one representable
+step inside pass, one representable step past and 1 % past fail, at 2 units and, for a row
+scaled by units, at 1 and 4 units (its limits computed here as units/2, independently of
+edtil.spec). Each case goes through the verdict the checker writes (edtil.spec.judge_record,
+called by edtil.check.run_check and the sign-off) and the one the unmet list takes
+(edtil.unmet._judge, which holds the figure by edtil.spec.judge and the dies by its own
+long-form rule). Monte Carlo rows at their die counts, the yield row at its count boundary
+(99 % of 200 dies: 198 pass, 197 fail), and figures that are no figure (None, NaN, infinities,
+outside what the bench measures) fail. Each extreme the benches take (max/min over the
+npn13G2s, the -3 dB crossing, the droop's sign) is tested on unequal inputs in both orders.
 """
 from __future__ import annotations
 
@@ -29,32 +29,22 @@ ROWS = {r["id"]: r for r in SPEC["rows"]}
 FORMS = ("short", "long")
 
 
-def sizes_for(row: dict) -> list[tuple[int, int]]:
-    """The sizes a row's limit is tested at: ed_u2_b4 always; 1 and 4 units for a row scaled by
-    units; the family's corners (1-4 units x 2-6 bits) for a row with a per-size formula."""
-    s = row.get("scale")
-    if s is None:
-        return [(2, 4)]
-    if s == "units":
-        return [(2, 4), (1, 4), (4, 4)]
-    return [(2, 4), (1, 2), (1, 6), (4, 2), (4, 6), (3, 5)]
+def units_for(row: dict) -> list[int]:
+    """The sizes (squarer units) a row's limit is tested at: 2 (ed_u2_b4) always; 1 and 4 too
+    for a row scaled by units (its limits do not depend on the bank's bits)."""
+    return [2, 1, 4] if row.get("scale") == "units" else [2]
 
 
-def expected_limit(row: dict, side: str, units: int, bits: int) -> float:
+def expected_limit(row: dict, side: str, units: int) -> float:
     base = float(row[side])
-    s = row.get("scale")
-    if s is None:
-        return base
-    if s == "units":
-        return base * units / 2
-    return base * eval(s, {"__builtins__": {}}, {"units": units, "bits": bits})   # the spec's own text
+    return base * units / 2 if row.get("scale") == "units" else base
 
 
-CASES = [(r["id"], side, u, b) for r in SPEC["rows"] for side in ("min", "max") if side in r
-         for u, b in sizes_for(r)]
+CASES = [(r["id"], side, u) for r in SPEC["rows"] for side in ("min", "max") if side in r
+         for u in units_for(r)]
 
 
-def verdict(rid: str, value, units: int, bits: int, form: str = "long", dies=None) -> bool:
+def verdict(rid: str, value, units: int, form: str = "long", dies=None) -> bool:
     """The checker's verdict on one figure; where the dies are the spec's count, the unmet list's
     verdict on the figure must agree (the list holds the dies by its own long-form rule,
     tests/test_unmet.py test_monte_carlo_rows_need_the_long_form_dies)."""
@@ -62,38 +52,38 @@ def verdict(rid: str, value, units: int, bits: int, form: str = "long", dies=Non
     rec = {"row": rid, "corner": "tt", "value": value}
     if "mc" in row:
         rec["dies"] = row["mc"][form] if dies is None else dies
-    a = judge_record(row, rec, units, bits, form)
+    a = judge_record(row, rec, units, form)
     if "mc" not in row or rec["dies"] == row["mc"][form]:
-        b, _, _ = unmet._judge(ROWS, f"ed_u{units}_b{bits}", rec, form)
+        b, _, _ = unmet._judge(ROWS, f"ed_u{units}_b4", rec, form)
         assert a == b, f"checker {a}, unmet list {b} on {rid} = {value!r}"
     return a
 
 
 def test_every_row_has_a_side_and_cases_cover_them():
     assert all("min" in r or "max" in r for r in SPEC["rows"])
-    assert {(rid, side) for rid, side, _, _ in CASES} == \
+    assert {(rid, side) for rid, side, _ in CASES} == \
         {(r["id"], s) for r in SPEC["rows"] for s in ("min", "max") if s in r}
 
 
-@pytest.mark.parametrize("rid,side,units,bits", CASES)
-def test_limit_side(rid, side, units, bits):
+@pytest.mark.parametrize("rid,side,units", CASES)
+def test_limit_side(rid, side, units):
     row = ROWS[rid]
-    lim = expected_limit(row, side, units, bits)
-    lo, hi = limits(row, units, bits)
+    lim = expected_limit(row, side, units)
+    lo, hi = limits(row, units)
     assert (lo if side == "min" else hi) == pytest.approx(lim, rel=1e-12)
     out = -math.inf if side == "min" else math.inf       # the direction that fails
     inward = -out
-    assert verdict(rid, lim, units, bits), f"{rid} {side}: the limit itself must pass"
-    assert verdict(rid, math.nextafter(lim, inward), units, bits), f"{rid} {side}: one step inside must pass"
-    assert not verdict(rid, math.nextafter(lim, out), units, bits), f"{rid} {side}: one step past must fail"
+    assert verdict(rid, lim, units), f"{rid} {side}: the limit itself must pass"
+    assert verdict(rid, math.nextafter(lim, inward), units), f"{rid} {side}: one step inside must pass"
+    assert not verdict(rid, math.nextafter(lim, out), units), f"{rid} {side}: one step past must fail"
     past = lim + (0.01 * abs(lim) if side == "max" else -0.01 * abs(lim))
-    assert not verdict(rid, past, units, bits), f"{rid} {side}: 1 % past must fail"
+    assert not verdict(rid, past, units), f"{rid} {side}: 1 % past must fail"
 
 
 @pytest.mark.parametrize("rid", sorted(ROWS))
 @pytest.mark.parametrize("bad", [None, math.nan, math.inf, -math.inf, "12"])
 def test_no_figure_fails(rid, bad):
-    assert not verdict(rid, bad, 2, 4)
+    assert not verdict(rid, bad, 2)
 
 
 @pytest.mark.parametrize("rid", sorted(r["id"] for r in SPEC["rows"] if "measurable" in r))
@@ -103,11 +93,11 @@ def test_figure_outside_its_bench_range_fails(rid):
     row = ROWS[rid]
     lo, hi = row["measurable"]
     for v in (lo, hi):                       # the ends themselves are measured
-        if judge(row, v, 2, 4) != ((row.get("min") is None or v >= row["min"]) and
+        if judge(row, v, 2) != ((row.get("min") is None or v >= row["min"]) and
                                    (row.get("max") is None or v <= row["max"])):
             pytest.fail(f"{rid}: the range end {v} judged against the limits wrongly")
-    assert not verdict(rid, math.nextafter(hi, math.inf), 2, 4)
-    assert not verdict(rid, math.nextafter(lo, -math.inf), 2, 4)
+    assert not verdict(rid, math.nextafter(hi, math.inf), 2)
+    assert not verdict(rid, math.nextafter(lo, -math.inf), 2)
 
 
 @pytest.mark.parametrize("form", FORMS)
@@ -118,11 +108,11 @@ def test_monte_carlo_row_needs_its_dies(rid, form):
     row = ROWS[rid]
     n = row["mc"][form]
     good = (row["min"] if "min" in row else row["max"])
-    assert verdict(rid, good, 2, 4, form, dies=n)
-    assert not verdict(rid, good, 2, 4, form, dies=n - 1)
+    assert verdict(rid, good, 2, form, dies=n)
+    assert not verdict(rid, good, 2, form, dies=n - 1)
     rec = {"row": rid, "corner": "tt", "value": good}
-    assert not judge_record(row, rec, 2, 4, form)              # no dies recorded
-    assert not judge_record(row, dict(rec, dies=n), 2, 4, None)  # no form: no count to hold it to
+    assert not judge_record(row, rec, 2, form)              # no dies recorded
+    assert not judge_record(row, dict(rec, dies=n), 2, None)  # no form: no count to hold it to
 
 
 @pytest.mark.parametrize("form", FORMS)
@@ -133,9 +123,9 @@ def test_yield_at_its_count_boundary(form):
     row = ROWS["sensitivity"]
     n = row["mc"][form]
     k = next(k for k in range(n + 1) if 100 * k >= row["min"] * n)
-    assert verdict("sensitivity", yield_pct(k, n), 2, 4, form)
-    assert not verdict("sensitivity", yield_pct(k - 1, n), 2, 4, form)
-    assert verdict("sensitivity", yield_pct(n, n), 2, 4, form)
+    assert verdict("sensitivity", yield_pct(k, n), 2, form)
+    assert not verdict("sensitivity", yield_pct(k - 1, n), 2, form)
+    assert verdict("sensitivity", yield_pct(n, n), 2, form)
     if n == 200:
         assert k == 198
 
@@ -143,13 +133,13 @@ def test_yield_at_its_count_boundary(form):
 def test_yield_of_200_dies_as_the_issue_states():
     row = ROWS["sensitivity"]
     assert row["min"] == 99
-    assert judge(row, yield_pct(198, 200), 2, 4) and not judge(row, yield_pct(197, 200), 2, 4)
+    assert judge(row, yield_pct(198, 200), 2) and not judge(row, yield_pct(197, 200), 2)
 
 
 def test_ed_u2_b4_limits_are_the_spec_numbers():
-    """At the default size every limit is the number written in the spec (no formula moves it)."""
+    """At the default size every limit is the number written in the spec ."""
     for r in SPEC["rows"]:
-        lo, hi = limits(r, 2, 4)
+        lo, hi = limits(r, 2)
         assert lo == r.get("min") and hi == r.get("max"), r["id"]
 
 
@@ -173,7 +163,7 @@ def test_f3db_crossing_interpolates_inside_and_fails_outside():
     assert f3 < f3b < 20e9
     f3c, why = ch.f3db_crossing(f, [1.0, 0.95, 0.9, 0.8])       # never crosses: above the sweep
     assert math.isinf(f3c) and "above 30 GHz" in why
-    assert not judge(ROWS["f3db"], f3c / 1e9, 2, 4)
+    assert not judge(ROWS["f3db"], f3c / 1e9, 2)
     f3d, why = ch.f3db_crossing(f, [1.0, 0.6, 0.8, 0.9])        # first point already below
     assert 0.5e9 < f3d < 15e9
 
@@ -188,5 +178,5 @@ def test_droop_is_judged_by_its_magnitude(sign):
         vend = v200 + (ideal_end - v200) * (1 - sign * pct / 100)
         d = ch.droop_pct(v200, v300, vend)
         assert d == pytest.approx(sign * pct, rel=1e-9)
-        assert judge(ROWS["droop"], abs(d), 2, 4) == ok
+        assert judge(ROWS["droop"], abs(d), 2) == ok
     assert math.isinf(ch.droop_pct(0.03, 0.01, 0.02))             # falling start: no integrator

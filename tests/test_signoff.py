@@ -60,7 +60,7 @@ def test_post_layout_row_at_tt(so, rid):
     res, _ = so
     got = [r for r in res["post"]["rows"] if r["row"] == rid and r["corner"] in ("tt", "-")]
     assert got, f"{rid} not measured on the extracted view at tt"
-    failing = not judge(SPEC[rid], got[0]["value"], 2, 4)
+    failing = not judge(SPEC[rid], got[0]["value"], 2)
     declared = (rid, "pex", got[0]["corner"]) in {k[1:] for k in DECLARED}
     assert failing == declared, (f"{rid} post-layout {got[0]['corner']}: {got[0]['value']} "
                                  f"{'fails' if failing else 'passes'}, {'' if declared else 'not '}declared "
@@ -119,7 +119,7 @@ def test_post_layout_systematic_offset_within_the_offset_row(so):
     routing rules, -0.25 mV after, docs/layout.md)."""
     _, data = so
     off = data["pex"]["offset_nominal_mV"]["tt"]
-    assert judge(SPEC["offset_mean"], abs(off), 2, 4) and abs(off) < 1.0, off
+    assert judge(SPEC["offset_mean"], abs(off), 2) and abs(off) < 1.0, off
 
 
 def test_clocks_couple_alike_into_both_halves(so):

@@ -24,14 +24,3 @@ def test_judge_and_scaling():
     assert judge(row, 15, 2) and not judge(row, 25, 2) and judge(row, 25, 4)
     assert not judge({"max": 1}, float("nan"), 2)
 
-
-def test_per_size_formula_is_arithmetic_only():
-    import pytest
-    from edtil.pdk import EdtilError
-    row = {"id": "x", "max": 100, "scale": "(1 + units) * 2**bits / 48"}
-    assert limits(row, 2, 4) == (None, 100.0) and limits(row, 1, 2)[1] == pytest.approx(100 * 2 * 4 / 48)
-    with pytest.raises(EdtilError, match="give units and bits"):
-        limits(row, 2)
-    for bad in ("__import__('os')", "units.real", "[1][0]", "1 +"):
-        with pytest.raises(EdtilError, match="spec formula"):
-            limits(dict(row, scale=bad), 2, 4)

@@ -13,7 +13,7 @@ import yaml
 from edtil import evidence, unmet
 from edtil.build import VIEW_FILES, view_record
 from edtil.pdk import EdtilError
-from edtil.spec import limits, size_of
+from edtil.spec import limits
 
 from conftest import source_copy
 
@@ -34,17 +34,17 @@ def spec_of(root):
     return yaml.safe_load((root / "spec" / "detector.yaml").read_text())
 
 
-def inside(row, units=2, bits=4):
+def inside(row, units=2):
     """A figure just inside the row's limits (1 % in from the nearer side)."""
-    lo, hi = limits(row, units, bits)
+    lo, hi = limits(row, units)
     if lo is not None and hi is not None:
         return (lo + hi) / 2
     return lo * 1.01 if lo is not None else hi * 0.99
 
 
-def past(row, units=2, side=None, bits=4):
+def past(row, units=2, side=None):
     """A figure just past the row's limit on `side` (min or max; the side it has by default)."""
-    lo, hi = limits(row, units, bits)
+    lo, hi = limits(row, units)
     side = side or ("min" if lo is not None else "max")
     return lo * 0.99 if side == "min" else hi * 1.01
 
@@ -53,14 +53,14 @@ def long_rows(root, cell, override=None, dies=None):
     """Every row x long-form corner of the copy's spec, just inside its limits, both views;
     override {(row, view, corner): value}, dies {row: n} for MC rows (default: the long count)."""
     spec, override, dies = spec_of(root), override or {}, dies or {}
-    units, bits = size_of(cell)
+    units = int(cell.split("_")[1][1:])
     out = {"schematic": [], "pex": []}
     for row in spec["rows"]:
         corners = ["-"] if row["id"] == "area" else (row.get("corners") or {}).get("long", spec["corners"]["long"])
-        lo, hi = limits(row, units, bits)
+        lo, hi = limits(row, units)
         for view in out:
             for c in corners:
-                v = override.get((row["id"], view, c), inside(row, units, bits))
+                v = override.get((row["id"], view, c), inside(row, units))
                 r = {"row": row["id"], "corner": c, "value": v, "unit": row["unit"], "min": lo, "max": hi,
                      "pass": True}
                 if "mc" in row:

@@ -170,8 +170,7 @@ counts only over the spec's dies of its form. `tests/test_gates.py`, generated f
 holds every row and side at its limit (at it and one step inside pass, one step and 1 % past
 fail) at the sizes its limit depends on, the yield at its count boundary (198 of 200 dies pass,
 197 fail) and the die counts. The droop row judges the magnitude of the departure from an ideal
-integrator (a speeding-up output fails like a leaking one); the area row's limit for other
-sizes follows the hand analysis's per-size formula (§12), 12000 um^2 at ed_u2_b4.
+integrator (a speeding-up output fails like a leaking one).
 
 ## Folder layout
 

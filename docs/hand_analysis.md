@@ -253,16 +253,20 @@ output caps 2 x 22x22 um, coupling caps 2 x 14x14 um, hold, vcm and sense caps).
 sign-off holds against it (docs/layout.md: the compiler puts the MIM caps over the transistor
 rows).
 
-Other sizes (issue 17): the same estimate over the 20 sizes is a fixed part, a part per squarer
+Other sizes: the area limit holds as written, 12e3 um^2, for every size (it is not scaled,
+and a limit is not moved). What the estimate asks per size: a fixed part, a part per squarer
 unit and a part per unit capacitor of the bank (each bank bit k holds 2^k units with switches
-scaled alike), fitted by least squares to `area_estimate` of all 20 sizes (largest residual
-13 um^2):
+scaled alike), fitted by least squares to `area_estimate(circuit.build(units, bits))` of all
+20 sizes (numpy lstsq on [1, units, 2^bits], cells/sizes.yaml as committed, run 17 Dec 2026;
+largest residual 13 um^2):
 
     A(units, bits) = 6190 + 411 units + 247 2^bits  um^2   (x2 routing included; 10964 at ed_u2_b4)
 
-The area limit of a size is 12e3 um^2 x A(units, bits) / A(2, 4): exactly 12e3 at ed_u2_b4,
-e.g. 8.3e3 (ed_u1_b2), 12.4e3 (ed_u3_b4), 25.9e3 (ed_u4_b6). It is written once, in the area
-row of spec/detector.yaml (`scale`).
+so with the drawn MIM density the estimate exceeds 12e3 um^2 at 5 and 6 bits for every
+number of units (14.5e3-15.7e3 at 5 bits, 22.4e3-23.6e3 at 6 bits; 10.6e3-11.8e3 at 4 bits).
+Those sizes' area rows, and any other size whose drawn layout exceeds 12e3 um^2, stay in the
+unmet list with their measured layout areas until a denser bank, or three recorded attempts,
+settle them.
 
 ## 13. Offset cancellation (issue 9): budget, scheme, sensitivity
 
