@@ -16,7 +16,7 @@ import numpy as np
 from . import bench, stimuli
 from .circuit import Detector, area_estimate, operating_code
 from .pdk import Corner
-from .spec import yield_pct
+from .spec import conditions, sweep as spec_sweep, yield_pct
 from .sim import SimulationError, run_many
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
@@ -28,10 +28,7 @@ SWEEPS: dict = {}
 
 def sweep(form: str) -> dict:
     """The RF sweep of a form: fit_f, amps, bw_f (Hz, V) and bw_amp."""
-    if form in SWEEPS:
-        return SWEEPS[form]
-    from .spec import sweep as spec_sweep
-    return spec_sweep(form)
+    return SWEEPS[form] if form in SWEEPS else spec_sweep(form)
 
 
 # the RF bench averages i_o after RF_SETTLE: the rectified current's DC shift settles through the
@@ -221,7 +218,6 @@ def mc_chunks(nmc: int) -> list[int]:
     """Samples per deck: fixed chunks of the spec's mc_dies_per_deck (deck k draws from
     seed*1000+k), so that a seed gives the same dies on any machine (the decks then queue on the
     process-wide ngspice slots, sim.set_slots)."""
-    from .spec import conditions
     chunk = int(conditions()["mc_dies_per_deck"])
     return [min(chunk, nmc - k) for k in range(0, nmc, chunk)]
 

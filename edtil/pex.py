@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
 
 
-
 def mode() -> dict:
     """What the extracted view is made with: the spec's conditions.extraction (tool, engine, mode,
     blackbox, RC corners, wire resistance), recorded in every sign-off report (the unmet list

@@ -66,19 +66,21 @@ def dies_ok(row: dict, form: str, dies) -> bool:
     return want is not None and isinstance(dies, int) and dies >= want
 
 
+def _per_form(row: dict, key: str, form: str, what: str) -> int:
+    v = row.get(key)
+    if not isinstance(v, dict) or form not in v:
+        raise EdtilError(f"spec row {row.get('id')}: no Monte Carlo {what} for the {form} form")
+    return int(v[form])
+
+
 def mc_seed(row: dict, form: str) -> int:
     """The seed of a Monte Carlo row in a form (spec: `seed: {short: .., long: ..}`)."""
-    s = row.get("seed")
-    if not isinstance(s, dict) or form not in s:
-        raise EdtilError(f"spec row {row.get('id')}: no Monte Carlo seed for the {form} form")
-    return int(s[form])
+    return _per_form(row, "seed", form, "seed")
 
 
 def mc_dies(row: dict, form: str) -> int:
-    m = row.get("mc")
-    if not isinstance(m, dict) or form not in m:
-        raise EdtilError(f"spec row {row.get('id')}: no Monte Carlo die count for the {form} form")
-    return int(m[form])
+    """The dies of a Monte Carlo row in a form (spec: `mc: {short: .., long: ..}`)."""
+    return _per_form(row, "mc", form, "die count")
 
 
 def conditions(spec: dict | None = None) -> dict:

@@ -156,7 +156,7 @@ def _units(cell: str) -> int:
     return int(m.group(1)) if m else 2
 
 
-def _judge(spec_rows: dict, cell: str, r: dict, form: str | None) -> tuple[bool, float | None, float | None]:
+def _judge(spec_rows: dict, cell: str, r: dict) -> tuple[bool, float | None, float | None]:
     """The figure's verdict against the specification as it is (a fresh report was made from the
     same specification), by the checker's own edtil.spec.judge; a Monte Carlo row's dies are held
     by the list itself (a row counts as met only from the long form with its dies: _row_items),
@@ -179,7 +179,7 @@ def _rows_to_meas(ev: Evidence, spec_rows: dict, cell: str, view: str, rows: lis
     for r in rows:
         if not isinstance(r, dict) or "row" not in r or "corner" not in r:
             raise EdtilError(f"{source}: a row without 'row' and 'corner' ({r!r:.80}): write the report again")
-        ok, lo, hi = _judge(spec_rows, cell, r, form)
+        ok, lo, hi = _judge(spec_rows, cell, r)
         v = r.get("value")
         ev.meas.append(Meas(cell, r["row"], view, r["corner"], None if v is None else float(v), ok, lo, hi,
                             r.get("unit", ""), form, r.get("dies"), source))

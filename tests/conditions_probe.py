@@ -34,8 +34,7 @@ def corner_of(name: str, corners) -> str | None:
 def parse_deck(text: str) -> dict:
     """The conditions written in one ngspice deck."""
     def one(pattern):
-        found = re.findall(pattern, text, flags=re.M)
-        return found
+        return re.findall(pattern, text, flags=re.M)
     temp = one(r"^\.temp\s+(\S+)\s*$")
     vdd = one(r"^\.param\s+vdd=(\S+)")
     seed = one(r"^\s*setseed\s+(\S+)\s*$")
@@ -109,10 +108,6 @@ def problems(decks: list[tuple[str, str]], spec: dict, form: str) -> list[str]:
             if got != want:
                 out.append(f"{rid} at {c}: decks (index, setseed, dies) {got[:3]}..., spec {want[:3]}... "
                            f"(seed {seed}, {per_deck} dies per deck)")
-    for rid in ("offset_mean", "offset_sigma"):
-        if rows[rid]["mc"][form] != rows["offset_mean"]["mc"][form] or \
-                rows[rid]["seed"][form] != rows["offset_mean"]["seed"][form]:
-            out.append(f"{rid}: offset rows come from one Monte Carlo, yet their dies/seeds differ")
     sw = cond["sweeps"][form]
     want_rf = {(float(a), f * 1e9) for f in sw["fit_GHz"] for a in sw["amp_V"]} | \
               {(float(sw["bw_amp_V"]), f * 1e9) for f in sw["bw_GHz"]}

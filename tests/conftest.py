@@ -27,6 +27,17 @@ def sim_tools():
 needs_sim = pytest.mark.usefixtures("sim_tools")
 
 
+@pytest.fixture(scope="session")
+def default_views(tmp_path_factory, sim_tools):
+    """The default size's generated views (GDS, CDL, SPICE, ...; no Verilog-A), built once per
+    test session into a folder of its own: build/ed_u2_b4 belongs to the simulation stage. Tests
+    read them, or copy them before planting a fault (edtil.faults.copy_views)."""
+    from edtil import build, circuit
+    root = tmp_path_factory.mktemp("default_views")
+    build.build_views(circuit.build(2, 4), out_root=root, va=False)
+    return root / "ed_u2_b4"
+
+
 def source_copy(root: Path) -> Path:
     """A copy of the source tree under `root`: every source of the inputs digest (so the copy's
     digest is the tree's) and the rest of the edtil package (for the CLI run from the copy)."""

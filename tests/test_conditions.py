@@ -62,13 +62,13 @@ def test_written_decks_hold_the_spec_conditions(form, tmp_path):
     assert res["decks"] == want, (res["decks"], want)
 
 
-@pytest.mark.parametrize("fault", sorted(planted.ALL))
+@pytest.mark.parametrize("fault", sorted(planted.FAULTS))
 def test_a_changed_condition_fails(fault, tmp_path):
     """A copy of the source tree with one condition of the writer changed (a deliberate test bug,
     tests/planted/conditions.py): the same comparison must report it."""
     root = source_copy(tmp_path / "tree")
-    plant, word = planted.ALL[fault]
-    plant(root)
+    planted.plant(root, fault)
+    word = planted.FAULTS[fault][4]
     res = probe(root, "short", tmp_path)
     assert res["problems"], f"{fault}: the changed writer passed the conditions check"
     assert any(word in p for p in res["problems"]), res["problems"][:5]

@@ -3,7 +3,6 @@ the check made for it fail, while the unfaulted copy passes. (The half-width squ
 the opened dump switch are planted in tests/test_detector.py.) Run alone with `make faults`."""
 import pytest
 
-from edtil import build as B
 from edtil import characterise as ch
 from edtil import circuit, faults, pdk, verify
 from edtil.spec import judge, load_spec
@@ -17,12 +16,9 @@ TABLE = []
 
 
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    root = tmp_path_factory.mktemp("faults")
-    det = circuit.build(2, 4)
-    B.build_views(det, out_root=root, va=False)
-    d = root / CELL
-    lvs = verify.lvs(d / f"{CELL}.gds", d / f"{CELL}.cdl", CELL, d / "lvs")
+def clean(default_views, tmp_path_factory):
+    det, d = circuit.build(2, 4), default_views
+    lvs = verify.lvs(d / f"{CELL}.gds", d / f"{CELL}.cdl", CELL, tmp_path_factory.mktemp("faults") / "lvs")
     assert lvs["match"], "the unfaulted copy must pass LVS"
     return det, d
 

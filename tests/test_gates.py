@@ -54,7 +54,7 @@ def verdict(rid: str, value, units: int, form: str = "long", dies=None) -> bool:
         rec["dies"] = row["mc"][form] if dies is None else dies
     a = judge_record(row, rec, units, form)
     if "mc" not in row or rec["dies"] == row["mc"][form]:
-        b, _, _ = unmet._judge(ROWS, f"ed_u{units}_b4", rec, form)
+        b, _, _ = unmet._judge(ROWS, f"ed_u{units}_b4", rec)
         assert a == b, f"checker {a}, unmet list {b} on {rid} = {value!r}"
     return a
 

@@ -8,13 +8,11 @@ CDL, the OP/ON pin labels swapped in the GDS, and OP/ON swapped in the CDL's .SU
 fail; the unchanged copy matches. The planted faults are in tests/planted/ (gds_spacing,
 cdl_width, pin_swap)."""
 import json
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from edtil import build as B
-from edtil import circuit, verify
+from edtil import faults, verify
 from edtil.pdk import kit
 
 from conftest import needs_sim, record_fault, report
@@ -26,11 +24,9 @@ STEP = 0.005   # um: the kit's layout grid, the "just past" step of every gate h
 
 
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    """The default size's views (GDS, CDL, simulation netlist, ...), built once for the module."""
-    root = tmp_path_factory.mktemp("layout_gates")
-    B.build_views(circuit.build(2, 4), out_root=root, va=False)
-    return root / CELL
+def clean(default_views):
+    """The default size's views (GDS, CDL, simulation netlist, ...), built once per session."""
+    return default_views
 
 
 def kit_rules() -> dict:
@@ -94,11 +90,8 @@ def lvs_runs(clean, tmp_path_factory):
     gds, cdl = clean / f"{CELL}.gds", (clean / f"{CELL}.cdl").read_text()
     cases, what = {}, {}
     for name in ("unchanged", "width", "labels", "ports"):
-        d = root / name
-        d.mkdir()
-        for ext in ("gds", "cdl", "spice"):
-            shutil.copy(clean / f"{CELL}.{ext}", d / f"{CELL}.{ext}")
-        cases[name] = d
+        cases[name] = root / name
+        faults.copy_views(clean, CELL, cases[name])
     dev = cdl_width.widest_mos(cdl)
     text, what["width"] = cdl_width.plant(cdl, dev)
     (cases["width"] / f"{CELL}.cdl").write_text(text)
