@@ -80,7 +80,7 @@ FAULT_TABLE = $(PY) -c "import sys; from pathlib import Path; from edtil.faults 
 
 faults: venv pex-venv  ## the fault-planting stage alone
 	@mkdir -p build; rm -f build/faults.jsonl
-	$(PY) -m pytest -v tests/test_faults.py tests/test_detector.py -k "fault or planted"
+	$(PY) -m pytest -v tests/test_faults.py tests/test_detector.py tests/test_cmfb_loop.py -k "fault or planted"
 	@$(FAULT_TABLE)
 
 SIM_TESTS := tests/test_detector.py tests/test_signoff.py

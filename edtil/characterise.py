@@ -166,32 +166,68 @@ def window(det: Detector, corner: Corner, netlist: str | None = None, code: int 
 
 # ---- common-mode feedback loop ------------------------------------------------------------------
 def cm_loop_netlist(det: Detector, netlist: str | None = None) -> tuple[str, "netquery.CmfbSense"]:
-    """The detector's netlist with the CMFB loop broken at the gate of its sense transistor (gate
-    moved from the sensed net to cmxin) and the bench-only break elements of benches/cm_loop.cir
-    added inside the block. The sense transistor and its net are found by connectivity
+    """The detector's netlist with the double-injection probe of benches/cm_loop.cir inside the
+    block: the gate(s) of the CMFB sense transistor moved from the sensed net to cmy, a 0 V
+    series source from the sensed net to cmy (VLGV), a 0 A source into the sensed net (ILGI), and
+    1 GOhm from each output to the sensed net (its DC path, which the reset gives in the circuit).
+    The loop stays closed. The sense transistor and its net are found by connectivity
     (edtil.netquery.cmfb_sense), so the same code works on the schematic netlist and on the
     extracted one, whose instances kpex names X$n."""
     from . import netquery
     text = netlist if netlist is not None else bench.spice(det)
     s = netquery.cmfb_sense(text, det.name)
-    text = netquery.break_gate(text, det.name, s.sense, "cmxin")
-    brk = (f"RBRKP OP {s.net} 1G\nRBRKN ON {s.net} 1G\nLBRK {s.net} cmxin 1e6\nCINJ cmxin cminj 10\n"
-           "VINJ cminj 0 dc 0 ac 1\n")
-    return netquery.insert_in_block(text, det.name, brk), s
+    text = netquery.break_gate(text, det.name, s.sense, "cmy")
+    probe = (f"RBRKP OP {s.net} 1G\nRBRKN ON {s.net} 1G\n"
+             f"VLGV cmy {s.net} dc 0 ac 1\nILGI 0 {s.net} dc 0 ac 0\n")
+    return netquery.insert_in_block(text, det.name, probe), s
 
 
 def cm_loop(det: Detector, corner: Corner, netlist: str | None = None) -> dict:
-    """CMFB loop gain T(f) while integrating (benches/cm_loop.cir): unity-gain frequency and phase
-    margin, and the output common mode against its target (the reference device's gate)."""
+    """The CMFB loop while integrating, on one netlist (edtil/loop.py): the loop gain T(f) by
+    double injection with the loop closed (benches/cm_loop.cir) and the closed-loop common-mode
+    step (benches/cm_step.cir), both on the probed netlist of cm_loop_netlist, under the spec's
+    conditions.cm_loop. cmfb_pm is the least phase margin over T's unity-gain crossings when the
+    loop is stable; a conditionally stable or unstable loop has no figure (None) and says why in
+    _cm["note"]. The margins, the encirclement count, the gain margins, the step's overshoot and
+    dominant pair, and the output common mode against its target are in _cm."""
+    import shutil
+    import tempfile
+    from . import loop
+    cond = conditions()["cm_loop"]
     code = operating_code(det)
     text, s = cm_loop_netlist(det, netlist)
-    r = bench.run("cm_loop", det, corner, netlist=text, code=code, cmx=s.net, vcmref=s.ref,
-                  bitsrc=bitsrc(det, code))
-    v = r.values
-    pm = 180.0 - abs(v["ph_ugf"] - v["ph_lf"]) if not math.isnan(v.get("ugf", float("nan"))) else float("nan")
-    return {"cmfb_pm": pm,
-            "_cm": {"ugf_MHz": v.get("ugf", float("nan")) / 1e6, "t_lf_dB": v["t_lf"],
-                    "vcm_out": v["vcm_out"], "vcm_ref": v["vcm_ref"]}}
+    t_step = float(cond["t_step_ns"]) * 1e-9
+    work = Path(tempfile.mkdtemp(prefix=f"edtil_cm_{det.name}_{corner.name}_"))
+    decks = [(f"cm_loop_{corner.name}", bench.deck(
+                 "cm_loop", det, corner, netlist=text, code=code, cmx=s.net, vcmref=s.ref,
+                 bitsrc=bitsrc(det, code), ppd=int(cond["points_per_decade"]),
+                 fstart=f"{float(cond['f_start_Hz']):g}", fstop=f"{float(cond['f_stop_Hz']):g}")),
+             (f"cm_step_{corner.name}", bench.deck(
+                 "cm_step", det, corner, netlist=text, code=code, bitsrc=bitsrc(det, code),
+                 istep=f"{float(cond['step_uA']):g}u", tstep=f"{float(cond['t_step_ns']):g}n",
+                 tstop=f"{float(cond['t_step_ns']) + float(cond['t_after_ns']):g}n",
+                 tmax=f"{float(cond['max_step_ns']):g}n"))]
+    res = _check(run_many(decks, workroot=work), "CMFB loop")
+    ac, tr = res[0].table("tloop.txt"), res[1].table("step.txt")
+    shutil.rmtree(work, ignore_errors=True)
+    f, T = ac[:, 0], ac[:, 1] + 1j * ac[:, 3]
+    v = res[0].values
+    try:
+        ny = loop.nyquist(f, T)
+        st = loop.step_response(tr[:, 0], tr[:, 1], t_step)
+    except loop.LoopReadError as exc:       # undecided: no figure, and the reason in the table
+        return {"cmfb_pm": None, "_cm": {"verdict": "undecided", "note": f"undecided: {exc}",
+                                         "vcm_out": v["vcm_out"], "vcm_ref": v["vcm_ref"]}}
+    word = loop.verdict(ny, st)
+    last = ny["crossings"][-1] if ny["crossings"] else None
+    return {"cmfb_pm": ny["pm"] if word == "stable" else None,
+            "_cm": {"verdict": word, "note": loop.describe(ny, st, word),
+                    "crossings": ny["crossings"], "phase_crossings": ny["phase_crossings"],
+                    "encirclements": ny["encirclements"], "t_dc": ny["t_dc"],
+                    "gm_dB": ny["gm_dB"], "gm_low_dB": ny["gm_low_dB"],
+                    "ugf_MHz": last["f"] / 1e6 if last else float("nan"),
+                    "pm_crossover": last["pm"] if last else float("nan"),
+                    "step": st, "vcm_out": v["vcm_out"], "vcm_ref": v["vcm_ref"]}}
 
 
 # ---- offset under mismatch Monte Carlo ----------------------------------------------------------

@@ -115,6 +115,8 @@ def outside_note(row: dict, v, fig: dict) -> str | None:
         return None
     if row["id"] == "f3db" and fig.get("_rf", {}).get("f3db_outside"):
         return fig["_rf"]["f3db_outside"]
+    if row["id"] == "cmfb_pm" and fig.get("_cm", {}).get("note"):
+        return fig["_cm"]["note"]       # conditionally stable or unstable: no margin figure
     if v is None or (isinstance(v, float) and math.isnan(v)):
         return "not measured"
     span = row.get("measurable")
@@ -138,6 +140,12 @@ def fmt(v, unit=""):
     return f"{v:.4g}"
 
 
+def shown(r: dict) -> str:
+    """A table row's figure as printed: the value, and why there is none or why it is outside
+    what the bench measures (the row's `note`)."""
+    return fmt(r["value"]) + (f" ({r['note']})" if r.get("note") else "")
+
+
 def limit_text(r: dict) -> str:
     """A row's limits as `>= min <= max` (the sides it has)."""
     return " ".join(s for s in (f">= {fmt(r['min'])}" if r["min"] is not None else "",
@@ -149,8 +157,7 @@ def table(result: dict) -> str:
              "| row | corner | measured | limit | unit | paper | pass |", "|---|---|---|---|---|---|---|"]
     for r in result["rows"]:
         lim = limit_text(r)
-        shown = fmt(r["value"]) + (f" ({r['note']})" if r.get("note") else "")
-        lines.append(f"| {r['row']} | {r['corner']} | {shown} | {lim} | {r['unit']} | "
+        lines.append(f"| {r['row']} | {r['corner']} | {shown(r)} | {lim} | {r['unit']} | "
                      f"{r.get('paper') or ''} | {'PASS' if r['pass'] else 'FAIL'} |")
     n_fail = sum(not r["pass"] for r in result["rows"])
     lines.append(f"{len(result['rows']) - n_fail} passed, {n_fail} failed")

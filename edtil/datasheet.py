@@ -9,7 +9,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .check import fmt, limit_text
+from .check import fmt, limit_text, shown
 from .circuit import Detector
 from .spec import load_spec
 
@@ -131,9 +131,13 @@ def write_datasheet(det: Detector, d: Path) -> Path:
         sv = s["value"] if s else None
         pv = p["value"] if p else None
         ch = f"{(pv - sv) / abs(sv) * 100:+.0f} %" if sv not in (None, 0) and pv is not None else ""
-        L.append(f"| {k[0]} | {k[1]} | {fmt(sv)} | {verdict(s)} | {fmt(pv)} | {verdict(p)} | {ch} | "
+        L.append(f"| {k[0]} | {k[1]} | {shown(s) if s else '-'} | {verdict(s)} | {shown(p) if p else '-'} | "
+                 f"{verdict(p)} | {ch} | "
                  f"{limit_text(r)} | {r['unit']} | {spec.get(k[0], {}).get('paper') or ''} |")
     L += _decision(data.get("details", {}), _read(d / "pex_check" / "results.json").get("details", {}))
+    if data.get("cm_loop"):
+        from .report import cm_loop_lines
+        L += [""] + cm_loop_lines(data["cm_loop"])
     px = data.get("pex", {})
     if px.get("clock_balance_fF"):
         L += ["", "## Clock coupling of the extracted view", "",

@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # unmet list, the planted faults (re-run by every `make test`), the sizer and the device facts.
 SOURCES = ("cells/sizes.yaml", "spec", "benches", "tests/cases", "requirements.txt", "requirements-pex.txt",
            "edtil/circuit.py", "edtil/netlist.py", "edtil/bench.py", "edtil/netquery.py",
-           "edtil/characterise.py", "edtil/stimuli.py", "edtil/spec.py", "edtil/pdk.py", "edtil/sim.py",
+           "edtil/characterise.py", "edtil/loop.py", "edtil/stimuli.py", "edtil/spec.py", "edtil/pdk.py", "edtil/sim.py",
            "edtil/check.py", "edtil/build.py", "edtil/verify.py", "edtil/pex.py", "edtil/layout",
            "edtil/views", "edtil/model_check.py", "edtil/signoff.py", "edtil/family.py",
            "edtil/evidence.py")

@@ -101,13 +101,15 @@ def post_check(units: int, bits: int, out_root: Path = BUILD, jobs: int = 1) -> 
         v = figs.get(rid)
         rows.append({"row": rid, "corner": "tt" if rid != "area" else "-", "value": v, "unit": spec[rid]["unit"],
                      "min": lo, "max": hi, "pass": judge(spec[rid], v, det.units)})
+        if rid == "cmfb_pm" and figs["_cm"].get("note"):
+            rows[-1]["note"] = figs["_cm"]["note"]      # conditionally stable or unstable: no figure
     lo, hi = limits(spec["offset_mean"], det.units)
     rows.append({"row": "offset_nominal", "corner": "tt", "value": abs(figs["offset_nominal"]), "unit": "mV",
                  "min": None, "max": hi, "pass": abs(figs["offset_nominal"]) <= hi})
     code = operating_code(det)
     out = {"corner": "tt", "view": "pex", "rows": rows, "code": code, "c_int_pF": det.c_int(code) * 1e12,
            "beta_over_2c_per_V_us": figs["conversion_gain"] * 1e-6 / (2 * det.c_int(code)) * 1e-6,
-           "offset_nominal_mV": figs["offset_nominal"], "drc": lay["drc"]["errors"],
+           "offset_nominal_mV": figs["offset_nominal"], "cm_loop": figs["_cm"], "drc": lay["drc"]["errors"],
            "lvs": bool(lay["lvs"]["pass"]), "clock_balance_fF": pex.clock_balance(text, det),
            "drc_run": {k: v for k, v in lay["drc"].items() if k != "reports"},
            "lvs_run": {k: lay["lvs"].get(k) for k in ("match", "pass", "fingers")},

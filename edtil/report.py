@@ -8,7 +8,7 @@ import os
 import time
 from pathlib import Path
 
-from .check import fmt, limit_text
+from .check import fmt, limit_text, shown
 from .circuit import Detector
 from .evidence import inputs_hash
 from .spec import load_spec, mc_dies, mc_seed
@@ -47,12 +47,14 @@ def write_summary(det: Detector, data: dict, path: Path) -> Path:
     for k in dict.fromkeys(list(sch) + list(post)):
         s, p = sch.get(k), post.get(k)
         r = s or p
-        L.append(f"| {k[0]} | {k[1]} | {fmt(s['value']) if s else 'not measured'} | "
+        L.append(f"| {k[0]} | {k[1]} | {shown(s) if s else 'not measured'} | "
                  f"{('PASS' if s['pass'] else '**FAIL**') if s else '-'} | "
-                 f"{fmt(p['value']) if p else 'not measured'} | {('PASS' if p['pass'] else '**FAIL**') if p else '-'} | "
+                 f"{shown(p) if p else 'not measured'} | {('PASS' if p['pass'] else '**FAIL**') if p else '-'} | "
                  f"{limit_text(r)} | {r['unit']} |")
     if v.get("failing_rows"):
         L += ["", "Failing: " + "; ".join(v["failing_rows"]) + ". The limits stay (spec/detector.yaml)."]
+    if data.get("cm_loop"):
+        L += [""] + cm_loop_lines(data["cm_loop"])
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".md.tmp")
     tmp.write_text("\n".join(L) + "\n")
@@ -64,10 +66,44 @@ def write_summary(det: Detector, data: dict, path: Path) -> Path:
     keep["mc"] = {r["id"]: {"dies": mc_dies(r, form), "seed": mc_seed(r, form)} for r in spec["rows"] if "mc" in r}
     keep["extraction"] = data.get("pex", {}).get("mode")
     keep["offset_nominal_mV"] = data.get("pex", {}).get("offset_nominal_mV")
+    keep["cm_loop"] = data.get("cm_loop")
     jtmp = path.with_suffix(".json.tmp")
     jtmp.write_text(json.dumps(keep, indent=1, default=float))
     jtmp.replace(path.with_suffix(".json"))
     return path
+
+
+def cm_loop_lines(cm: dict) -> list[str]:
+    """The CMFB loop per view and corner (edtil/loop.py): the verdict, the margin at each
+    unity-gain crossing, the gain margins, the encirclements of -1, the closed-loop common-mode
+    step (overshoot, the dominant pair's damping and frequency) and the cross-check of the reading
+    against the step (spec cmfb_pm `cross_check`). `cm` = {view: {corner: _cm details}}."""
+    from .loop import canonical_pm, cross_check
+    tol = next(r for r in load_spec()["rows"] if r["id"] == "cmfb_pm")["cross_check"]
+    L = ["## Common-mode feedback loop", "",
+         "Loop gain T by double injection at the CMFB sense gate, loop closed (benches/cm_loop.cir); the "
+         "closed-loop common-mode step on the same netlist (benches/cm_step.cir: "
+         "a current step into each output). Phase margin at each unity-gain crossing (MHz: deg); gain "
+         "margin at the phase crossings right of -1, and the lower gain margin at a crossing left of -1 "
+         "(a conditionally stable loop); encirclements of -1 counter-clockwise. The step's dominant "
+         "pole pair (damping zeta) gives the canonical two-pole loop's margin; the cross-check holds "
+         f"the reading against it (margin - canonical in {tol['pm_minus_step_deg']} deg, crossover / "
+         f"canonical crossover in {tol['fc_ratio']}).", "",
+         "| view | corner | verdict | crossings (MHz: deg) | GM (dB) | lower GM (dB) | encirclements | "
+         "step overshoot (%) | zeta | ring (MHz) | canonical PM (deg) | cross-check |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    names = {"schematic": "schematic", "pex": "post-layout"}
+    for view, per in cm.items():
+        for c, d in (per or {}).items():
+            st = d.get("step") or {}
+            xs = ", ".join(f"{x['f'] / 1e6:.1f}: {x['pm']:.1f}" for x in d.get("crossings", [])) or "none"
+            bad = cross_check(d, tol)
+            L.append(f"| {names.get(view, view)} | {c} | {d.get('verdict')} | {xs} | {fmt(d.get('gm_dB'))} | "
+                     f"{fmt(d.get('gm_low_dB'))} | {d.get('encirclements')} | {fmt(st.get('overshoot_pct'))} | "
+                     f"{fmt(st.get('zeta'))} | {fmt((st.get('f_ring_Hz') or float('nan')) / 1e6)} | "
+                     f"{fmt(canonical_pm(st['zeta'])) if st.get('zeta') else '-'} | "
+                     f"{'agrees' if not bad else 'OUTSIDE: ' + '; '.join(bad)} |")
+    return L
 
 
 def write_family_report(fam: dict, cell: str, out_dir: Path = FAMILY_REPORTS) -> Path:
@@ -78,13 +114,27 @@ def write_family_report(fam: dict, cell: str, out_dir: Path = FAMILY_REPORTS) ->
             "lvs": fam.get("lvs_run", {"match": fam["lvs"], "pass": fam["lvs"]}),
             "views": fam.get("views", {}), "extraction": fam.get("extraction"),
             "offset_nominal_mV": {fam["corner"]: fam["offset_nominal_mV"]},
-            "c_int_pF": fam.get("c_int_pF"), "seconds": fam.get("seconds")}
+            "c_int_pF": fam.get("c_int_pF"), "cm_loop": fam.get("cm_loop"), "seconds": fam.get("seconds")}
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell}.json"
     tmp = path.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(keep, indent=1, default=float) + "\n")
     os.replace(tmp, path)
     return path
+
+
+def _pm_cell(pm, cm: dict | None) -> str:
+    """The family table's CMFB entry: the margin of a stable loop, else its verdict with the
+    margin at the last crossover and the lower gain margin."""
+    if pm is not None:
+        return f"{pm:.1f}"
+    if not cm:
+        return "no figure"
+    last = (cm.get("crossings") or [{}])[-1]
+    extra = [f"{last['pm']:.1f} at {last['f'] / 1e6:.0f} MHz"] if last else []
+    if cm.get("gm_low_dB") is not None:
+        extra.append(f"lower GM {cm['gm_low_dB']:.0f} dB")
+    return f"{cm.get('verdict')} ({', '.join(extra)})" if extra else str(cm.get("verdict"))
 
 
 def write_family(rows: list[dict], out: Path, jobs: int, seconds: float) -> int:
@@ -110,6 +160,10 @@ def write_family(rows: list[dict], out: Path, jobs: int, seconds: float) -> int:
          "(done for ed_u2_b4, its datasheet).", "",
          "beta/2C is the integrator constant v_o = beta/(2C) * integral(v_i^2 dt) at the operating code "
          "(V^-1 us^-1), from the extracted conversion gain and the nominal bank capacitance.", "",
+         "CMFB PM: the least phase margin over the unity-gain crossings of the loop gain measured by double "
+         "injection with the loop closed (benches/cm_loop.cir); a loop that is not stable has no figure and "
+         "shows its verdict with the margin at its last crossover and its lower gain margin "
+         "(docs/hand_analysis.md §14).", "",
          "| size | area (um^2) | DRC | LVS | C (pF) | gain (uA/V^2) | beta/2C | f3db (GHz) | fit (%) | "
          "droop (%) | dump (ns) | i_int (uA) | i_idle (uA) | CMFB PM (deg) | 11001 margin (%) | "
          "offset (mV) | failing rows |",
@@ -128,7 +182,8 @@ def write_family(rows: list[dict], out: Path, jobs: int, seconds: float) -> int:
         L.append(f"| {r['cell']} | {v['area']:.0f} | {f['drc']} | {'match' if f['lvs'] else 'FAIL'} | "
                  f"{f['c_int_pF']:.2f} | {v['conversion_gain']:.0f} | {f['beta_over_2c_per_V_us']:.1f} | "
                  f"{v['f3db']:.1f} | {v['eq4_fit_error']:.1f} | {v['droop']:.1f} | {v['dump_time']:.1f} | "
-                 f"{v['i_int']:.0f} | {v['i_idle']:.0f} | {v['cmfb_pm']:.0f} | {v['train_margin']:.0f} | "
+                 f"{v['i_int']:.0f} | {v['i_idle']:.0f} | {_pm_cell(v['cmfb_pm'], f.get('cm_loop'))} | "
+                 f"{v['train_margin']:.0f} | "
                  f"{f['offset_nominal_mV']:+.2f} | "
                  f"{', '.join(fails) or 'none'} |")
     L += ["", f"{len(rows) - bad} of {len(rows)} sizes pass every row checked here."]

@@ -157,6 +157,9 @@ def signoff(units, bits, form: str = "long", corners: list[str] | None = None,
                           "content": pex.CONTENT, "mode": pex.mode(), "netlist": str(nl),
                           "clock_balance_fF": pex.clock_balance(text, det),
                           "offset_nominal_mV": sysoff})
+    # the CMFB loop's reading per view and corner (margins, encirclements, the common-mode step)
+    merge_results(d, cm_loop={view: {c: dd["_cm"] for c, dd in res_["details"].items() if "_cm" in dd}
+                              for view, res_ in (("schematic", sch), ("pex", post))})
     stages["pex_table"] = round(time.time() - t1)
 
     # 6. the Verilog-A model against the circuit (schematic corners, and the extracted view at tt)

@@ -146,7 +146,10 @@ def evaluate(sizes: dict, units: int, bits: int, form: str = "short", sim_jobs: 
         for k in WINDOW_ROWS:
             figs[f"{k}@{c}"] = float(w[k])
         if cm:
-            figs[f"cmfb_pm@{c}"] = float(ch.cm_loop(det, corner(c))["cmfb_pm"])
+            # None when the loop is not plainly stable (conditionally stable, unstable or an
+            # undecided reading): constraints() holds it infeasible
+            pm = ch.cm_loop(det, corner(c))["cmfb_pm"]
+            figs[f"cmfb_pm@{c}"] = None if pm is None else float(pm)
     figs["area"] = float(area_estimate(det))
     return figs
 

@@ -60,6 +60,7 @@ REQUIRED_FAULTS = {
     "spacing": "spacing cut",
     "halfwidth": "half-width squarer device",
     "open_dump": "opened dump switch",
+    "pm_reading": "CMFB phase margin read by the old formula",
 }
 # the digital LDO of the next release (issue 8): what its table and checks must hold
 LDO_PARTS = ("output voltage and its accuracy", "maximum load current", "quiescent current",
@@ -86,6 +87,7 @@ class Meas:
     form: str            # long | short | family
     dies: int | None     # Monte Carlo dies (MC rows only)
     source: str
+    note: str = ""       # why there is no figure (e.g. a CMFB loop that is not stable)
 
     def margin(self) -> float:
         """Distance to the nearest limit, relative to it (negative: failing; -inf: no figure)."""
@@ -128,6 +130,11 @@ def _fmt(v) -> str:
     if isinstance(v, float) and (math.isnan(v) or math.isinf(v)):
         return str(v)
     return f"{v:.4g}"
+
+
+def _why(m: Meas) -> str:
+    """Why a figure is missing, where its source says (e.g. ' (conditionally stable: ...)')."""
+    return f" ({m.note})" if m.value is None and m.note else ""
 
 
 def limit_text(lo, hi, unit="") -> str:
@@ -182,7 +189,7 @@ def _rows_to_meas(ev: Evidence, spec_rows: dict, cell: str, view: str, rows: lis
         ok, lo, hi = _judge(spec_rows, cell, r)
         v = r.get("value")
         ev.meas.append(Meas(cell, r["row"], view, r["corner"], None if v is None else float(v), ok, lo, hi,
-                            r.get("unit", ""), form, r.get("dies"), source))
+                            r.get("unit", ""), form, r.get("dies"), source, r.get("note") or ""))
 
 
 def _offset_nominal(ev: Evidence, spec_rows: dict, cell: str, per_corner: dict | None, form: str,
@@ -396,8 +403,8 @@ def _row_item(cell, rid, view, corner, ms, fails, row, long_dies, ev) -> Item:
     head = f"a {cell} | {rid} | {VIEW_NAMES[view]} | {corner} |"
     if fails:
         worst = min(fails, key=Meas.margin)
-        text = (f"{head} FAILS: {_fmt(worst.value)} {worst.unit}, limit {limit_text(worst.lo, worst.hi, worst.unit)} "
-                f"({_where(worst)})")
+        text = (f"{head} FAILS: {_fmt(worst.value)}{_why(worst)} {worst.unit}, limit "
+                f"{limit_text(worst.lo, worst.hi, worst.unit)} ({_where(worst)})")
         if best is not worst:
             text += f"; best figure {_fmt(best.value)} ({_where(best)})"
         return Item("a", ("row", cell, rid, view, corner), text, failing=True, best=best)
@@ -551,7 +558,7 @@ def _block_items(root: Path, spec_path: Path, ev_all: Evidence) -> list[Item]:
                 lo, hi = row.get("min"), row.get("max")
                 ok = v is not None and (lo is None or v >= lo) and (hi is None or v <= hi)
                 ev.meas.append(Meas(cell, r["row"], view, r["corner"], v, ok, lo, hi, row.get("unit", ""),
-                                    so.get("form", "?"), r.get("dies"), src))
+                                    so.get("form", "?"), r.get("dies"), src, r.get("note") or ""))
         ev.steps.setdefault(cell, []).append({"source": src, "form": so.get("form"), "drc": data.get("drc"),
                                               "lvs": data.get("lvs"), "views": data.get("views") or {}})
     spec.setdefault("corners", {"long": ["tt"]})

@@ -31,6 +31,12 @@ conditions:
     short: {fit_GHz: [3, 6.5, 10], amp_V: [0.0, 0.05, 0.1, 0.15], bw_GHz: [0.5, 15, 20, 30], bw_amp_V: 0.1}
     long: {fit_GHz: [3, 4, 5, 6.5, 8, 10], amp_V: [0.0, 0.025, 0.05, 0.1, 0.15],
            bw_GHz: [0.5, 1, 2, 12, 15, 20, 25, 30], bw_amp_V: 0.1}
+  # the CMFB loop (benches/cm_loop.cir, benches/cm_step.cir, edtil/loop.py): the double
+  # injection's AC sweep (points per decade, start, stop: from where T is real to where |T| <<
+  # 1), and the closed-loop common-mode step on the same netlist: a current step of step_uA into
+  # each output at t_step_ns, run t_after_ns past it with at most max_step_ns per time step
+  cm_loop: {points_per_decade: 200, f_start_Hz: 1, f_stop_Hz: 1.0e+11, step_uA: 2, t_step_ns: 100,
+            t_after_ns: 10000, max_step_ns: 1}
   # the post-layout view: klayout-pex on the GDS against the CDL, 2.5D engine, coupling
   # capacitances (mode CC), the kit's MIM caps as devices (blackbox). kpex's ihp-sg13g2
   # technology holds one set of layer thicknesses and permittivities and takes no RC-corner
@@ -125,11 +131,17 @@ rows:
     bench: benches/window.cir
     hand: "§3 headroom: npn13G2 model valid from Vce = 0.4 V"
   - id: cmfb_pm
-    name: phase margin of the common-mode feedback loop while integrating
+    name: "phase margin of the common-mode feedback loop while integrating: loop gain by double injection at the sense gate with the loop closed, the least angle to -180 deg over its unity-gain crossings; a loop that is conditionally stable or unstable (encirclements of -1, a phase crossing left of -1, or a common-mode step that does not settle) has no figure"
     unit: deg
     min: 45
     bench: benches/cm_loop.cir
     hand: "§14 CMFB loop: dominant pole at the outputs (C_cm = CCOP/CCON + wiring), second pole at pg (load gates over gm of MCG); PM = 90 deg - atan(UGF/p2); 45 deg keeps the step response within one overshoot (~20 %) so that chopper edges and the wake-up settle inside a chopper phase"
+    # the reading of T held against the closed-loop common-mode step on the same netlist
+    # (benches/cm_step.cir, edtil.loop.cross_check; tests at these corners): the phase margin at
+    # the last unity-gain crossing minus the canonical two-pole loop's margin for the step's
+    # damping, and that crossing's frequency over the canonical crossover of the step's pole
+    # pair, each inside its band. The bands' reason: docs/hand_analysis.md §14, "Cross-check"
+    cross_check: {pm_minus_step_deg: [-12, 2], fc_ratio: [0.8, 1.25], corners: [tt, ss_hot]}
   - id: train_margin
     name: "11001 decision margin at the reference input, threshold half the nominal '1' level at the corner"
     unit: "%"

@@ -31,6 +31,15 @@ def corner_of(name: str, corners) -> str | None:
     return None
 
 
+def _si(x: str) -> float:
+    """A SPICE number with its scale suffix (2u, 100n, 1e+11)."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", x.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {x}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+
 def parse_deck(text: str) -> dict:
     """The conditions written in one ngspice deck."""
     def one(pattern):
@@ -40,7 +49,12 @@ def parse_deck(text: str) -> dict:
     seed = one(r"^\s*setseed\s+(\S+)\s*$")
     dies = one(r"^\s*dowhile\s+run\s*<\s*(\S+)\s*$")
     rf = one(r"^\.param\s+.*\bamp=(\S+)\s+freq=(\S+)")
+    ac = one(r"^\s*ac\s+dec\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+    step = one(r"^I\S*\s+0\s+o[pn]\s+pulse\(0\s+(\S+)\s+(\S+)\s")
+    tran = one(r"^\s*tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$")
     return {"temp": [float(t) for t in temp], "vdd": [float(v) for v in vdd],
+            "ac": [(int(n), _si(a), _si(b)) for n, a, b in ac], "step": [(_si(i), _si(t)) for i, t in step],
+            "tran": [(_si(a), _si(b), _si(c)) for a, b, c in tran],
             "supply_source": len(re.findall(r"^VDD\s+vdd\s+0\s+\{vdd\}\s*$", text, flags=re.M)),
             "libs": sorted(re.findall(r"^\.lib\s+(\S+)\s+(\S+)\s*$", text, flags=re.M)),
             "seed": [int(s) for s in seed], "dies": [int(d) for d in dies],
@@ -88,6 +102,19 @@ def problems(decks: list[tuple[str, str]], spec: dict, form: str) -> list[str]:
             out.append(f"{name}: a die loop without setseed")
         if name.startswith("rf_"):
             rf_points.setdefault(c, set()).update(d["rf"])
+        cm = cond["cm_loop"]
+        if name.startswith("cm_loop_"):
+            want = (int(cm["points_per_decade"]), float(cm["f_start_Hz"]), float(cm["f_stop_Hz"]))
+            if d["ac"] != [want, want]:
+                out.append(f"{name}: AC sweeps {d['ac']}, spec two runs of (points/decade, start, stop) {want}")
+        if name.startswith("cm_step_"):
+            want = [(float(cm["step_uA"]) * 1e-6, float(cm["t_step_ns"]) * 1e-9)] * 2
+            if [(round(i, 12), round(t, 15)) for i, t in d["step"]] != [(round(i, 12), round(t, 15)) for i, t in want]:
+                out.append(f"{name}: common-mode step (A, s) {d['step']}, spec {want}")
+            tw = (float(cm["max_step_ns"]) * 1e-9, (float(cm["t_step_ns"]) + float(cm["t_after_ns"])) * 1e-9,
+                  float(cm["max_step_ns"]) * 1e-9)
+            if len(d["tran"]) != 1 or any(abs(a - b) > 1e-15 for a, b in zip(d["tran"][0], tw)):
+                out.append(f"{name}: tran (step, stop, max step) {d['tran']}, spec {tw}")
     if sorted(seen_corners) != sorted(want_corners):
         out.append(f"decks at corners {sorted(seen_corners)}, spec {form} form {sorted(want_corners)}")
     # Monte Carlo: which row each bench serves, its dies and seeds

@@ -1,7 +1,7 @@
 """The checker's conditions against the specification: the decks it writes and the extraction
 command it runs (read back by tests/conditions_probe.py, nothing simulated) hold exactly the
-spec's temperature, supply, kit library sections, Monte Carlo dies and seeds, RF sweep and
-extraction tool/engine/mode; a copy of the writer with one condition changed must fail; the
+spec's temperature, supply, kit library sections, Monte Carlo dies and seeds, RF sweep, the CMFB
+loop's AC sweep and common-mode step, and extraction tool/engine/mode; a copy of the writer with one condition changed must fail; the
 spec's sections exist in the kit; no edtil source names a corner condition itself; a wrong kit
 is one line."""
 from __future__ import annotations
@@ -46,18 +46,19 @@ def test_written_decks_hold_the_spec_conditions(form, tmp_path):
     cond = SPEC["conditions"]
     # every bench of the table wrote decks at every corner of the form
     for c in SPEC["corners"][form]:
-        for prefix in ("rf_", "mc_", "window_", "train_", "cm_loop_"):
+        for prefix in ("rf_", "mc_", "window_", "train_", "cm_loop_", "cm_step_"):
             assert any(n.startswith(prefix) and f"_{c}" in n for n in res["names"]), (prefix, c)
         if c in (next(r for r in SPEC["rows"] if r["id"] == "sensitivity").get("corners") or {}).get(form, [c]):
             assert any(n.startswith(f"trmc_{c}_") for n in res["names"]), c
     # the number of decks follows from the spec alone: the RF sweep, the Monte Carlo chunks, and one
-    # window, one cm_loop and one reference train per corner, plus the sensitivity's nominal pair
+    # window, one CMFB loop gain, one common-mode step and one reference train per corner, plus the
+    # sensitivity's nominal pair
     sw = cond["sweeps"][form]
     per = cond["mc_dies_per_deck"]
     rows = {r["id"]: r for r in SPEC["rows"]}
     n_sens = len((rows["sensitivity"].get("corners") or {}).get(form, SPEC["corners"][form]))
     want = len(SPEC["corners"][form]) * (len(sw["fit_GHz"]) * len(sw["amp_V"]) + len(sw["bw_GHz"])
-                                         + -(-rows["offset_mean"]["mc"][form] // per) + 3) \
+                                         + -(-rows["offset_mean"]["mc"][form] // per) + 4) \
         + n_sens * (-(-rows["sensitivity"]["mc"][form] // per) + 1)
     assert res["decks"] == want, (res["decks"], want)
 

@@ -78,6 +78,25 @@ def test_decodes_11001(default_check):
         assert "margin_hand_pct" in d["_train"] and d["_train"]["v_th_hand_mV"] > 0
 
 
+def test_cmfb_reading_agrees_with_its_step(default_check):
+    """The CMFB loop's phase margin, read from T measured by double injection, held against the
+    closed-loop common-mode step on the same netlist at the spec's cross-check corners
+    (edtil.loop.cross_check; its planted wrong reading: tests/test_cmfb_loop.py). The step must
+    ring there, so that both terms of the cross-check apply."""
+    from edtil import loop
+    tol = SPEC["cmfb_pm"]["cross_check"]
+    for c in tol["corners"]:
+        cm = default_check["details"][c]["_cm"]
+        assert cm["step"]["zeta"] is not None and cm["step"]["settles"], (c, cm["step"])
+        bad = loop.cross_check(cm, tol)
+        last = cm["crossings"][-1]
+        report(f"cmfb cross-check | ed_u2_b4 {c} | {cm['verdict']} | {last['pm']:.1f} deg at "
+               f"{last['f'] / 1e6:.1f} MHz | step: overshoot {cm['step']['overshoot_pct']:.0f} %, zeta "
+               f"{cm['step']['zeta']:.3f}, canonical {loop.canonical_pm(cm['step']['zeta']):.1f} deg | "
+               f"{'agrees' if not bad else 'OUTSIDE: ' + '; '.join(bad)}")
+        assert not bad, (c, bad)
+
+
 def test_planted_halfwidth_squarer_breaks_eq4_fit():
     """One squarer device at half width (tests/planted/halfwidth_squarer.py, on a copy of the
     generated netlist): the eq. (4) fit row must fail where the same bench on
