@@ -73,12 +73,13 @@ def write_summary(det: Detector, data: dict, path: Path) -> Path:
     return path
 
 
-def cm_loop_lines(cm: dict) -> list[str]:
+def cm_loop_lines(cm: dict, by: str = "view") -> list[str]:
     """The CMFB loop per view and corner (edtil/loop.py): the verdict, the margin at each
     unity-gain crossing, the gain margins, the encirclements of -1, the closed-loop common-mode
     step (overshoot, the dominant pair's damping and frequency) and the cross-check of the reading
-    against the step (spec cmfb_pm `cross_check`). `cm` = {view: {corner: _cm details}}."""
-    from .loop import canonical_pm, cross_check
+    against the step (spec cmfb_pm `cross_check`). `cm` = {view: {corner: _cm details}} (or, with
+    by="size", {size: {corner: _cm details}})."""
+    from .loop import canonical_fc, canonical_pm, cross_check
     tol = next(r for r in load_spec()["rows"] if r["id"] == "cmfb_pm")["cross_check"]
     L = ["## Common-mode feedback loop", "",
          "Loop gain T by double injection at the CMFB sense gate, loop closed (benches/cm_loop.cir); the "
@@ -89,19 +90,24 @@ def cm_loop_lines(cm: dict) -> list[str]:
          "pole pair (damping zeta) gives the canonical two-pole loop's margin; the cross-check holds "
          f"the reading against it (margin - canonical in {tol['pm_minus_step_deg']} deg, crossover / "
          f"canonical crossover in {tol['fc_ratio']}).", "",
-         "| view | corner | verdict | crossings (MHz: deg) | GM (dB) | lower GM (dB) | encirclements | "
-         "step overshoot (%) | zeta | ring (MHz) | canonical PM (deg) | cross-check |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         f"| {by} | corner | verdict | crossings (MHz: deg) | GM (dB) | lower GM (dB) | encirclements | "
+         "step overshoot (%) | zeta | ring (MHz) | canonical PM (deg) | PM - canonical (deg) | "
+         "crossover / canonical | cross-check |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     names = {"schematic": "schematic", "pex": "post-layout"}
     for view, per in cm.items():
         for c, d in (per or {}).items():
             st = d.get("step") or {}
             xs = ", ".join(f"{x['f'] / 1e6:.1f}: {x['pm']:.1f}" for x in d.get("crossings", [])) or "none"
             bad = cross_check(d, tol)
+            last = (d.get("crossings") or [None])[-1]
+            z = st.get("zeta")
+            dpm = fmt(last["pm"] - canonical_pm(z)) if z and last else "-"
+            rfc = fmt(last["f"] / canonical_fc(z, st["wn"])) if z and last and st.get("wn") else "-"
             L.append(f"| {names.get(view, view)} | {c} | {d.get('verdict')} | {xs} | {fmt(d.get('gm_dB'))} | "
                      f"{fmt(d.get('gm_low_dB'))} | {d.get('encirclements')} | {fmt(st.get('overshoot_pct'))} | "
-                     f"{fmt(st.get('zeta'))} | {fmt((st.get('f_ring_Hz') or float('nan')) / 1e6)} | "
-                     f"{fmt(canonical_pm(st['zeta'])) if st.get('zeta') else '-'} | "
+                     f"{fmt(z)} | {fmt((st.get('f_ring_Hz') or float('nan')) / 1e6)} | "
+                     f"{fmt(canonical_pm(z)) if z else '-'} | {dpm} | {rfc} | "
                      f"{'agrees' if not bad else 'OUTSIDE: ' + '; '.join(bad)} |")
     return L
 
@@ -187,6 +193,13 @@ def write_family(rows: list[dict], out: Path, jobs: int, seconds: float) -> int:
                  f"{f['offset_nominal_mV']:+.2f} | "
                  f"{', '.join(fails) or 'none'} |")
     L += ["", f"{len(rows) - bad} of {len(rows)} sizes pass every row checked here."]
+    cms = {r["cell"]: {"tt": r["family"]["cm_loop"]} for r in rows if r.get("family") and r["family"].get("cm_loop")}
+    if cms:
+        L += [""] + cm_loop_lines(cms, by="size")
+        L += ["", "The cross-check is a test of the reading, not a row of the specification: an OUTSIDE here "
+              "says that the loop's step and its T do not fit the canonical two-pole relation within the "
+              "spec's band on that size (docs/hand_analysis.md §14.2 says where the relation is loose), and "
+              "is not counted in the failing rows."]
     tmp = out.with_suffix(".md.tmp")
     tmp.write_text("\n".join(L) + "\n")
     tmp.replace(out)

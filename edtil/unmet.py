@@ -403,7 +403,8 @@ def _row_item(cell, rid, view, corner, ms, fails, row, long_dies, ev) -> Item:
     head = f"a {cell} | {rid} | {VIEW_NAMES[view]} | {corner} |"
     if fails:
         worst = min(fails, key=Meas.margin)
-        text = (f"{head} FAILS: {_fmt(worst.value)}{_why(worst)} {worst.unit}, limit "
+        shown = _fmt(worst.value) + ("" if worst.value is None else f" {worst.unit}") + _why(worst)
+        text = (f"{head} FAILS: {shown}, limit "
                 f"{limit_text(worst.lo, worst.hi, worst.unit)} ({_where(worst)})")
         if best is not worst:
             text += f"; best figure {_fmt(best.value)} ({_where(best)})"

@@ -69,7 +69,10 @@ the suite adds (`poppler-utils`, for `pdftotext`; `apt-get update` first).
   deck holds MOS sizes exactly, and `edtil.verify.lvs` also holds every port to the layout net
   of its name and the schematic's port order to the netlist's, which the kit compare alone
   does not), the checker's conditions against the spec (`tests/test_conditions.py`) and every
-  gate of the spec at its limits (`tests/test_gates.py`), the views (LEF read back by OpenROAD,
+  gate of the spec at its limits (`tests/test_gates.py`), the CMFB loop's reading (below) held
+  against the common-mode step on ed_u4_b6 at tt and ss_hot with the old loop-break formula
+  planted on a copy (`tests/test_cmfb_loop.py`) and the reading's own tests on circuits whose
+  loop gain is known in closed form (`tests/test_loop.py`), the views (LEF read back by OpenROAD,
   symbol netlisted by xschem), device finding by connectivity, a short Optuna study, stimuli and
   device facts, and the unmet list's own tests on scratch copies of the tree. It prints the check
   tables, the post-layout figures, one planted-fault table and each stage's duration.
@@ -103,7 +106,8 @@ count as not measured. Each line starts with its group:
   long form, the kit DRC with antenna rules, LVS with zero warnings.
 * **c** a view missing for a size (netlist, CDL, GDS, LEF, symbol, Verilog-A, datasheet).
 * **d** a required planted fault (key device mis-sized, net shorted, net opened, spacing cut,
-  half-width squarer device, opened dump switch) that did not run in this run or was not caught.
+  half-width squarer device, opened dump switch, the CMFB phase margin read by the old
+  loop-break formula) that did not run in this run or was not caught.
 * **e** a part not built: the digital LDO of the next release (one line per figure and check of
   its issue, until `spec/ldo.yaml` exists; then its rows are held like the detector's), the
   Monte Carlo at the corners where a row's long form stops short, a post-layout view with wire
@@ -171,6 +175,20 @@ holds every row and side at its limit (at it and one step inside pass, one step 
 fail) at the sizes its limit depends on, the yield at its count boundary (198 of 200 dies pass,
 197 fail) and the die counts. The droop row judges the magnitude of the departure from an ideal
 integrator (a speeding-up output fails like a leaking one).
+
+The CMFB phase margin (`cmfb_pm`) is read with the loop closed (issue 27; `edtil/loop.py`, hand
+analysis §14.1-14.2): the loop gain by double injection at the CMFB sense gate
+(`benches/cm_loop.cir`), the margin at every unity-gain crossing, the gain margins, the
+encirclements of -1, and the closed-loop common-mode step on the same netlist
+(`benches/cm_step.cir`). A loop that is conditionally stable (a phase crossing left of -1) or
+unstable (a clockwise encirclement, or a step that does not settle) gets that word and no figure,
+and fails the row; so does a sweep too coarse to count (undecided). The margin is held against
+the step's damping through the canonical two-pole loop (spec `cmfb_pm.cross_check`: margin minus
+the canonical margin in [-12, +2] deg, crossover ratio in [0.8, 1.25]); the sign-off report and
+the datasheet carry a CMFB section per view and corner, the family table the word with the
+crossover margin. `python -m edtil.inner <sizes>` measures the loop through the CMFB reference
+vcm that makes 3- and 4-unit sizes conditionally stable (analysis only, §14.3; no figure of the
+spec comes from it).
 
 ## Folder layout
 
@@ -253,7 +271,8 @@ Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 21:00 UT
 passes. Conversion gain 415 / 279 / 504 uA/V^2, fit error 1.3 / 1.2 / 1.8 %, -3 dB frequency
 15.6 / 14.5 / 14.6 GHz, droop 3.6 / 4.4 / 3.7 %, dump 3.9 / 5.7 / 2.2 ns, offset sigma 0.45 /
 0.15 / 0.70 mV (20 dies), integrating current 174 / 179 / 170 uA, idle 32-33 uA, CMFB phase
-margin 65 / 69 / 62 deg, 11001 decision margin 100 % at each corner's threshold, sensitivity
+margin 65 / 69 / 62 deg (read by the loop-break formula that issue 27 retired: 56.7 / 61.4 / 55.4
+deg with the loop closed, hand analysis §14.1), 11001 decision margin 100 % at each corner's threshold, sensitivity
 (20 pulses x 300 mV, 30 dies) 100 % at all three.
 
 CI (`.ci/run` on a clean clone of `45231eb` with `../shared` beside it, `env -i` with an empty
@@ -319,15 +338,20 @@ initial operating point diverges (extracted ed_u2_b2, ed_u4_b6 with every block 
 is re-run from the node voltages of a plain `op` of the same deck as `.nodeset`, then with
 source stepping (both change only the way to the operating point), and on a stalled step with
 Gear integration; `SimResult.retried` says which a deck took. The family's
-post-layout table at tt is `docs/family.md` (`edtil family --signoff`, 17 Dec, inputs digest
-`fc6ac441c7e2fbfc`, 2 workers, one report per size in `docs/signoff/family/`): all 20 extracted
-views simulate every bench but the Monte Carlo ones; 2 of 20 (ed_u2_b3, ed_u2_b4) pass every row
-checked there. Failing as measured (limits unchanged; each declared with its reason in
-`docs/shortfalls.yaml` and printed in the unmet list): i_int on the 1-unit sizes (106-107 uA
-against 100), droop on the small banks of 2-4 units (10.3-24.9 %), area from 5 bits up and on
-ed_u3_b4 and ed_u4_b4, the CMFB phase margin of most 3- and 4-unit sizes (-25 to -47 deg: issue 27
-shows this reading to be an artefact of the loop-break measurement), and the nominal offset of
-ed_u3_b3 (+3.28 mV).
+post-layout table at tt is `docs/family.md` (`edtil family --signoff`, 18 Dec 02:53-04:25 UTC on
+6 workers, 434 worker-minutes, inputs digest `c57b4fd61361d504`; the committed page was rewritten
+from the same records by a second call that re-simulated nothing; one report per size in
+`docs/signoff/family/`): all 20 extracted views simulate every bench but the Monte Carlo ones; 2
+of 20 (ed_u2_b3, ed_u2_b4) pass every row checked there. Failing as measured (limits unchanged;
+each declared with its reason in `docs/shortfalls.yaml` and printed in the unmet list): i_int on
+the 1-unit sizes (106-107 uA against 100), droop on the small banks of 2-4 units (10.3-24.9 %),
+area from 5 bits up and on ed_u3_b4 and ed_u4_b4, the CMFB loop of ed_u3_b2 .. ed_u3_b5 and of
+every 4-unit size (conditionally stable, read with the loop closed since issue 27: margins at the
+crossover 37.4-47.9 deg, lower gain margins 18-51 dB; the loop through the CMFB reference vcm,
+hand analysis §14.3), and the nominal offset of ed_u3_b3 (+3.28 mV). The 2-unit sizes read
+54.3-61.0 deg, ed_u3_b6 49.2 deg, the 1-unit sizes 72.8-77.1 deg. The page's CMFB section also
+holds each size's reading against its common-mode step: five extracted sizes fall outside the
+cross-check's band there (hand analysis §14.2 says why; the band is open work).
 
 Simulation time: the pulse trains are evaluated as the continuous pulse (a B-source of time
 gated by a 20 ps breakpoint grid, `tests/cases/README.md`) instead of a 5 ps PWL: 2.9x fewer

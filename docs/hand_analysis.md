@@ -299,7 +299,8 @@ planted 20 % wide, zero input, window bench; then the MC):
    (§9).
 3. *Common-mode ringing.* The CMFB loop had -1 deg of phase margin: +-150 mV of CM ringing after
    every chopper edge, converted to differential by the mismatched halves. Redesigned (§14):
-   PM >= 51 deg at five corners.
+   PM >= 51 deg at five corners (read then by the loop-break formula that §14.1 retires; the
+   closed-loop reading of the present sizes is in §14.1).
 4. *Charge sharing of the output chopper.* With 32 swaps at the outputs every swap shares the
    P/N node charge with C: the residual fell as 1/N but droop rose to 10-14 % (§8).
 
@@ -404,9 +405,7 @@ shortfall (§10, known, the limit stays).
 ## 14. Common-mode feedback loop
 
 The outputs are high-impedance nodes (R_o ~ 2.4 MOhm per side) loaded by the floating bank and
-by CCOP/CCON (22x22 um MIM, ~0.73 pF each, to VSS). Loop, broken at the sense pair's gate
-(`benches/cm_loop.cir`, `characterise.cm_loop`: AC with the loop opened through a 1 H / 1 F
-pair, PM = 180 deg - |phase(UGF) - phase(LF)|):
+by CCOP/CCON (22x22 um MIM, ~0.73 pF each, to VSS). The loop, cut at the sense pair's gate:
 
     T(s) = k_s (gm_p/2)(1/gm_MCG) gm_L R_cm / ((1 + s R_cm C_cm)(1 + s C_pg/gm_MCG))
 
@@ -420,19 +419,238 @@ pair, PM = 180 deg - |phase(UGF) - phase(LF)|):
 
 Design: UGF ~ 28 MHz at tt, well above the chopper rate (32 MHz-equivalent edges settle in a
 29.7 ns phase when the loop settles in ~3/(2 pi UGF) ~ 17 ns) and PM >= 45 deg (step response
-within ~20 % overshoot). Pair 2/0.5 um on 1 x IBIAS (gated with the stack): measured
-
-| corner | tt | ss_hot | ff_cold | sf | fs |
-|---|---|---|---|---|---|
-| PM (deg) | 51.9 | 58.6 | 55.5 | 51.4 | 53.2 |
-| UGF (MHz) | 27.6 | 14.0 | 35.8 | 26.9 | 27.6 |
-| V_CM out - vcm (V, op) | +0.020 | +0.060 | -0.045 | +0.039 | -0.002 |
+within ~20 % overshoot). Pair 2/0.5 um on 1 x IBIAS (gated with the stack).
 
 Range: the loads' master MCG carries 40 % of the tail at the nominal load current, so the
 loads span 0 .. 2.5x their nominal current, against 0.6x (ss_hot) .. 1.6x (ff_cold) needed by
 the squarer stack plus ~+-25 % on mismatched dies. A tail of 2 x IBIAS with a 4/0.5 um pair
-gave 60-67 deg but cost 10 uA more while integrating (i_int at ff_cold 205 uA > 200 with the
-tracking sinks); the row limit is 45 deg (`cmfb_pm`).
+cost 10 uA more while integrating (i_int at ff_cold 205 uA > 200 with the tracking sinks); the
+row limit is 45 deg (`cmfb_pm`).
+
+The two-pole expression above leaves out a third path, the loop through the CMFB reference
+(14.3). It matters for the reading of the margin (14.1) and, from three units up, for the margin
+itself.
+
+### 14.1 Reading the margin (issue 27)
+
+*Before issue 27.* The bench cut the loop at the sense gate (a 1 H / 1 F pair: DC closed, AC
+open) and `characterise.cm_loop` read PM = 180 deg - |phase(UGF) - phase(10 kHz)| from the
+unwrapped phase. This assumes that the phase only lags from its low-frequency value. With the
+outer loop cut, the loop through the reference (14.3) is left closed and, on 3- and 4-unit
+sizes, regenerative beyond unity: the cut network has a right-half-plane pole pair near
+0.5 MHz, its phase rises by 180 deg there, the formula read +218 deg at crossover as lag and
+reported -25 to -47 deg on sizes whose closed loop settles (`docs/family.md` of 17 Dec). On
+ed_u2_b4 the 10 kHz reference already lagged (by 9.4 deg in issue 27's decks), which the formula
+returned as margin: 65.6 deg
+reported against 56.7 deg read below.
+
+*Now* (`benches/cm_loop.cir`, `edtil/loop.py`). The loop stays closed. The loop gain T is
+measured by double injection at the sense gate: a 0 V source in series between the sensed net
+cmx and the gate (moved to cmy) and a 0 A source into cmx; two AC runs, one per probe, give
+1/(1 + T) = v(cmy)|run1 + i(cmx -> cmy)|run2 (Middlebrook's voltage and current injection in
+Tian's form; the derivation and its tests on circuits whose loop gain is known in closed form
+are in `edtil/loop.py` and `tests/test_loop.py`). The sweep runs 1 Hz .. 100 GHz at 200 points
+per decade (spec `conditions.cm_loop`). From T:
+
+* at every unity-gain crossing the margin 180 - |arg T| (arg wrapped to +-180 deg); the figure
+  is the least of them;
+* at every crossing of the negative real axis |T|: the gain margin from the largest |T| < 1,
+  a lower gain margin from the smallest |T| > 1 (a crossing left of -1);
+* the encirclements of -1, counted from the unwrapped phase of 1 + T over the Nyquist contour
+  (counter-clockwise positive); a sweep that does not start real, does not end with |T| < 0.01,
+  or turns by more than 90 deg between samples is undecided (no figure, a listed miss).
+
+T alone does not say how many right-half-plane poles its reference network holds, so the
+closed-loop common-mode step on the same netlist (`benches/cm_step.cir`: 2 uA into each output
+while integrating, 10 us) says whether the closed loop settles. The verdict: *unstable* (a
+clockwise encirclement, or a step that does not settle), *conditionally stable* (the step
+settles and T crosses the negative real axis left of -1, with as many counter-clockwise
+encirclements as the reference network has right-half-plane poles), or *stable* (no crossing
+left of -1, no encirclement). Only a stable loop has a figure; the others are printed as their
+word with the margin at the crossover and the lower gain margin beside it, and fail the row.
+
+Measured, schematic (`python -m edtil.inner --outer-only --corner <c> ed_u2_b4 ed_u4_b6` at each
+corner, 2026-12-18 02:51 UTC, inputs digest `c57b4fd61361d504`; the same reading as
+`characterise.cm_loop`):
+
+| size | corner | verdict | margin at crossover (deg) | crossover (MHz) | gain margin (dB) | step overshoot (%) | zeta | ringing (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| ed_u2_b4 | tt | stable | 56.72 | 21.86 | 21.77 | 8.0 | 0.661 | 21.3 |
+| ed_u2_b4 | ss_hot | stable | 61.40 | 14.04 | 23.75 | 2.4 | 0.680 | 14.7 |
+| ed_u2_b4 | ff_cold | stable | 55.36 | 29.85 | 21.10 | 13.2 | 0.649 | 31.5 |
+| ed_u2_b4 | sf | stable | 56.59 | 21.62 | 21.88 | 8.3 | 0.657 | 21.1 |
+| ed_u2_b4 | fs | stable | 56.92 | 22.16 | 21.71 | 7.8 | 0.666 | 21.6 |
+| ed_u4_b6 | tt | conditionally stable (|T| = 824 at -180 deg, 0.58 MHz; 2 ccw) | 38.2 | 23.8 | - | 50.1 | 0.417 | 25.0 |
+| ed_u4_b6 | ss_hot | stable | 39.47 | 16.34 | 19.45 | 39.7 | 0.420 | 16.9 |
+| ed_u4_b6 | ff_cold | conditionally stable (|T| = 25 at 2.59 MHz; 2 ccw) | 39.5 | 31.7 | - | 56.8 | 0.412 | 34.5 |
+| ed_u4_b6 | sf | conditionally stable (|T| = 553 at 0.63 MHz; 2 ccw) | 38.3 | 23.6 | - | 50.6 | 0.416 | 24.8 |
+| ed_u4_b6 | fs | conditionally stable (|T| = 763 at 0.60 MHz; 2 ccw) | 38.3 | 24.1 | - | 49.6 | 0.419 | 25.4 |
+
+Against issue 27's independent decks (tt): ed_u2_b4 56.7 deg / 21.8 dB / 7.6 % overshoot, here
+56.72 deg / 21.77 dB / 8.0 %; ed_u4_b6 38.2 deg / 17.9 dB (the gain margin at the phase crossing
+right of -1; this reading gives 17.92 dB there) / 50 %, here 38.2 deg / 50.1 %. ed_u4_b6 is
+conditionally stable at tt, sf, fs and ff_cold: its row has no figure and fails; its margin at
+crossover (38 - 40 deg) is below the 45 deg limit in any case. The sign-off and the family table
+carry the reading per view and corner (`docs/signoff/`, `docs/family.md`).
+
+The family on its extracted views at tt (`edtil family --signoff`, 2026-12-18 02:53-04:25 UTC,
+digest `c57b4fd61361d504`, `docs/family.md`): the 1-unit sizes stable, 72.8-77.1 deg, their step
+without ringing; the 2-unit sizes stable, 54.3 (ed_u2_b2) to 61.0 deg (ed_u2_b6), ed_u2_b4
+58.7 deg; ed_u3_b6 stable, 49.2 deg; ed_u3_b2 .. ed_u3_b5 and every 4-unit size conditionally
+stable (two counter-clockwise encirclements, T crossing -180 deg left of -1 at 0.5-3 MHz with
+|T| = 8-371, i.e. lower gain margins of 18-51 dB; margins at the crossover 37.4-47.9 deg). The
+nine conditionally stable sizes fail the row and are declared in `docs/shortfalls.yaml` with their
+figures. On the schematic the 3-unit sizes read stable but below 45 deg (`python -m edtil.inner
+--outer-only ed_u3_b3 ed_u3_b4`, tt, 2026-12-18 04:27 UTC, same digest: 42.7 and 43.4 deg, T_in
+of ed_u3_b4 -0.80 in 14.3); extracted, the inner loop passes -1 on them. That the layout's
+capacitance on pcas, vcn and the outputs does it is the likely reading, not measured here (the
+inner-loop bench runs on the schematic only).
+
+### 14.2 Cross-check: the reading against the common-mode step
+
+A closed loop whose step is dominated by one complex pole pair (damping zeta, natural frequency
+w_n) behaves as the canonical two-pole loop T = w_n^2/(s (s + 2 zeta w_n)), whose margin and
+crossover are
+
+    PM_c(zeta) = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)),
+    w_c = w_n sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2).
+
+The step is fitted from its first peak on by the matrix-pencil method (a sum of damped
+exponentials, `loop.step_response`); the dominant pair gives zeta and w_n. The cross-check
+(`loop.cross_check`, spec `cmfb_pm.cross_check`) holds the margin at the last unity-gain crossing
+to PM - PM_c(zeta) in [-12, +2] deg and that crossing's frequency to f/f_c in [0.8, 1.25], at tt
+and ss_hot. Why these bands:
+
+* *Sign.* The real loop is the canonical one times extra poles and a low-frequency doublet
+  (the closed inner loop of 14.3 and the output resistance): each adds phase lag at the
+  crossover and barely moves the closed-loop pair, so the measured margin lies *below* PM_c.
+  Only a phase lead below the crossover (a left-half-plane zero the loop does not have) could
+  put it above. The upper bound +2 deg is a tolerance for the pencil fit's error in zeta
+  (0.02 in zeta is 1.5-2 deg of PM_c between zeta 0.4 and 0.7; the fit's error was not measured
+  separately); the old formula's reading lands above it (below).
+* *Size of the lag.* PM - PM_c in the table of 14.1: -2.7 (ed_u2_b4 ss_hot) to -6.9 deg
+  (ed_u2_b4 ff_cold) on the schematic (ed_u4_b6: -4.7 to -6.5). The band [-12, +2] and
+  [0.8, 1.25] was set from these, before the family ran on the extracted views (below).
+* *Crossover.* The measured crossover over the canonical one: 1.02 (ed_u4_b6) to 1.14
+  (ed_u2_b4) on the schematic; [0.8, 1.25] rejects a crossover off by a factor of 2 or 2 pi, or
+  read at another crossing.
+* A step without ringing (no complex pair: the 1-unit sizes) only bounds the margin from below
+  (>= PM_c(1) - 12 = 64.4 deg); the cross-check's tests require ringing.
+
+*Where the relation is loose: the extracted family.* The family's CMFB section (`docs/family.md`,
+`edtil family --signoff`, extracted views at tt, 2026-12-18 02:53-04:25 UTC, digest
+`c57b4fd61361d504`) gives PM - PM_c from -6.1 (ed_u4_b2) to -13.3 deg (ed_u4_b6) and crossover
+ratios 0.99-1.27 on the sizes whose step rings. Five of the 20 fall outside the band and are
+printed OUTSIDE there: ed_u2_b2 (-12.6 deg) and ed_u4_b6 (-13.3 deg) below it, ed_u2_b5 and
+ed_u2_b6 (crossover ratio 1.25 and 1.27) and ed_u1_b6 (2.58: its fitted pair, zeta 0.98 at
+1.2 MHz, is a slow mode, not the crossover's pair). Reading: where the step is well damped
+(zeta >= 0.72 on the extracted 2-unit sizes) PM_c(zeta) is steep (66 to 71 deg between zeta
+0.72 and 0.82) and the dominant pair is hard to separate from the real poles, so the relation
+says little there; the extracted ed_u4_b6 sits just past the lower bound. None of these is a
+reading that errs upward, which is what the old formula did and what the upper bound catches.
+The band is not widened here after the fact: the gate in CI runs on the schematic of ed_u2_b4
+and ed_u4_b6, where it holds (PM - PM_c -2.7 to -6.4 deg at tt and ss_hot, crossover ratio
+1.02-1.14), and the five extracted misfits stay printed in
+the family table; a wider or zeta-dependent band, argued from a model of the real loop rather
+than from these figures, is open work.
+
+Its failing cases: `tests/test_loop.py` plants each band's edges on both sides; the old formula,
+planted as a patch on a copy of the source tree (`tests/planted/old_pm_reading.py`, run by
+`tests/test_cmfb_loop.py`), reads ed_u2_b4 66.5 deg (tt) and 69.4 deg (ss_hot) and ed_u4_b6
+-38.3 deg (tt), all outside (`pytest tests/test_cmfb_loop.py`, 2026-12-18 04:25 UTC, digest
+`c57b4fd61361d504`; `make test` runs it and prints the figures in its fault table).
+The product's reading of the same runs agrees (PM - PM_c = -6.3 / -2.7 deg on ed_u2_b4, -6.4 /
+-5.4 deg on ed_u4_b6). The pairs of the issue read the same way: ed_u2_b4 56.7 deg with 8.0 %
+overshoot here (7.6 % in the issue), zeta 0.661, PM_c 63.0 deg; ed_u4_b6 38.2 deg with 50 %,
+zeta 0.417, PM_c 44.6 deg. (The overshoot is the peak of v_cm over its settled change after a
+current step into an integrating node, not the unit-step overshoot of the canonical closed loop,
+so it is not turned into zeta by the textbook formula; the pencil reads zeta from the ringing.)
+
+### 14.3 The inner loop through vcm
+
+*Path.* The CMFB compares the sensed common mode with vcm, the tap of the rhigh divider RVM1 /
+RVM2 between vcn (the NMOS cascode gate line) and pcas (the PMOS cascode gate line), decoupled
+by CVCM (11 x 11 um MIM, ~0.18 pF). Both lines are high-impedance bias nodes (pcas: R_pcas from
+the MLR diode, held by the MBPC sink; vcn: R_cas from vbr). The cascodes' gate-drain
+capacitances join them to the cascode drains P/N, i.e. to the outputs through the outer
+chopper: MLCP/MLCN (PMOS, 11.5 um x N units, gate pcas) and MCCP/MCCN (NMOS, 7 um x N, gate
+vcn). An output common-mode swing v_ocm therefore injects a current s C_gd v_ocm into each line;
+the divider carries half of each to vcm; vcm drives the reference transistor MCR, whose drain
+current moves pg, the loads' gate line, and the loads move the outputs. Sign: v_ocm up -> pcas,
+vcn, vcm up -> MCR takes more of the tail -> pg down -> the PMOS loads push more -> v_ocm up:
+regenerative.
+
+*Measured* (`benches/cm_inner.cir`: the sense gate held at its DC by 1 MH / 10 F, so the outer
+loop carries no AC; double injection at MCR's gate; `python -m edtil.inner ed_u1_b4 ed_u2_b4
+ed_u3_b4 ed_u4_b4 ed_u2_b2 ed_u2_b6 ed_u4_b6`, tt, 2026-12-18 02:50 UTC, digest `c57b4fd61361d504`).
+T_in's most negative real part (positive feedback of that size), and at that frequency the
+couplings of v_ocm onto vcm, pcas and vcn and the forward gain v_ocm/v_ref:
+
+| size | min Re T_in | at (MHz) | encirclements | vcm/v_ocm | pcas/v_ocm | vcn/v_ocm | v_ocm/v_ref | angle vcm/v_ocm |
+|---|---|---|---|---|---|---|---|---|
+| ed_u1_b4 | -0.097 | 0.50 | 0 | 0.0036 | 0.0049 | 0.0025 | 26.6 | +87 deg |
+| ed_u2_b4 | -0.399 | 0.43 | 0 | 0.0070 | 0.0085 | 0.0055 | 57.0 | +85 deg |
+| ed_u3_b4 | -0.800 | 0.47 | 0 | 0.0115 | 0.0138 | 0.0093 | 69.5 | +84 deg |
+| ed_u4_b4 | -1.243 | 0.50 | -2 | 0.0164 | 0.0195 | 0.0133 | 76.0 | +82 deg |
+| ed_u2_b2 | -0.433 | 0.44 | 0 | 0.0072 | 0.0087 | 0.0057 | 60.2 | +85 deg |
+| ed_u2_b6 | -0.308 | 0.40 | 0 | 0.0064 | 0.0078 | 0.0050 | 48.0 | +86 deg |
+| ed_u4_b6 | -1.022 | 0.46 | -2 | 0.0149 | 0.0177 | 0.0121 | 68.6 | +83 deg |
+
+The couplings lead v_ocm by 82-87 deg: a capacitive current into a resistive node, as the path
+says; vcm/v_ocm is the mean of pcas/v_ocm and vcn/v_ocm (the divider), and the loop gain is
+their product with the forward gain (0.0070 x 57.0 = 0.40). Where T_in passes -1 (ed_u4_b4,
+ed_u4_b6) it encircles -1 twice clockwise: with the outer loop cut, the network has a
+right-half-plane pole pair, which is what the old reading tripped on and what makes the closed
+outer loop conditionally stable.
+
+*Why it grows with the units.* From 2 to 4 units (same bank) the coupling grows x2.3 (the
+cascode widths, and with them C_gd, scale with N; the bias lines' resistances do not) and the
+forward gain x1.3 (the loads' gm doubles, but so does the output's common-mode conductance,
+which carries the doubled current; from 1 to 2 units, where the output's capacitance dominates
+its admittance at 0.4 MHz, the forward gain still doubles): x3.1 in all (-0.40 -> -1.24). A
+larger bank adds output capacitance and lowers the forward gain: ed_u2_b4 -> ed_u4_b6 is x2.1
+coupling x 1.2 forward = x2.56 (-0.40 -> -1.02), the doubling that issue 27 reports. The
+2-unit sizes keep T_in within -0.31 .. -0.43: harmless for stability, but the closed inner
+loop is a doublet near 0.4 MHz that costs the outer loop's margin several degrees (below).
+
+*What would make it harmless* (what-ifs on the schematic: a capacitor or bypass added inside
+the block for the analysis only; `python -m edtil.inner --outer --extra '<elements>' ed_u2_b4
+ed_u4_b6`, tt, same date and digest; the outer loop read by `characterise.cm_loop`):
+
+| added | ed_u2_b4 min Re T_in | ed_u2_b4 outer loop | ed_u4_b6 min Re T_in | ed_u4_b6 outer loop |
+|---|---|---|---|---|
+| none | -0.40 at 0.43 MHz | stable, 56.7 deg | -1.02 at 0.46 MHz | conditionally stable, 38.2 deg |
+| 10 pF vcm to VSS | -0.29 at 60 kHz | stable, 63.8 deg | -0.70 at 69 kHz | stable, 43.5 deg |
+| 10 pF pcas to VSS | -0.31 at 74 kHz | stable, 65.1 deg | -0.75 at 89 kHz | stable, 45.4 deg |
+| 10 pF vcn to VSS | -0.34 at 0.10 MHz | stable, 56.7 deg | -0.84 at 0.13 MHz | stable, 37.1 deg |
+| 10 pF across RPC and across RCN | -0.32 at 78 kHz | stable, 62.2 deg | -0.78 at 91 kHz | stable, 39.6 deg |
+| CVCM x2 (0.18 pF more on vcm) | - | - | -1.01 at 0.35 MHz | undecided (the resonance turns 1 + T by 101 deg between samples) |
+| CVCM x2.3 (0.24 pF more) | - | - | -1.01 at 0.32 MHz | stable, 41.7 deg |
+| CVCM x3 (0.36 pF more) | - | - | -1.005 at 0.29 MHz | stable, 42.2 deg |
+
+Read: decoupling a line lowers its coupling above the line's new corner but moves the peak
+down in frequency, where the forward gain is higher (the output's integrator): a 10 pF
+capacitor (~6,700 um^2 of MIM, more than half the 12,000 um^2 area limit) only takes the 4-unit
+loop from -1.02 to -0.70. Decoupling vcm or pcas helps the outer margin mainly by taking the
+doublet away from the crossover (+7.1 and +8.4 deg on ed_u2_b4, to 43.5 and 45.4 deg on
+ed_u4_b6); decoupling vcn alone does nothing for it. Scaling CVCM with the cascode width (x N/2
+and beyond) leaves T_in at -1.01: CVCM is small against what the divider sees, so it moves the
+peak (0.46 -> 0.29 MHz) without lowering it. With T_in within 1 % of -1 the side of the axis on
+which the pair sits is decided by the details of the network: the outer loop's reference
+(the sense transmission removed) holds it just inside the left half-plane for CVCM x2.3 and x3
+(T's phase falls through the resonance instead of rising: stable, 41.7 and 42.2 deg, still below
+45), while the inner bench (sense gate at AC ground) counts it just outside; at x2 the resonance
+is too sharp for the sweep (an undecided reading, which the product reports as such). Such a
+design would sit on that edge at some corner; it is no remedy.
+What would remove it: cut the path, not filter it. (a) Take vcm from a divider between copies of
+vcn and pcas that no cascode gate loads (a second replica branch, ~2 uA and one rhigh pair):
+the coupling into vcm then falls to what MCR's own gate capacitance carries; (b) drive pcas and
+vcn from low-impedance sources (a source follower per line, ~1-2 uA each), which shrinks the
+injected voltage by the ratio of the follower's 1/gm to today's line resistance; (c) failing
+both, size the CMFB for the 4-unit loop (MCG's pole, the output capacitors) with the doublet in
+the budget. No design change is made in issue 27: the 3- and 4-unit sizes whose margin is below
+45 deg, or which are conditionally stable, stay in the unmet list with their figures
+(`docs/shortfalls.yaml`).
 
 ## 15. Bias branches: a mirror too small to match (found by the 200-die sign-off MC)
 
@@ -475,7 +693,7 @@ the stack mirrors the 0.5 um master within 2.5 % at all three corners. No curren
 sinks keep their small drains on the emitter nodes (§7). Measured after the fix (nominal):
 integrating current 167 / 170 / 164 uA (tt / ss_hot / ff_cold; was 179 / 173 / 193), droop
 2.7 / 5.7 / 2.6 %, CMFB phase margin 51.6 / 57.2 / 46.9 deg (the loads carry less at ff_cold,
-so the pg pole is lower). Sensitivity at ff_cold, 200 dies: **200 / 200** decode, '1' 8.98 +-
+so the pg pole is lower; margins read by the loop-break formula that §14.1 retires). Sensitivity at ff_cold, 200 dies: **200 / 200** decode, '1' 8.98 +-
 0.81 mV (was 8.01 +- 2.07), lowest die 6.83 mV against the 4.66 mV threshold. One of the 100
 decks of that MC stalled in the npn13G2 model on a switching edge ("timestep too small") and
 was run again with Gear integration (`sim.run_deck`; reported as `decks_rerun_gear`).

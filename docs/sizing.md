@@ -105,7 +105,10 @@ ff_cold. Infeasible trials failed on f3db at ss_hot or ff_cold, i_int at ss_hot,
 gain's upper limit at ff_cold, the CMFB phase margin at ff_cold, or the area estimate.
 
 Feasible Pareto front (objectives: fit error at tt, worst-corner estimated post-layout f3db,
-i_int at tt; schematic f3db and CMFB phase margin at tt / ss_hot / ff_cold beside):
+i_int at tt; schematic f3db and CMFB phase margin at tt / ss_hot / ff_cold beside; the margins
+of this study were read by the loop-break formula that hand analysis §14.1 retires (issue 27), which
+flattered ed_u2_b4 by ~9 deg at tt; a study run now reads the loop closed, and a trial whose loop
+is not plainly stable gets no margin and is infeasible):
 
 | trial | fit % | f3db est. after layout, worst (GHz) | i_int tt (uA) | f3db schematic (GHz) | CMFB PM (deg) | area est. (um^2) |
 |---|---|---|---|---|---|---|
