@@ -240,22 +240,20 @@ compiler in `docs/layout.md`, the sizing study in `docs/sizing.md`, the offset b
 Leaf-cell sizes: the Optuna study `ed_u2_b4_s12` (seed 12, trial 25, `docs/sizing.md`), held to
 the limits with the layout's measured bandwidth loss.
 
-**Sign-off (`make signoff`, long form, on a clone of commit `d5a4667`, 17 Dec 2026, inputs
-digest `fc6ac441c7e2fbfc`): PASS** — all 69 rows x corners of the table pass in both views
+**Sign-off (`make signoff`, long form: `edtil signoff --units 2 --bits 4 --jobs 5` on commit
+`00bd6f1`, 18 Dec 2026 02:55-05:39 UTC, 164 min on 5 cores beside the family run, inputs digest
+`c57b4fd61361d504`): PASS**: all 69 rows x corners of the table pass in both views
 (schematic and kpex-extracted) at tt, ss_hot, ff_cold, sf and fs with 200-die Monte Carlo
 (sensitivity at tt, ss_hot, ff_cold), DRC 0, LVS match, Verilog-A within 6.9 % of full scale
 (schematic at tt, ss_hot, ff_cold; extracted at tt). Table: `docs/signoff/ed_u2_b4.md` (+ `.json`,
 which the unmet list reads). Post-layout at tt / ss_hot / ff_cold: gain 405 / 269 / 492 uA/V^2,
-f3db 13.5 / 11.0 / 13.0 GHz, droop 8.3 / 9.0 / 8.6 % (limit 10), offset sigma 0.23 / 0.15 / 0.64
-mV, systematic offset of the nominal extracted cell -0.30 / -0.18 / -0.64 mV, Vce 0.44 .. 1.09 V:
-the same figures as the sign-off of digest `9c0a62541693dbeb` (the circuit did not change; the
-digest now also covers the corners, the runner, the judge and the flow). Run in two attempts,
-`taskset -c 2-7` while `edtil family --signoff` ran on the other two cores: the first ran the
-schematic table (65 min on 6 cores) and was stopped when the kit DRC deck's maximal table made
-no progress for 23 min on ed_u2_b4 (the same deck on the same layout finished in 119 s in the
-family run); the second reused the schematic table's record and ran the rest in 120 min (views
-0.7, DRC+LVS 2, extraction 5, post-layout table 105, Verilog-A check 8; the post-layout table
-took 60 min in the previous sign-off, which had the six cores to itself). The unmet list still
+f3db 13.5 / 11.0 / 13.0 GHz, droop 8.3 / 9.0 / 8.6 % (limit 10), offset sigma 0.22 / 0.15 / 0.64
+mV: the figures of the 17 Dec sign-off (digest `fc6ac441c7e2fbfc`), except the CMFB phase
+margin, now read with the loop closed (issue 27): schematic 56.7 / 61.4 / 55.4 / 56.6 / 56.9 deg
+and extracted 58.7 / 62.3 / 58.1 / 58.6 / 58.9 deg at tt / ss_hot / ff_cold / sf / fs, every
+corner stable with no encirclement and a gain margin of 21.1-23.8 dB, and its reading agreeing
+with the common-mode step at every corner of both views (the report's CMFB section; the loop-break
+formula had read 65.6 / 68.7 / 61.9 / 65.8 / 65.4 deg). The unmet list still
 holds two of its steps: the antenna rules not run and the LVS warnings not counted.
 
 **These reports are stale since two later commits changed sources of the inputs digest** (digest
@@ -264,8 +262,8 @@ cited by title; 'committed' sizes), and `edtil/circuit.py`, whose planted-fault 
 `tests/planted/`. The netlist, the CDL and the device list of every one of the 20 sizes are
 byte-for-byte what they were (compared before and after the change by a one-off script, not kept),
 but by the rule of the digest the unmet list counts the rows of `docs/signoff/` as not measured
-until `make signoff` and `edtil family --signoff` run again on the present inputs (not run here:
-about six hours of this machine).
+until `make signoff` and `edtil family --signoff` run again on the present inputs (not run in
+that issue: about six hours of this machine; both ran on 18 Dec in issue 27, below).
 
 Schematic, short form (`edtil check`, tt / ss_hot / ff_cold, 2026-12-16 21:00 UTC): every row
 passes. Conversion gain 415 / 279 / 504 uA/V^2, fit error 1.3 / 1.2 / 1.8 %, -3 dB frequency

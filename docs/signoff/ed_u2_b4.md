@@ -1,10 +1,10 @@
 # Sign-off of ed_u2_b4 (long form)
 
-Written by `edtil signoff` (`make signoff UNITS=2 BITS=4`) on 2026-12-17 14:15 UTC; do not edit. Inputs digest `fc6ac441c7e2fbfc` (edtil.evidence.SOURCES: sizes, spec, benches, stimuli, netlist/layout/extraction/measurement code). Wall time 120 min on 6 cores (stages, s: schematic 1, views 39, drc_lvs 122, pex 300, pex_table 6276, model 465).
+Written by `edtil signoff` (`make signoff UNITS=2 BITS=4`) on 2026-12-18 05:39 UTC; do not edit. Inputs digest `c57b4fd61361d504` (edtil.evidence.SOURCES: sizes, spec, benches, stimuli, netlist/layout/extraction/measurement code). Wall time 164 min on 5 cores (stages, s: schematic 4328, views 37, drc_lvs 95, pex 217, pex_table 4797, model 361).
 
 **Verdict: PASS** — schematic rows pass, post-layout rows pass, Verilog-A pass, DRC pass, LVS pass.
 
-Corners: schematic tt, ss_hot, ff_cold, sf, fs; post-layout tt, ss_hot, ff_cold, sf, fs (conditions per corner in edtil/pdk.py). Monte Carlo: offset_mean 200 dies (seed 1); offset_sigma 200 dies (seed 1); sensitivity 200 dies (seed 1) (sensitivity at tt, ss_hot, ff_cold).
+Corners: schematic tt, ss_hot, ff_cold, sf, fs; post-layout tt, ss_hot, ff_cold, sf, fs (conditions per corner in spec/detector.yaml, conditions.corners). Monte Carlo: offset_mean 200 dies (seed 1); offset_sigma 200 dies (seed 1); sensitivity 200 dies (seed 1) (sensitivity at tt, ss_hot, ff_cold).
 
 DRC (kit deck, density off): 0 violation(s); LVS (kit deck, deep): match; Verilog-A: worst error 6.9 % of full scale (limit 10 %), pass.
 
@@ -66,11 +66,11 @@ DRC (kit deck, density off): 0 violation(s); LVS (kit deck, deep): match; Verilo
 | hbt_vce_min | ff_cold | 0.9513 | PASS | 0.9505 | PASS | >= 0.4 | V |
 | hbt_vce_min | sf | 0.7334 | PASS | 0.7335 | PASS | >= 0.4 | V |
 | hbt_vce_min | fs | 0.6691 | PASS | 0.6676 | PASS | >= 0.4 | V |
-| cmfb_pm | tt | 65.57 | PASS | 66.08 | PASS | >= 45 | deg |
-| cmfb_pm | ss_hot | 68.68 | PASS | 70.33 | PASS | >= 45 | deg |
-| cmfb_pm | ff_cold | 61.91 | PASS | 60.44 | PASS | >= 45 | deg |
-| cmfb_pm | sf | 65.76 | PASS | 66.28 | PASS | >= 45 | deg |
-| cmfb_pm | fs | 65.39 | PASS | 65.92 | PASS | >= 45 | deg |
+| cmfb_pm | tt | 56.72 | PASS | 58.7 | PASS | >= 45 | deg |
+| cmfb_pm | ss_hot | 61.4 | PASS | 62.3 | PASS | >= 45 | deg |
+| cmfb_pm | ff_cold | 55.36 | PASS | 58.06 | PASS | >= 45 | deg |
+| cmfb_pm | sf | 56.59 | PASS | 58.62 | PASS | >= 45 | deg |
+| cmfb_pm | fs | 56.92 | PASS | 58.85 | PASS | >= 45 | deg |
 | train_margin | tt | 99.98 | PASS | 99.91 | PASS | >= 20 | % |
 | train_margin | ss_hot | 99.98 | PASS | 97.07 | PASS | >= 20 | % |
 | train_margin | ff_cold | 99.99 | PASS | 99.89 | PASS | >= 20 | % |
@@ -79,3 +79,20 @@ DRC (kit deck, density off): 0 violation(s); LVS (kit deck, deep): match; Verilo
 | sensitivity | tt | 100 | PASS | 100 | PASS | >= 99 | % |
 | sensitivity | ss_hot | 100 | PASS | 100 | PASS | >= 99 | % |
 | sensitivity | ff_cold | 100 | PASS | 100 | PASS | >= 99 | % |
+
+## Common-mode feedback loop
+
+Loop gain T by double injection at the CMFB sense gate, loop closed (benches/cm_loop.cir); the closed-loop common-mode step on the same netlist (benches/cm_step.cir: a current step into each output). Phase margin at each unity-gain crossing (MHz: deg); gain margin at the phase crossings right of -1, and the lower gain margin at a crossing left of -1 (a conditionally stable loop); encirclements of -1 counter-clockwise. The step's dominant pole pair (damping zeta) gives the canonical two-pole loop's margin; the cross-check holds the reading against it (margin - canonical in [-12, 2] deg, crossover / canonical crossover in [0.8, 1.25]).
+
+| view | corner | verdict | crossings (MHz: deg) | GM (dB) | lower GM (dB) | encirclements | step overshoot (%) | zeta | ring (MHz) | canonical PM (deg) | PM - canonical (deg) | crossover / canonical | cross-check |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| schematic | tt | stable | 21.9: 56.7 | 21.77 | - | 0 | 8.01 | 0.6607 | 21.3 | 62.97 | -6.253 | 1.143 | agrees |
+| schematic | ss_hot | stable | 14.0: 61.4 | 23.75 | - | 0 | 2.436 | 0.6803 | 14.65 | 64.09 | -2.69 | 1.062 | agrees |
+| schematic | ff_cold | stable | 29.8: 55.4 | 21.1 | - | 0 | 13.16 | 0.6493 | 31.53 | 62.3 | -6.942 | 1.056 | agrees |
+| schematic | sf | stable | 21.6: 56.6 | 21.88 | - | 0 | 8.279 | 0.6568 | 21.07 | 62.74 | -6.152 | 1.144 | agrees |
+| schematic | fs | stable | 22.2: 56.9 | 21.71 | - | 0 | 7.755 | 0.6659 | 21.58 | 63.27 | -6.356 | 1.142 | agrees |
+| post-layout | tt | stable | 16.3: 58.7 | 22.03 | - | 0 | 9.937 | 0.7716 | 14.19 | 68.64 | -9.944 | 1.207 | agrees |
+| post-layout | ss_hot | stable | 10.6: 62.3 | 23.75 | - | 0 | 5.183 | 0.7734 | 9.855 | 68.72 | -6.422 | 1.131 | agrees |
+| post-layout | ff_cold | stable | 22.1: 58.1 | 21.65 | - | 0 | 13.78 | 0.7148 | 23.64 | 65.93 | -7.869 | 1.022 | agrees |
+| post-layout | sf | stable | 16.1: 58.6 | 22.18 | - | 0 | 10.09 | 0.7676 | 14.09 | 68.46 | -9.838 | 1.208 | agrees |
+| post-layout | fs | stable | 16.5: 58.9 | 21.95 | - | 0 | 9.803 | 0.7752 | 14.31 | 68.8 | -9.949 | 1.209 | agrees |
