@@ -273,6 +273,13 @@ margin 65 / 69 / 62 deg (read by the loop-break formula that issue 27 retired: 5
 deg with the loop closed, hand analysis §14.1), 11001 decision margin 100 % at each corner's threshold, sensitivity
 (20 pulses x 300 mV, 30 dies) 100 % at all three.
 
+CI after issue 27 (`.ci/run` on a clean clone of `9c8840e` with `../shared` beside it, `env -i`
+with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, the other six idle, 18 Dec 2026
+05:42-06:33 UTC): green, **51 min** (3063 s); both stages 3012 s side by side (the simulation
+stage 48 tests, the rest 337), all seven required faults caught (the old CMFB formula among them:
+66.5 / 69.4 deg on ed_u2_b4 at tt / ss_hot, -38.3 deg on ed_u4_b6, each outside the cross-check),
+`UNMET (162)`. The paragraph below is the run of 17 Dec, kept for its profile.
+
 CI (`.ci/run` on a clean clone of `45231eb` with `../shared` beside it, `env -i` with an empty
 HOME, pinned to 2 cores with `taskset -c 0,1`, the other six idle, 17 Dec 2026 16:27-17:48 UTC):
 green, **80 min** (4820 s), **over the 60 minutes the brief allows on 2 cores**. The two stages

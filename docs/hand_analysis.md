@@ -526,8 +526,8 @@ and ss_hot. Why these bands:
   crossover and barely moves the closed-loop pair, so the measured margin lies *below* PM_c.
   Only a phase lead below the crossover (a left-half-plane zero the loop does not have) could
   put it above. The upper bound +2 deg is a tolerance for the pencil fit's error in zeta
-  (0.02 in zeta is 1.5-2 deg of PM_c between zeta 0.4 and 0.7; the fit's error was not measured
-  separately); the old formula's reading lands above it (below).
+  (0.02 in zeta is 1.8 deg of PM_c at zeta 0.4 and 1.1 deg at 0.7; the fit's error was not
+  measured separately); the old formula's reading lands above it (below).
 * *Size of the lag.* PM - PM_c in the table of 14.1: -2.7 (ed_u2_b4 ss_hot) to -6.9 deg
   (ed_u2_b4 ff_cold) on the schematic (ed_u4_b6: -4.7 to -6.5). The band [-12, +2] and
   [0.8, 1.25] was set from these, before the family ran on the extracted views (below).
@@ -544,9 +544,10 @@ ratios 0.99-1.27 on the sizes whose step rings. Five of the 20 fall outside the 
 printed OUTSIDE there: ed_u2_b2 (-12.6 deg) and ed_u4_b6 (-13.3 deg) below it, ed_u2_b5 and
 ed_u2_b6 (crossover ratio 1.25 and 1.27) and ed_u1_b6 (2.58: its fitted pair, zeta 0.98 at
 1.2 MHz, is a slow mode, not the crossover's pair). Reading: where the step is well damped
-(zeta >= 0.72 on the extracted 2-unit sizes) PM_c(zeta) is steep (66 to 71 deg between zeta
-0.72 and 0.82) and the dominant pair is hard to separate from the real poles, so the relation
-says little there; the extracted ed_u4_b6 sits just past the lower bound. None of these is a
+(zeta >= 0.72 on the extracted 2-unit sizes) its ringing is weak against the tails of the real
+poles, the pencil's pair is poorly separated from them and zeta and w_n are less certain, so the
+relation says little there (not quantified here); the extracted ed_u4_b6 sits just past the
+lower bound. None of these is a
 reading that errs upward, which is what the old formula did and what the upper bound catches.
 The band is not widened here after the fact: the gate in CI runs on the schematic of ed_u2_b4
 and ed_u4_b6, where it holds (PM - PM_c -2.7 to -6.4 deg at tt and ss_hot, crossover ratio
@@ -642,15 +643,16 @@ which the pair sits is decided by the details of the network: the outer loop's r
 45), while the inner bench (sense gate at AC ground) counts it just outside; at x2 the resonance
 is too sharp for the sweep (an undecided reading, which the product reports as such). Such a
 design would sit on that edge at some corner; it is no remedy.
-What would remove it: cut the path, not filter it. (a) Take vcm from a divider between copies of
+What would remove it (hand reasoning; none of (a)-(c) simulated here): cut the path, not
+filter it. (a) Take vcm from a divider between copies of
 vcn and pcas that no cascode gate loads (a second replica branch, ~2 uA and one rhigh pair):
 the coupling into vcm then falls to what MCR's own gate capacitance carries; (b) drive pcas and
 vcn from low-impedance sources (a source follower per line, ~1-2 uA each), which shrinks the
 injected voltage by the ratio of the follower's 1/gm to today's line resistance; (c) failing
 both, size the CMFB for the 4-unit loop (MCG's pole, the output capacitors) with the doublet in
-the budget. No design change is made in issue 27: the 3- and 4-unit sizes whose margin is below
-45 deg, or which are conditionally stable, stay in the unmet list with their figures
-(`docs/shortfalls.yaml`).
+the budget. No design change is made in issue 27: the nine extracted 3- and 4-unit sizes that are
+conditionally stable stay in the unmet list with their figures (`docs/shortfalls.yaml`); the
+2-unit sizes and ed_u3_b6 pass the 45 deg limit after extraction (14.1).
 
 ## 15. Bias branches: a mirror too small to match (found by the 200-die sign-off MC)
 
