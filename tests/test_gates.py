@@ -130,7 +130,7 @@ def test_yield_at_its_count_boundary(form):
         assert k == 198
 
 
-def test_yield_of_200_dies_as_the_issue_states():
+def test_yield_of_200_dies_at_the_spec_minimum():
     row = ROWS["sensitivity"]
     assert row["min"] == 99
     assert judge(row, yield_pct(198, 200), 2) and not judge(row, yield_pct(197, 200), 2)

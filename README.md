@@ -282,7 +282,7 @@ stage 48 tests, the rest 337), all seven required faults caught (the old CMFB fo
 
 CI (`.ci/run` on a clean clone of `45231eb` with `../shared` beside it, `env -i` with an empty
 HOME, pinned to 2 cores with `taskset -c 0,1`, the other six idle, 17 Dec 2026 16:27-17:48 UTC):
-green, **80 min** (4820 s), **over the 60 minutes the brief allows on 2 cores**. The two stages
+green, **80 min** (4820 s), **over the project's 60-minute bound for CI on 2 cores**. The two stages
 ran side by side: the simulation stage 4750 s (the short sign-off 4556 s: schematic table at tt /
 ss_hot / ff_cold 2738, views 62, DRC+LVS 162, extraction 340, post-layout table at tt 819,
 Verilog-A 422; then the planted half-width squarer 173 and the opened dump switch 20), the rest
