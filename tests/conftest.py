@@ -62,6 +62,16 @@ def report(line: str) -> None:
     REPORT.append(line)
 
 
+def cmfb_line(name: str, corner: str, cm: dict, bad: list) -> str:
+    """The printed line of a CMFB cross-check (edtil.loop.cross_check) on one size and corner."""
+    from edtil import loop
+    last, st = cm["crossings"][-1], cm["step"]
+    return (f"cmfb cross-check | {name} {corner} | {cm['verdict']} | {last['pm']:.1f} deg at "
+            f"{last['f'] / 1e6:.1f} MHz | step: overshoot {st['overshoot_pct']:.0f} %, zeta {st['zeta']:.3f}, "
+            f"canonical {loop.canonical_pm(st['zeta']):.1f} deg | "
+            f"{'agrees' if not bad else 'OUTSIDE: ' + '; '.join(bad)}")
+
+
 def record_fault(kind: str, fault: str, check: str, caught: bool, figure: str = "") -> None:
     """One row of the planted-fault table: kept for this session's summary and appended to
     build/faults.jsonl, from which `make test` prints one table for both of its stages and the

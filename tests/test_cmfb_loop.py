@@ -17,7 +17,7 @@ import yaml
 from edtil import characterise as ch
 from edtil import circuit, loop, pdk
 
-from conftest import needs_sim, record_fault, report, source_copy
+from conftest import cmfb_line, needs_sim, record_fault, report, source_copy
 from planted import old_pm_reading
 
 pytestmark = needs_sim
@@ -41,14 +41,6 @@ print("RESULT " + json.dumps(out))
 """
 
 
-def _line(name, c, cm, bad):
-    last = cm["crossings"][-1]
-    st = cm["step"]
-    return (f"cmfb cross-check | {name} {c} | {cm['verdict']} | {last['pm']:.1f} deg at {last['f'] / 1e6:.1f} MHz "
-            f"| step: overshoot {st['overshoot_pct']:.0f} %, zeta {st['zeta']:.3f}, canonical "
-            f"{loop.canonical_pm(st['zeta']):.1f} deg | {'agrees' if not bad else 'OUTSIDE: ' + '; '.join(bad)}")
-
-
 @pytest.mark.parametrize("c", CORNERS)
 def test_four_unit_reading_agrees_with_its_step(c):
     """ed_u4_b6 (schematic): the reading at the last crossover agrees with the step's damping and
@@ -58,7 +50,7 @@ def test_four_unit_reading_agrees_with_its_step(c):
     assert cm["verdict"] in ("stable", "conditionally stable"), cm.get("note")
     assert cm["step"]["zeta"] is not None and cm["step"]["settles"], cm["step"]
     bad = loop.cross_check(cm, TOL)
-    report(_line(det.name, c, cm, bad))
+    report(cmfb_line(det.name, c, cm, bad))
     assert not bad, bad
 
 

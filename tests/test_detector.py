@@ -9,7 +9,7 @@ from edtil import circuit, netlist, pdk, unmet
 from edtil.check import BUILD, table
 from edtil.spec import judge, load_spec
 
-from conftest import needs_sim, record_fault, report
+from conftest import cmfb_line, needs_sim, record_fault, report
 from planted import halfwidth_squarer, open_dump
 
 pytestmark = needs_sim
@@ -89,11 +89,7 @@ def test_cmfb_reading_agrees_with_its_step(default_check):
         cm = default_check["details"][c]["_cm"]
         assert cm["step"]["zeta"] is not None and cm["step"]["settles"], (c, cm["step"])
         bad = loop.cross_check(cm, tol)
-        last = cm["crossings"][-1]
-        report(f"cmfb cross-check | ed_u2_b4 {c} | {cm['verdict']} | {last['pm']:.1f} deg at "
-               f"{last['f'] / 1e6:.1f} MHz | step: overshoot {cm['step']['overshoot_pct']:.0f} %, zeta "
-               f"{cm['step']['zeta']:.3f}, canonical {loop.canonical_pm(cm['step']['zeta']):.1f} deg | "
-               f"{'agrees' if not bad else 'OUTSIDE: ' + '; '.join(bad)}")
+        report(cmfb_line("ed_u2_b4", c, cm, bad))
         assert not bad, (c, bad)
 
 
